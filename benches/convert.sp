@@ -1,0 +1,47 @@
+* Legramp conversion in a 16-step window starting 8 codes below the input
+.include $ROOT/circuits/legramp_core.spice
+.include $ROOT/circuits/legramp_channel.spice
+.include $ROOT/circuits/legramp_wires.spice
+.include $ROOT/logic/legramp_cosim.spice
+.include $ROOT/benches/lib/ramp_line.spice
+.include $ROOT/benches/lib/staircase.spice
+.include $ROOT/benches/lib/phase_driver.spice
+.param ideal_code={floor((vin - 0.30)*256) + 1}
+.param first_code={ideal_code - 8} window=1 vtest=0.55
+.include $ROOT/benches/lib/conversion.spice
+
+.control
+* code register loads at compare start + 66 clocks, cmp falls one clock later
+tran 1n 4.4u
+meas tran supply find v(vdd) at=10n
+meas tran vin_value find v(vin_source) at=10n
+let half = supply/2
+meas tran t_autozero when v(az)=half rise=1
+meas tran t_released when v(cmp)=half fall=1
+meas tran loaded find v(done) at=4.35u
+if loaded < half
+  echo "convert: the code register never loaded"
+  quit 1
+end
+meas tran bit7 find v(code7) at=4.35u
+meas tran bit6 find v(code6) at=4.35u
+meas tran bit5 find v(code5) at=4.35u
+meas tran bit4 find v(code4) at=4.35u
+meas tran bit3 find v(code3) at=4.35u
+meas tran bit2 find v(code2) at=4.35u
+meas tran bit1 find v(code1) at=4.35u
+meas tran bit0 find v(code0) at=4.35u
+meas tran over find v(overrange) at=4.35u
+let code = 128*(bit7 gt half) + 64*(bit6 gt half) + 32*(bit5 gt half) + 16*(bit4 gt half)
+let code = code + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+let overrange = over gt half
+let ideal = floor((vin_value - 0.30)*256) + 1
+let code_error_lsb = abs(code - ideal)
+print code ideal overrange code_error_lsb
+
+* mean supply power from az rising to cmp falling
+meas tran supply_current avg i(vdd) from=t_autozero to=t_released
+let power_uw = -supply_current*supply*1e6
+print power_uw
+.endc
+.end

@@ -1,0 +1,57 @@
+* Legramp first-stage operating point: quiescent point, attenuation, gain and NAND1 margin
+.include $ROOT/circuits/legramp_wires.spice
+.include $ROOT/benches/lib/ramp_line.spice
+.include $ROOT/benches/lib/phase_driver.spice
+
+.param vin=0.80
+
+* SUPPLY AND BIAS
+VDD vdd 0 {vdd}
+IBIAS vdd ibias 2u
+
+* COMPARE PHASE
+* az open, cmp and ramp_en high, x held at its quiescent point by an inductor that is open above
+* about 10 Hz, so the gain and alpha read at 1 kHz are open-loop figures
+VINSRC vin_source 0 {vin}
+XCOLUMN vin_source vin 0 legramp_column_source
+VRAMP ramp_source 0 DC {vin} AC 1
+XLINE ramp_source ramp 0 legramp_ramp_line
+VTEST test 0 0
+XTESTMUX vin vin test vs vdd 0 legramp_testmux
+XSAMPLE vs ramp x bp 0 vdd 0 az_b vdd 0 legramp_sample
+XSTAGE1 x x y 0 az_b vbn vbp vdd 0 legramp_stage1
+XBIAS ibias vbn vbp vdd 0 legramp_bias
+XGAIN y vdd vdd n1 out vdd 0 legramp_gain
+XSAMPLE_WIRES x bp az_b 0 legramp_sample_wires
+XSTAGE1_WIRES x y vbn vbp 0 legramp_stage1_wires
+XTESTMUX_WIRES vs 0 legramp_testmux_wires
+XBIAS_WIRES vbn vbp 0 legramp_bias_wires
+XGAIN_WIRES n1 out 0 legramp_gain_wires
+XLOAD out decision vdd 0 legramp_decision_load
+LHOLD x y 1e12
+
+* NAND1 THRESHOLD
+* a second gain block on the same bias, its y input swept with cmp and ramp_en high
+VSWEEP y_sweep 0 0.5
+XGAINSWEEP y_sweep vdd vdd n1_sweep out_sweep vdd 0 legramp_gain
+XLOADSWEEP out_sweep decision_sweep vdd 0 legramp_decision_load
+
+.control
+op
+let vqp_v = v(x)
+let supply = v(vdd)
+print vqp_v
+
+ac dec 10 100 1meg
+meas ac alpha find vm(x) at=1k
+let stage_gain = vm(y)/vm(x)
+meas ac gain find stage_gain at=1k
+print alpha gain
+
+dc vsweep 0.2 1.0 0.5m
+let half = op1.supply/2
+meas dc threshold_v when v(n1_sweep)=half fall=1
+let margin_mv = (op1.vqp_v - threshold_v)*1000
+print threshold_v margin_mv
+.endc
+.end

@@ -1,0 +1,43 @@
+.subckt legramp_sample vs ramp x bp smp cmp az az_b vdd vss
+
+* PHASE INVERTERS
+XSMPN smp_b smp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSMPP smp_b smp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCMPN cmp_b cmp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCMPP cmp_b cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAZN az_b az vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XAZP az_b az vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* INPUT GATE
+* low-threshold pair, because standard devices are both near cut-off at mid-rail at ss 1.62 V -20 C;
+* 1 um is enough to settle the kick from x within auto-zero, and a smaller gate injects less onto bp
+* in the clock between smp opening and compare start, which sets where y starts its decision
+XSN vs smp bp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP vs smp_b bp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RAMP GATE
+* a step of the ramp must settle through it and the line within one clock
+XRN ramp cmp bp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRP ramp cmp_b bp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* SAMPLING CAPACITOR
+* six 50 fF units, top plate on x so the metal3 plate's substrate load sits on the driven node
+XCS1 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS2 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS3 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS4 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS5 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS6 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* ATTENUATION CAPACITOR
+* eight units with the stage1 gate and wiring set alpha near 0.35, so x stays above 0.08 V over a full ramp
+XCA1 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA2 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA3 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA4 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA5 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA6 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA7 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA8 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+.ends

@@ -1,0 +1,98 @@
+Design notes
+============
+
+Each entry is a failure met while the channel was brought up, with its cause and the fix.
+
+Decision from the rail
+----------------------
+
+The first full channel decided 2 mV in 285 to 405 ns and converted vin = 0.35 V up to 2 LSB late at
+ss. In a ramp, y sits at a rail until the crossing step, and only gm times the x overdrive pulls it
+back, into the y capacitance. NAND1's y input, a replica of the first stage at L = 1 um, put about
+210 fF on y. We made the stage input nfet low-threshold (12/0.5) and quadrupled the pfet (3.2/2), so
+the stage runs at about 11 uA at tt with V_QP still at 0.48 to 0.62 V, and NAND1's replica nfet
+shrank to 4/0.5 for the same margin. The decision is now 12 to 60 ns and every window conversion is
+within 1 LSB. The cost is power (48.7 uW at tt against a 20 uW budget, 60 uW limit) and the stage
+gain at ff (about 600 against a budget of 1000), which adds about 0.4 mV of M/(A alpha) at ff.
+
+Input gate dead zone
+--------------------
+
+At ss 1.62 V and -20 C the standard nfet and pfet of the input gate and of the test mux are both
+near cut-off at 0.8 V. The kick that x leaves on bp when az closes had not settled after the 800 ns
+auto-zero (bp 50 mV high), so the sampled input was wrong by 50 mV. Both gates now use
+low-threshold devices.
+
+Injection between smp and compare
+---------------------------------
+
+The input gate's charge, released onto the floating bp when smp opens, moves x by about alpha times
+its step. In the clock before compare start y runs towards a rail, and the decision then starts
+from there. A 2 um gate moved bp by 3.8 mV and cost about 30 ns of decision time at tt. The gate is
+now 1 um.
+
+Noise analysis totals
+---------------------
+
+The first noise estimate read 36 mV at x for the auto-zero phase. ngspice's ``onoise_total``
+extrapolates a power law over each interval of a sweep that runs from 1 Hz to 100 GHz, and its
+total was four orders above the integral of its own spectrum. The bench now sums each spectrum
+by trapezoids in the control section.
+
+Held quiescent point in .noise
+------------------------------
+
+A 1 TOhm noiseless resistor from y to x, meant to hold x at the quiescent point with the switch
+open, left the stage in the rail (gain 0.004 at tt 85 C). Junction leakage of a few pA at x drops
+volts across it. An inductor of 1 GH does the same job with no drop and no noise, and opens the
+loop above a few hundred hertz.
+
+Compare-phase noise referral
+----------------------------
+
+The compare-phase term first referred the y noise to the ramp through the stage's small-signal gain,
+which gave 1.06 mV at tt 85 C with the first stage, and 9 to 165 mV once the stage was faster. Past
+the stage's second pole the input referral divides by a gain that is falling faster than the noise,
+and the sum was dominated by noise within a factor of three of the unity-gain frequency. The bench
+now refers y noise through alpha f_u / f, the gain of the stage as an integrator between its two
+poles, and averages over the time y takes to move by the smallest NAND1 margin at half an LSB
+(6 to 9 ns). This is an estimate, as ngspice has no periodic noise analysis.
+
+Bottom-plate noise counted twice
+--------------------------------
+
+The auto-zero noise was first taken as the x voltage at az opening plus the bp voltage at smp
+opening. Noise of the input gates reaches x through Cs above the loop bandwidth without changing
+the charge on x, and the charge is what the sample keeps. The bench now probes
+v(x) - alpha v(bp), which is that charge over the x capacitance, and drops the bp term, because
+once x floats nothing on bp can change its charge.
+
+Loop-gain probe
+---------------
+
+A single series voltage source at the break misreads the auto-zero loop, because y is a
+high-impedance node and x a large capacitance. The stability bench combines voltage and current
+injection. Its formula was checked in ngspice on an ideal transconductor loop with a known return
+ratio, where it agreed to 1e-11 over 1 kHz to 10 GHz (the loop-probe case in the tests).
+
+Controller timestep
+-------------------
+
+With the controller in d_cosim, a transient with a 0.1 ns maximum step stops at a clock edge near
+2 us with "Timestep too small" on the supply branch. The same clock, bridges and buf_2 cells run
+without d_cosim, and steps of 0.2 ns and more run. The conversion benches use a 1 ns maximum step.
+
+Input bridge thresholds
+-----------------------
+
+With separate low and high thresholds on the d_cosim input bridges, a slow clock edge passed
+through x, and Icarus counted 0 to x and x to 1 as two rising edges, so auto-zero lasted 8
+clocks. The bridges use one threshold at half the supply.
+
+Compare-start glitch
+--------------------
+
+With cmp and ramp_en rising together, out pulses high for about 1 ns at tt while NAND1
+discharges n1, whatever the input. The decision bench saw it in the run 2 mV below the input. The
+controller ignores the decision for the first clock after compare start, and the decision and
+offset benches time the last edge of out, not the first.

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who read only the specification and the
+plan, and later by a second reading of the plan. Each finding below is a failing case they
+showed, how the plan or the design answers it, and the bench or run that covers it. "Run" means
+the bench ran in the sign-off configuration on the current schematic; "open" means the item stands
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R1
+     - NAND1's margin M is an offset nobody counted: at ss 1.62 V with A = 300, alpha = 0.45 and
+       M of 100 to 140 mV, M/(A alpha) adds 0.7 to 0.9 mV and the offset row reads 2.0 to 2.4 mV
+     - blocks residual offset
+     - gain of 1000 or more at every corner, M of 30 to 100 mV with NAND1's y input a ratioed
+       replica of the first stage; the offset bench measures the trip point, so M/(A alpha) is
+       inside its figure
+     - offset bench at ss, -20 and 85 C (run); first-stage bench prints V_QP, alpha, A and M at
+       every corner with own rows (run)
+   * - R2
+     - dropping ramp_en at the end of the window forces out low and reopens the code latch, so
+       the code reads about 8 LSB high and every decision reads 0
+     - blocks conversion and test mode
+     - the latch holds from the first decision until the next auto-zero, the code register loads
+       before cmp and ramp_en fall
+     - controller bench case with out falling after capture (run); convert reads the code
+       register after the window (run); decision test mode is not built yet (open)
+   * - R3
+     - the 100 us supply ramp: vbp follows vdd, so it settles 9.4 us after the 90 % point
+     - blocks bias start-up
+     - the row judges vbn and vdd - vbp, the drive the cascodes see
+     - startup bench with 1 us and 100 us ramps at every corner (run)
+   * - R4
+     - the feedback switch was budgeted at the wrong corner: at fs 1.62 V -20 C with V_QP of
+       0.70 to 0.75 V it has 0.03 to 0.12 V of overdrive and about 38 degrees of margin
+     - blocks auto-zero stability
+     - fs cold and sf hot are corners; V_QP at most 0.63 V at fs; a single 0.84/0.15 switch
+     - stability and autozero benches at fs (run); quiescent-point row (run)
+   * - R5
+     - a high quiescent point floor with a large alpha puts x at or below ground at sf 85 C with
+       vin 1.30 V and the ramp at 0.30 V, so the off switch leaks for most of 51.2 us
+     - degrades DNL and full-ramp margins
+     - alpha 0.35 to 0.40, V_QP 0.48 to 0.63 V, x above 0.08 V
+     - convert_full at vin 1.25 V (run at tt); the hold-node leakage bench for the model is not
+       built yet (open)
+   * - R6
+     - series feedback switches leave a middle node that refills through leakage when hot and
+       moves the trip point by 0.33 mV
+     - degrades residual offset
+     - one switch with a half-size dummy at each end
+     - offset bench at 85 C (run)
+   * - R7
+     - model decision data taken from the released quiescent point: in a ramp y arrives from the
+       rail, so the model's transition is 1.9 mV off at A = 1000
+     - blocks model agreement
+     - a two-step stimulus for the model's decision data, capture against the 200 ns step with
+       the line delay
+     - agreement bench, not built yet (open)
+   * - R8
+     - 80 extracted offset runs with a 100 us fine ramp cost 40 to 130 CPU minutes
+     - degrades the CI time
+     - a fine ramp of 0.6 mV/us over +/-4 mV, 15 us a run, both offset rows on the same runs
+     - CI wall time in the README (run)
+   * - S1
+     - cmp and ramp_en rise together while n1 is still high from reset, so out pulses high and a
+       latch that freezes on the first edge returns the starting code; a column left high by
+       injection holds out high until the ramp gate pulls x down
+     - blocks conversion
+     - the controller ignores the decision for the first clock after compare start and then
+       freezes on its level; the decision and offset benches take the last edge of out
+     - controller bench case with a glitch in the blanked clock (run); decision bench shows the
+       1 ns pulse in its run below the input (run); convert runs with mismatch seeds that leave
+       x high are not built yet (open)
+   * - S2
+     - the decision row can time NAND2's reset state: out rises two gate delays after ramp_en
+       whatever the input, and a -2 mV input reads the same
+     - blocks decision time
+     - the bench runs +2 mV and -2 mV together and times compare start until out is high for good
+       above and low for good below, and fails if the run below ends high or the run above ends
+       low
+     - decision bench at every corner (run)
