@@ -77,8 +77,9 @@ in ``signoff/pending``.
      - the controller ignores the decision for the first clock after compare start and then
        freezes on its level; the decision and offset benches take the last edge of out
      - controller bench case with a glitch in the blanked clock (run); decision bench shows the
-       1 ns pulse in its run below the input (run); convert runs with mismatch seeds that leave
-       x high are not built yet (open)
+       short pulse in its run below the input (run); the own row conversion_window_mismatch,
+       10 fixed seeds of device mismatch at tt and ss for vin 0.35 and 0.80 V (run); which seeds
+       leave x high is not selected, the seeds are spread both ways
    * - S2
      - the decision row can time NAND2's reset state: out rises two gate delays after ramp_en
        whatever the input, and a -2 mV input reads the same
