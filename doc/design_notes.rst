@@ -92,7 +92,8 @@ clocks. The bridges use one threshold at half the supply.
 Compare-start glitch
 --------------------
 
-With cmp and ramp_en rising together, out pulses high for about 1 ns at tt while NAND1
-discharges n1, whatever the input. The decision bench saw it in the run 2 mV below the input. The
+With cmp and ramp_en rising together, out can pulse high while NAND1 discharges n1, whatever the
+input. The decision bench saw a 1 ns pulse at tt with the first gain stage, and sees 0.55 ns at fs
+with the present one, in the run 2 mV below the input. The
 controller ignores the decision for the first clock after compare start, and the decision and
 offset benches time the last edge of out, not the first.
