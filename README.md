@@ -23,8 +23,9 @@ y input is a ratioed replica of the first stage, so its threshold follows the qu
 
 ## Results
 
-All figures below are from one `signoff run signoff/legramp.toml` on the schematic (transistors,
-with estimated wire loads and no layout yet), made on 2026-12-22 on the first commit of the channel.
+All figures below are from `signoff run signoff/legramp.toml` on the schematic (transistors, with
+estimated wire loads and no layout yet), as run by `.ci/run` in a clean clone on 2026-12-22; the
+report is build/signoff/legramp/spec/table.md.
 Corners: tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 85 C, fs 1.62 V -20 C, sf 1.62 V 85 C, with the
 kit's high and low resistor and capacitor corners at the extremes.
 
@@ -74,8 +75,9 @@ make test               # unit tests, the controller bench, then signoff run and
 `make test` is the test command that CI runs (`.ci/run`). Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. While items stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-The whole `signoff run` took 1 min 45 s of wall time on 8 cores (10 min of CPU); the CI wall time
-is printed at the end of `.ci/run`.
+CI (`.ci/run` in a clean clone with an empty HOME) took 105 s of wall time on 8 cores, of which
+`signoff run` was 102 s and about 10 min of CPU. On 2 cores expect about four times as long. The
+CI wall time is printed at the end of `.ci/run`.
 
 ## Layout of the repository
 
