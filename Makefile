@@ -9,7 +9,7 @@ logic:
 	$(MAKE) -C logic
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # FULL-RAMP CONVERSION
 # One 256-step conversion of VIN at the typical corner, on transistors with the controller in d_cosim.
