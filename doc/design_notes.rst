@@ -15,6 +15,20 @@ shrank to 4/0.5 for the same margin. The decision is now 12 to 60 ns and every w
 within 1 LSB. The cost is power (48.7 uW at tt against a 20 uW budget, 60 uW limit) and the stage
 gain at ff (about 600 against a budget of 1000), which adds about 0.4 mV of M/(A alpha) at ff.
 
+Attenuation against corner
+--------------------------
+
+With a 24/1 nfet input (24 um2 of gate) alpha ranged from 0.29 at sf to 0.43 at ss, because the gate
+capacitance follows the inversion level. The input is now 12/0.5 (6 um2) and Ca has eight 50 fF
+units, and alpha reads 0.333 to 0.357 over the five corners, still a little under the plan's 0.35.
+
+Open-loop gain read too low
+---------------------------
+
+The first_stage bench first read the gain at 10 kHz with x held through a 1 GH inductor. Once NAND1
+loaded y, the stage's dominant pole fell near 16 kHz and the bench read 4210 at ss where the DC
+gain was near 8000. The inductor is now 1 TH and the gain and alpha are read at 1 kHz.
+
 Input gate dead zone
 --------------------
 

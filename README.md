@@ -52,7 +52,8 @@ nothing, so its own power is not in the figure.
 The first_stage bench also prints the first stage's open-loop gain and alpha. Two budgets of the plan
 are missed, though no row of the specification depends on them directly: the gain is 594 at ff
 (1551 at tt, 5168 at ss) against 1000, and alpha is 0.333 to 0.357 against 0.35 to 0.40. The
-bias generator's vbp is 0.67 V at ff against a 0.55 V target. See doc/design_notes.rst.
+bias generator's vbp is 0.67 V at ff against a 0.55 V target (vdd - vbp = 1.313 V printed by the
+startup bench at ff in the same run). See doc/design_notes.rst.
 
 Rows not built yet (DNL and the Python model, model agreement, trip-point search, the controller's
 Verilator bench and reset test as sign-off benches, the OpenROAD flow) and the layout, test mode,
