@@ -1,12 +1,18 @@
 PYTHON ?= python3
 VIN ?= 0.80
 
-.PHONY: all logic deps convert test clean
+.PHONY: all logic layout deps convert test clean
 
-all: logic
+all: logic layout
 
 logic:
 	$(MAKE) -C logic
+
+# LAYOUT
+# Magic draws legramp_sample and legramp_stage1 into build/layout
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/legramp_core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
