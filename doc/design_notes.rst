@@ -111,3 +111,27 @@ input. The decision bench saw a 1 ns pulse at tt with the first gain stage, and 
 with the present one, in the run 2 mV below the input. The
 controller ignores the decision for the first clock after compare start, and the decision and
 offset benches time the last edge of out, not the first.
+
+Ramp gate dead zone
+-------------------
+
+The ramp gate was a standard-threshold pair (2/0.15 each side). The ramp_gate bench, which forces bp
+1 mV below the ramp and sweeps the ramp over 0.30 to 1.30 V in the compare phase, read 277 kOhm at
+0.885 V at ss 1.62 V -20 C and 64.5 kOhm at fs, against 8.9 kOhm at tt. Both devices are near
+cut-off there, as they were in the input gate. The gate is now a low-threshold pair (2/0.15 nfet,
+2/0.35 pfet) and reads at most 10.7 kOhm at ss (5.6 kOhm at fs, 4.0 kOhm at tt). A 1/1 pair read
+23.3 kOhm at ss, too close to the 25 kOhm budget, and a 2/4 pair gained little for twice the
+pfet's charge.
+
+Attenuation and noise margin
+----------------------------
+
+With six Cs units and eight Ca units alpha read 0.333 to 0.357 over the five corners, and extraction
+only lowers it. Seven Cs units with eight Ca units gave 0.368 (sf) to 0.394 (fs), but the noise
+bench then read 0.530 mV at ff 85 C (0.318 mV sampled, 0.424 mV compare phase), which leaves no room
+for the extracted wiring on x under the 0.54 mV we hold the drawn core to. The sampled term falls as
+the square root of the capacitance on x, so both capacitors grew with alpha kept: Cs is now eleven
+units and Ca fourteen (1.25 pF in all). On the schematic alpha reads 0.379 (sf) to 0.396 (fs) and
+noise 0.489 mV at ff 85 C (0.249 mV sampled, 0.420 mV compare phase). The 25 units fill a 5 by 5
+common-centroid array with one Cs unit at the centre. Auto-zero settling rose from 74 to 109 ns at
+fs, and decision time fell from 51 to 42 ns at ss.

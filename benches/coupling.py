@@ -1,0 +1,95 @@
+"""Extracted coupling from the phase nets to the hold node, read from the cell netlist under test."""
+import os
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+# VICTIMS AND AGGRESSORS
+# net names as the schematic gives them; the extraction keeps them for ports
+CELLS = {
+    "legramp_sample": {"victims": ["x"], "phases": ["smp", "smp_b", "cmp", "cmp_b", "az", "az_b"]},
+    "legramp_stage1": {"victims": ["x", "xfb"], "phases": ["az", "az_b"]},
+}
+
+
+def farads(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([afpnum]?)[fF]?", text)
+    if not match:
+        raise ValueError(f"unreadable capacitance {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def subcircuit(netlist, cell):
+    lines = []
+    inside = False
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        if line.lower().startswith(".subckt"):
+            inside = line.split()[1] == cell
+            continue
+        if inside and line.lower().startswith(".ends"):
+            return lines
+        if inside:
+            lines.append(line)
+    raise ValueError(f"no complete subcircuit {cell}")
+
+
+def capacitors(lines):
+    """Sums the capacitor elements between each pair of nets, in fF."""
+    pairs = defaultdict(float)
+    nets = set()
+    for line in lines:
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        if not fields[0][0] in "Cc":
+            for field in fields[1:]:
+                nets.add(field)
+            continue
+        if len(fields) < 4:
+            raise ValueError(f"unreadable capacitor line {line!r}")
+        value = fields[3].split("=")[-1]
+        first, second = fields[1], fields[2]
+        nets.update((first, second))
+        pairs[frozenset((first, second))] += farads(value) * 1e15
+    return pairs, nets
+
+
+def coupling(netlist, cell):
+    plan = CELLS[cell]
+    pairs, nets = capacitors(subcircuit(netlist, cell))
+    figures = {}
+    for victim in plan["victims"]:
+        if victim not in nets:
+            raise ValueError(f"{cell} has no net {victim}")
+        total = 0.0
+        for phase in plan["phases"]:
+            if phase not in nets:
+                raise ValueError(f"{cell} has no net {phase}")
+            value = pairs.get(frozenset((victim, phase)), 0.0)
+            figures[f"{phase}_to_{victim}_ff"] = value
+            total += value
+        figures[f"phases_to_{victim}_ff"] = total
+        figures[f"{victim}_total_ff"] = sum(value for pair, value in pairs.items() if victim in pair)
+    return figures
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in CELLS:
+        raise SystemExit(f"usage: coupling.py {' | '.join(CELLS)}")
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path or not Path(path).is_file():
+        raise SystemExit("coupling: SIGNOFF_NETLIST names no file")
+    try:
+        figures = coupling(Path(path).read_text(), sys.argv[1])
+    except ValueError as error:
+        raise SystemExit(f"coupling: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,65 @@
+import subprocess
+import sys
+
+import pytest
+
+from benchctl import ROOT
+
+sys.path.insert(0, str(ROOT / "benches"))
+import coupling  # noqa: E402
+
+CASE = (ROOT / "tests" / "cases" / "coupling_cells.spice").read_text()
+
+
+def test_sums_both_orders_of_a_pair():
+    figures = coupling.coupling(CASE, "legramp_sample")
+    assert figures["smp_to_x_ff"] == pytest.approx(0.05)
+    assert figures["cmp_b_to_x_ff"] == pytest.approx(0.004)
+    assert figures["az_b_to_x_ff"] == pytest.approx(0.001)
+    assert figures["cmp_to_x_ff"] == 0.0
+    assert figures["phases_to_x_ff"] == pytest.approx(0.055)
+    assert figures["x_total_ff"] == pytest.approx(12.555)
+
+
+def test_keeps_the_victims_apart():
+    figures = coupling.coupling(CASE, "legramp_stage1")
+    assert figures["az_to_xfb_ff"] == pytest.approx(0.2)
+    assert figures["az_to_x_ff"] == 0.0
+    assert figures["az_b_to_x_ff"] == pytest.approx(0.01)
+    assert figures["phases_to_xfb_ff"] > figures["phases_to_x_ff"]
+
+
+def test_garbled_value_fails():
+    with pytest.raises(ValueError):
+        coupling.coupling(CASE.replace("0.004f", "0.0.04f"), "legramp_sample")
+
+
+def test_short_capacitor_line_fails():
+    with pytest.raises(ValueError):
+        coupling.coupling(CASE.replace("C4 bp vss 3f", "C4 bp 3f"), "legramp_sample")
+
+
+def test_missing_net_fails():
+    with pytest.raises(ValueError):
+        coupling.coupling(CASE.replace("cmp_b", "cmpb"), "legramp_sample")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(ValueError):
+        coupling.coupling(CASE.split(".subckt legramp_stage1")[0], "legramp_stage1")
+
+
+def test_script_fails_without_netlist(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "coupling.py"), "legramp_sample"],
+                            capture_output=True, text=True, env={"SIGNOFF_NETLIST": str(tmp_path / "none")})
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_script_prints_figures(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CASE)
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "coupling.py"), "legramp_sample"],
+                            capture_output=True, text=True, env={"SIGNOFF_NETLIST": str(netlist)})
+    assert result.returncode == 0
+    assert "smp_to_x_ff = 0.05" in result.stdout
