@@ -23,12 +23,14 @@ convert: deps logic
 	signoff sim signoff/legramp.toml convert_full --corner tt --at vin=$(VIN)
 
 # TESTS
-# Unit tests and the controller's Icarus bench, then the whole sign-off run and the open list.
-test: deps logic
+# Unit tests, then the whole sign-off run of every configuration in signoff/ and the open list.
+# Every configuration runs even when one fails; the target fails if any did.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: deps logic layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/legramp.toml
-	@echo "OPEN ITEMS (signoff/pending)"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
