@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VIN ?= 0.80
 
-.PHONY: all logic layout deps convert test clean
+.PHONY: all logic layout deps convert crossings test clean
 
 all: logic layout
 
@@ -21,6 +21,16 @@ deps:
 # One 256-step conversion of VIN at the typical corner, on transistors with the controller in d_cosim.
 convert: deps logic
 	signoff sim signoff/legramp.toml convert_full --corner tt --at vin=$(VIN)
+
+# CORNER CROSSINGS
+# Each block's shortest bench at the crossings outside CI. signoff writes its table before it judges,
+# so a failed row still leaves build/signoff/legramp_crossings/spec/table.md; the target then fails.
+crossings: logic
+	@status=0; signoff run crossings/legramp_crossings.toml || status=$$?; \
+	if [ -f build/signoff/legramp_crossings/spec/table.md ]; then cat build/signoff/legramp_crossings/spec/table.md; \
+	else echo "CROSSINGS: no table was written"; status=1; fi; \
+	if [ $$status -ne 0 ]; then echo "CROSSINGS: rows failed (signoff exit $$status), see the table above"; fi; \
+	exit $$status
 
 # TESTS
 # Unit tests and the controller's Icarus bench, then the whole sign-off run and the open list.

@@ -24,7 +24,14 @@ XSAMPLE vs ramp x bp smp cmp az az_b vdd 0 legramp_sample
 
 .control
 dc vramp 0.30 1.30 5m
-let resistance_kohm = 1e-3/abs(i(bbp))/1000
+
+* the gate must carry current from the ramp into bp at every level
+let gate_current = i(bbp)
+if vecmin(gate_current) <= 0
+  echo "ramp_gate: no current from the ramp into bp at some level"
+  quit 1
+end
+let resistance_kohm = 1e-3/gate_current/1000
 let ramp_gate_kohm = vecmax(resistance_kohm)
 let worst_level_v = vecmax(v(ramp)*(resistance_kohm ge ramp_gate_kohm))
 let best_kohm = vecmin(resistance_kohm)

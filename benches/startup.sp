@@ -31,22 +31,25 @@ Cwn2 vbn2 0 5f
 Cwp2 vbp2 0 5f
 
 .control
-save v(vdd1) v(vbn1) v(vbp1) v(vdd2) v(vbn2) v(vbp2)
+save v(vdd1) v(vbn1) v(vbp1) v(x1) v(vdd2) v(vbn2) v(vbp2) v(x2)
 tran 10n 130u 0 20n
 let last = length(time) - 1
 let worst = 0
+let stage1_worst = 0
 
 * SETTLING PER RAMP
 * Settling is the last time either vbn or vdd - vbp is outside 1% of its final value, counted from 90% of the final supply.
 let supply = v(vdd1)
 let bn = v(vbn1)
 let drive = v(vdd1) - v(vbp1)
+let quiescent = v(x1)
 let run = 1
 while run < 3
   if run = 2
     let supply = v(vdd2)
     let bn = v(vbn2)
     let drive = v(vdd2) - v(vbp2)
+    let quiescent = v(x2)
   end
   let supply_final = supply[last]
   let bn_final = bn[last]
@@ -75,12 +78,33 @@ while run < 3
   if settle > worst
     let worst = settle
   end
+
+  * first stage in auto-zero, within 1 mV of its quiescent point
+  let quiescent_final = quiescent[last]
+  let t_stage1_out = vecmax((abs(quiescent - quiescent_final) gt 1m)*time)
+  if t_stage1_out >= time[last] - 10u
+    echo "ramp $&run: first stage still moving at the end of the run"
+    quit 1
+  end
+  if quiescent_final < 0.3 or quiescent_final > 0.9
+    echo "ramp $&run: first stage ended at a wrong point: x $&quiescent_final"
+    quit 1
+  end
+  let stage1_settle = (t_stage1_out - t90)*1e6
+  if stage1_settle < 0
+    let stage1_settle = 0
+  end
+  echo "ramp $&run: first stage within 1 mV of $&quiescent_final V at $&t_stage1_out s, settle $&stage1_settle us"
+  if stage1_settle > stage1_worst
+    let stage1_worst = stage1_settle
+  end
   let run = run + 1
 end
 
 echo "settle_us = $&worst"
 echo "vbn_v = $&bn_final"
 echo "vbp_drive_v = $&drive_final"
+echo "stage1_settle_us = $&stage1_worst"
 .endc
 
 .end

@@ -119,3 +119,106 @@ def test_convert_fails_when_the_register_never_loads(tmp_path):
     figures = convert(tmp_path, code=13, vin=0.35, done=0.0)
     assert "code_error_lsb" not in figures
     assert "power_uw" not in figures
+
+
+# RAMP GATE
+
+
+def ramp_gate(tmp_path, base, peak=0.0, level=0.8, direction=1):
+    circuit = stub("ramp_gate_stub.sp", base=base, peak=peak, level=level, direction=direction)
+    return run_control(tmp_path, "ramp_gate", circuit)
+
+
+def test_ramp_gate_reads_a_known_resistance(tmp_path):
+    figures = ramp_gate(tmp_path, base=10e3)
+    assert figures["ramp_gate_kohm"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["best_kohm"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_ramp_gate_finds_the_worst_level_low(tmp_path):
+    figures = ramp_gate(tmp_path, base=8e3, peak=12e3, level=0.35)
+    assert figures["ramp_gate_kohm"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["worst_level_v"] == pytest.approx(0.35, abs=3e-3)
+    assert figures["best_kohm"] == pytest.approx(8.0, rel=1e-3)
+
+
+def test_ramp_gate_finds_the_worst_level_high(tmp_path):
+    figures = ramp_gate(tmp_path, base=8e3, peak=12e3, level=1.2)
+    assert figures["ramp_gate_kohm"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["worst_level_v"] == pytest.approx(1.2, abs=3e-3)
+
+
+def test_ramp_gate_fails_when_the_gate_is_open(tmp_path):
+    figures = ramp_gate(tmp_path, base=10e3, direction=0)
+    assert "ramp_gate_kohm" not in figures
+
+
+def test_ramp_gate_fails_when_the_current_flows_back(tmp_path):
+    figures = ramp_gate(tmp_path, base=10e3, direction=-1)
+    assert "ramp_gate_kohm" not in figures
+
+
+# HOLD
+
+
+def hold(tmp_path, held=0.12, dip=0.12, final=0.12, before=0.5, cmp_final=1.8):
+    circuit = stub("hold_stub.sp", before=before, held=held, dip=dip, final=final,
+                   cmp_final=cmp_final)
+    return run_control(tmp_path, "hold", circuit)
+
+
+def test_hold_floor_at_a_dip_after_compare_start(tmp_path):
+    # x starts at 0 V before compare, which the floor must not see
+    figures = hold(tmp_path, held=0.12, dip=0.10, final=0.1225)
+    assert figures["x_floor_v"] == pytest.approx(0.10, abs=1e-4)
+    assert figures["x_drift_mv"] == pytest.approx(2.5, abs=0.01)
+    assert figures["step_mv"] == pytest.approx(380, abs=0.5)
+
+
+def test_hold_floor_at_the_end_of_a_falling_hold(tmp_path):
+    figures = hold(tmp_path, held=0.12, dip=0.11, final=0.1)
+    assert figures["x_floor_v"] == pytest.approx(0.10, abs=1e-4)
+    assert figures["x_drift_mv"] == pytest.approx(-20, abs=0.01)
+
+
+def test_hold_fails_without_the_ramp_step(tmp_path):
+    figures = hold(tmp_path, held=0.45, dip=0.45, final=0.45)
+    assert "x_floor_v" not in figures
+
+
+def test_hold_fails_when_compare_never_starts(tmp_path):
+    figures = hold(tmp_path, dip=0.10, cmp_final=0.0)
+    assert "x_floor_v" not in figures
+    assert "x_drift_mv" not in figures
+
+
+# START-UP
+
+
+def startup(tmp_path, settle1, settle2, final1=0.6):
+    circuit = stub("startup_stub.sp", settle1=settle1, settle1_end=settle1 + 10e-9,
+                   final1=final1, settle2=settle2, settle2_end=settle2 + 10e-9)
+    return run_control(tmp_path, "startup", circuit)
+
+
+def test_startup_stage1_takes_the_slow_ramp_when_it_is_later(tmp_path):
+    # each supply passes 90% at 0.9 and 90 us
+    figures = startup(tmp_path, settle1=3e-6, settle2=95e-6)
+    assert figures["stage1_settle_us"] == pytest.approx(5.0, abs=0.03)
+    assert figures["settle_us"] == 0
+
+
+def test_startup_stage1_takes_the_fast_ramp_when_it_is_later(tmp_path):
+    figures = startup(tmp_path, settle1=6.9e-6, settle2=92e-6)
+    assert figures["stage1_settle_us"] == pytest.approx(6.0, abs=0.03)
+
+
+def test_startup_fails_when_the_stage_still_moves(tmp_path):
+    figures = startup(tmp_path, settle1=3e-6, settle2=125e-6)
+    assert "stage1_settle_us" not in figures
+    assert "settle_us" not in figures
+
+
+def test_startup_fails_at_a_wrong_quiescent_point(tmp_path):
+    figures = startup(tmp_path, settle1=3e-6, settle2=95e-6, final1=0.1)
+    assert "stage1_settle_us" not in figures

@@ -1,0 +1,230 @@
+Corner crossings
+================
+
+The five sign-off corners pair each process corner with one end of the supply and temperature
+ranges. The crossings pair them the other way, where the specification's 1.62 to 1.98 V and
+-20 to 85 C allow it, and set the kit's passives against the transistors. Each block's shortest
+bench runs once at each crossing, held to copies of the rows those benches carry in the sign-off
+configuration. The run is outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - ff_low_supply
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - fs_hot
+     - fs
+     - 1.62 V
+     - 85 C
+     - high
+   * - sf_cold
+     - sf
+     - 1.62 V
+     - -20 C
+     - low
+   * - ss_passives_low
+     - ss
+     - 1.62 V
+     - -20 C
+     - low
+   * - ff_passives_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+
+fs and sf keep the passives of their sign-off corners.
+
+Blocks and benches
+------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - bench
+     - rows
+   * - sampling network
+     - ramp_gate, hold
+     - ramp_gate_resistance, hold_floor
+   * - first stage
+     - first_stage, stability
+     - quiescent_point, attenuation, nand1_margin, autozero_stability
+   * - bias generator
+     - startup
+     - bias_startup
+   * - gain stages
+     - decision
+     - decision_time
+   * - test mux
+     - convert at vin 0.80 V (the input passes the mux's signal gate)
+     - conversion_window
+
+The configuration is crossings/legramp_crossings.toml and the target is ``make crossings``, which
+prints signoff's table from build/signoff/legramp_crossings/spec/table.md and fails when a row
+fails.
+
+Run of 2026-12-22
+-----------------
+
+The run was made on the schematic with estimated wire loads, with this command from the project's
+root:
+
+.. code-block:: none
+
+   taskset -c 3-7 make crossings
+
+It took 38 s of wall time on five cores and ended ``SIGNOFF FAIL``, with 8 of 9 rows met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_low_supply
+     - fs_hot
+     - sf_cold
+     - ss_passives_low
+     - ff_passives_high
+   * - ramp gate worst on-resistance (kOhm)
+     - at most 25
+     - 4.02
+     - 4.91
+     - 7.62
+     - 10.67
+     - 2.32
+   * - ramp level of the worst (V)
+     -
+     - 1.07
+     - 0.96
+     - 0.99
+     - 0.885
+     - 1.30
+   * - hold-node floor x (V)
+     - at least 0.08
+     - 0.115
+     - 0.156
+     - 0.110
+     - 0.166
+     - 0.147
+   * - hold-node drift over 51 us (mV)
+     -
+     - 0.11
+     - 0.07
+     - 0.46
+     - 0.47
+     - 0.01
+   * - V_QP (V)
+     - 0.48 to 0.63
+     - 0.521
+     - 0.576
+     - 0.524
+     - 0.579
+     - 0.564
+   * - alpha
+     - 0.35 to 0.40
+     - 0.381
+     - **0.408**
+     - 0.360
+     - 0.361
+     - 0.392
+   * - first-stage open-loop gain
+     -
+     - 1044
+     - 880
+     - 4436
+     - 5168
+     - 594
+   * - NAND1 margin M (mV)
+     - 30 to 100
+     - 76.0
+     - 75.6
+     - 59.2
+     - 58.1
+     - 81.2
+   * - auto-zero phase margin (deg)
+     - at least 45
+     - 85.5
+     - 80.8
+     - 87.9
+     - 78.3
+     - 87.7
+   * - bias start-up, worse ramp (us)
+     - at most 5
+     - 0.06
+     - 0.04
+     - 4.14
+     - 2.50
+     - 0.02
+   * - first stage within 1 mV, 1 us ramp (us)
+     -
+     - 0.12
+     - 0.10
+     - 0.10
+     - 0.10
+     - 0.11
+   * - first stage within 1 mV, 100 us ramp (us)
+     -
+     - 9.56
+     - 9.56
+     - 9.66
+     - 9.66
+     - 9.50
+   * - decision time at 2 mV (ns)
+     - at most 100
+     - 11.6
+     - 7.6
+     - 71.2
+     - 58.6
+     - 32.2
+   * - code at vin 0.80 V (ideal 129)
+     -
+     - 129
+     - 129
+     - 129
+     - 129
+     - 129
+   * - code error (LSB)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - supply power over one window (uW)
+     -
+     - 41.4
+     - 39.5
+     - 20.4
+     - 19.4
+     - 85.9
+
+Every block works at every crossing. One row misses:
+
+- alpha reads 0.408 at fs_hot, above the 0.35 to 0.40 of the attenuation row. The sign-off fs
+  corner has the same passives at -20 C and reads 0.394, so the first stage's input capacitance is
+  smaller hot. The high MIM corner raises Cs and Ca alike but not the stage's gate capacitance, so
+  it raises alpha too (ff reads 0.372 with low passives and 0.392 with high). alpha spans 0.360 to
+  0.408 over the crossings, nearly the whole 0.35 to 0.40 window. The sampling network and the
+  first stage set it, and neither was changed by this run, so the miss stands open in
+  signoff/pending.
+
+Other figures to note:
+
+- The first-stage gain is 880 at fs_hot and 594 at ff_passives_high, under the plan's budget of
+  1000, which no row holds.
+- The bias start-up at sf_cold (4.14 us) is the closest to its 5 us limit, from the 100 us ramp.
+- The first stage follows the supply during a slow ramp, so it comes within 1 mV of its final
+  point only as the 100 us ramp ends, 9.5 to 9.7 us after the 90 % point. After the 1 us ramp it
+  is there within 0.12 us.
+- Power at 1.98 V and 85 C is 85.9 uW. The power row holds the typical corner only.
+- The hold-node floor is lowest at the sign-off corner sf 1.62 V 85 C, not at a crossing (0.076 V
+  there, below the hold_floor row).
