@@ -82,7 +82,7 @@ root:
 
    taskset -c 3-7 make crossings
 
-It took 38 s of wall time on five cores and ended ``SIGNOFF FAIL``, with 8 of 9 rows met.
+It took about 40 s of wall time on five cores and ended ``SIGNOFF FAIL``, with 8 of 9 rows met.
 
 .. list-table::
    :header-rows: 1
