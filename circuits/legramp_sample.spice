@@ -23,8 +23,8 @@ XRN ramp cmp bp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XRP ramp cmp_b bp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * SAMPLING CAPACITOR
-* eleven 50 fF units, top plate on x so the metal3 plate's substrate load sits on the driven node;
-* 550 fF with Ca keeps the sampled kT/C term near 0.25 mV at ff 85 C, so noise keeps 10% margin to 0.54 mV
+* fourteen 50 fF units, top plate on x so the metal3 plate's substrate load sits on the driven node;
+* 1.7 pF with Ca keeps the sampled kT/C term near 0.23 mV at ff 85 C, so noise keeps 10% margin to 0.54 mV
 XCS1 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS3 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -36,10 +36,13 @@ XCS8 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS9 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS10 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS11 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS12 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS13 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCS14 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ATTENUATION CAPACITOR
-* fourteen units with the stage1 gate and wiring set alpha to 0.38 to 0.40 on the schematic, so x stays
-* above 0.08 V over a full ramp and extracted wiring on x only moves alpha further inside 0.35 to 0.40
+* twenty units: alpha is 0.364 to 0.387 at V_QP over the corners and crossings, and about 0.39 for a full
+* 1 V step once the stage's input capacitance falls, so x stays above 0.08 V (0.098 V at sf 85 C)
 XCA1 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCA2 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCA3 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -54,5 +57,11 @@ XCA11 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCA12 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCA13 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCA14 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA15 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA16 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA17 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA18 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA19 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCA20 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends

@@ -123,15 +123,24 @@ cut-off there, as they were in the input gate. The gate is now a low-threshold p
 23.3 kOhm at ss, too close to the 25 kOhm budget, and a 2/4 pair gained little for twice the
 pfet's charge.
 
-Attenuation and noise margin
-----------------------------
+Attenuation, noise margin and the hold-node floor
+-------------------------------------------------
 
 With six Cs units and eight Ca units alpha read 0.333 to 0.357 over the five corners, and extraction
-only lowers it. Seven Cs units with eight Ca units gave 0.368 (sf) to 0.394 (fs), but the noise
-bench then read 0.530 mV at ff 85 C (0.318 mV sampled, 0.424 mV compare phase), which leaves no room
-for the extracted wiring on x under the 0.54 mV we hold the drawn core to. The sampled term falls as
-the square root of the capacitance on x, so both capacitors grew with alpha kept: Cs is now eleven
-units and Ca fourteen (1.25 pF in all). On the schematic alpha reads 0.379 (sf) to 0.396 (fs) and
-noise 0.489 mV at ff 85 C (0.249 mV sampled, 0.420 mV compare phase). The 25 units fill a 5 by 5
-common-centroid array with one Cs unit at the centre. Auto-zero settling rose from 74 to 109 ns at
-fs, and decision time fell from 51 to 42 ns at ss.
+only lowers it. Seven Cs units gave 0.368 (sf) to 0.394 (fs), but the noise bench then read
+0.530 mV at ff 85 C (0.318 mV sampled, 0.424 mV compare phase), with no room for the extracted
+wiring on x under the 0.54 mV we hold the drawn core to. The sampled term falls as the square root
+of the capacitance on x, so both capacitors had to grow with alpha kept.
+
+Two more limits then showed. The hold bench read x at 0.076 V at sf (vin 1.30 V, ramp at 0.30 V),
+under the 0.08 V floor, because x fell 0.41 V for the 1 V step where alpha at V_QP promised 0.37 V.
+The stage's input capacitance falls once x leaves the quiescent point, and alpha for the whole step
+is about 0.41. The crossings also put alpha at 0.408 at fs 1.62 V 85 C, over the 0.40 ceiling, and
+at 0.360 at sf -20 C. So the capacitor ratio must hold alpha inside 0.35 to 0.40 at V_QP while the
+large-signal alpha stays under about 0.40, and the transistors' share of x decides how far apart
+the two are. Eleven Cs with fourteen Ca units failed both (0.405 at fs 85 C, a floor of 0.079 V).
+
+Cs is now fourteen units and Ca twenty (1.7 pF in all). On the schematic alpha reads 0.364 (sf
+-20 C) to 0.387 (fs 85 C), the floor is 0.098 V at sf, and noise is 0.482 mV at ff 85 C (0.227 mV
+sampled, 0.425 mV compare phase). The 34 units fill a 5 by 7 common-centroid array with a dummy
+unit at the centre, so both capacitors share one centroid.
