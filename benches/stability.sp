@@ -25,11 +25,9 @@ XSAMPLE vs ramp x bp smp cmp az az_b vdd 0 legramp_sample
 XSTAGE1 x xfb y az az_b vbn vbp vdd 0 legramp_stage1
 XBIAS ibias vbn vbp vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain
-XSAMPLE_WIRES x bp az_b 0 legramp_sample_wires
-XSTAGE1_WIRES x y vbn vbp 0 legramp_stage1_wires
 XTESTMUX_WIRES vs 0 legramp_testmux_wires
 XBIAS_WIRES vbn vbp 0 legramp_bias_wires
-XGAIN_WIRES n1 out 0 legramp_gain_wires
+XGAIN_WIRES y n1 out 0 legramp_gain_wires
 
 * PROBE
 * Voltage and current injection at the break, combined as the general feedback theorem gives,

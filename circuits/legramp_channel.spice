@@ -8,6 +8,6 @@ XGAIN y cmp ramp_en n1 out vdd vss legramp_gain
 * WIRE LOADS
 XTESTMUX_WIRES vs vss legramp_testmux_wires
 XBIAS_WIRES vbn vbp vss legramp_bias_wires
-XGAIN_WIRES n1 out vss legramp_gain_wires
+XGAIN_WIRES y n1 out vss legramp_gain_wires
 
 .ends
