@@ -13,7 +13,325 @@ proc device {name x y params} {
 }
 
 # SAMPLING NETWORK
+# The kit's draw procedures reset the box and draw at the origin, so devices are queued here and
+# drawn last, each at the origin of a cleared area and then moved into place (vertically first, so
+# that a device never lands on another one on its way).
+proc sample_device {name x y params} {
+    global sample_queue
+    lappend sample_queue [list $name $x $y $params]
+}
+
+proc sample_shift {x1 y1 x2 y2 dx dy} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    select area
+    if {$dy != 0} {
+        move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]um
+    }
+    if {$dx != 0} {
+        move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]um
+    }
+    select clear
+}
+
+proc sample_draw_queue {} {
+    global sample_queue
+    set away 1000
+    sample_shift -20 -20 200 100 $away 0
+    foreach entry $sample_queue {
+        lassign $entry name x y params
+        device $name 0 0 $params
+        sample_shift -9 -9 9 9 [expr {$x + $away}] $y
+    }
+    sample_shift [expr {$away - 20}] -20 [expr {$away + 200}] 100 [expr {-$away}] 0
+    set sample_queue {}
+
+    # each draw leaves its own outline as the cell's fixed bounding box
+    property FIXED_BBOX {}
+}
+
+proc sample_paint {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc sample_square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    sample_paint $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via stack between metal levels, with pads that meet every enclosure rule
+proc sample_stack {x y from to} {
+    set pads {0 0 0.32 0.40 0.40 0.40}
+    set cuts {0 0 {via1 0.26} {via2 0.28} {via3 0.32}}
+    for {set level $from} {$level <= $to} {incr level} {
+        sample_square m$level $x $y [lindex $pads [expr {$level + 1}]]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        lassign [lindex $cuts [expr {$level + 1}]] cut size
+        sample_square $cut $x $y $size
+    }
+}
+
+proc sample_port {name layer x1 y1 x2 y2} {
+    sample_paint $layer $x1 $y1 $x2 $y2
+    label $name center $layer
+    port make
+}
+
+# transistor with its guard ring, gate contact on one side only (up or down);
+# returns the source/drain strip span in y, the gate pad span and the strip's inner x
+proc sample_mos {name x y w l gate} {
+    set n [string match *nfet* $name]
+    if {$gate eq "up"} {
+        sample_device $name $x $y [list w $w l $l topc 1 botc 0]
+    } else {
+        sample_device $name $x $y [list w $w l $l topc 0 botc 1]
+    }
+    set h [expr {$w / 2.0}]
+    if {$gate eq "up"} {
+        set shift [expr {$n ? -0.155 : -0.18}]
+        set pad [list [expr {$y + $h + ($n ? 0.005 : 0.025)}] [expr {$y + $h + ($n ? 0.235 : 0.255)}]]
+    } else {
+        set shift [expr {$n ? 0.155 : 0.18}]
+        set pad [list [expr {$y - $h - ($n ? 0.235 : 0.255)}] [expr {$y - $h - ($n ? 0.005 : 0.025)}]]
+    }
+    return [dict create sd [list [expr {$y - $h + $shift}] [expr {$y + $h + $shift}]] \
+        pad $pad inner [expr {$l / 2.0 + 0.03}] outer [expr {$l / 2.0 + 0.26}]]
+}
+
+# source/drain ear to one side (side -1 or 1), via stack up to level top at x +- 0.6
+proc sample_ear {x device side top} {
+    set mid [expr {([lindex [dict get $device sd] 0] + [lindex [dict get $device sd] 1]) / 2.0}]
+    set inner [expr {$x + $side * [dict get $device inner]}]
+    set tip [expr {$x + $side * 0.765}]
+    sample_paint m1 [expr {min($inner, $tip)}] [expr {$mid - 0.16}] [expr {max($inner, $tip)}] [expr {$mid + 0.16}]
+    sample_stack [expr {$x + $side * 0.6}] $mid 1 $top
+    return $mid
+}
+
+# source strip to a rail edge at y
+proc sample_strap {x device side y} {
+    set a [expr {$x + $side * [dict get $device inner]}]
+    set b [expr {$x + $side * [dict get $device outer]}]
+    lassign [dict get $device sd] lo hi
+    if {$y < $lo} {
+        sample_paint m1 [expr {min($a, $b)}] [expr {$y - 0.1}] [expr {max($a, $b)}] $lo
+    } else {
+        sample_paint m1 [expr {min($a, $b)}] $hi [expr {max($a, $b)}] [expr {$y + 0.1}]
+    }
+}
+
+# guard-ring contacts under a rail strip
+proc sample_tap {x y1 y2} {
+    sample_paint viali [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+}
+
+# phase inverter in the device row; the drain side is 1 (right) or -1 (left)
+proc sample_inverter {x side} {
+    set n [sample_mos sky130_fd_pr__nfet_01v8 $x 1.61 0.42 0.15 up]
+    set p [sample_mos sky130_fd_pr__pfet_01v8 $x 8.155 0.84 0.15 down]
+    sample_tap $x 0.685 0.855
+    sample_tap $x 9.145 9.315
+    sample_strap $x $n [expr {-$side}] 1.0
+    sample_strap $x $p [expr {-$side}] 9.0
+    set low [sample_ear $x $n $side 2]
+    set high [sample_ear $x $p $side 2]
+    sample_paint m2 [expr {$x + $side * 0.6 - 0.2}] [expr {$low - 0.2}] [expr {$x + $side * 0.6 + 0.2}] [expr {$high + 0.2}]
+    sample_paint m1 [expr {$x - 0.145}] [lindex [dict get $n pad] 0] [expr {$x + 0.145}] [lindex [dict get $p pad] 1]
+}
+
+# transmission gate; outer terminal on the left strips, bp on the right, both on metal3
+proc sample_gate {x w} {
+    set n [sample_mos sky130_fd_pr__nfet_01v8_lvt $x [expr {$w / 2.0 + 1.4}] $w 0.15 up]
+    set p [sample_mos sky130_fd_pr__pfet_01v8_lvt $x [expr {8.575 - $w / 2.0}] $w 0.35 down]
+    sample_tap $x 0.685 0.855
+    sample_tap $x 9.145 9.315
+    set low [sample_ear $x $n -1 3]
+    set high [sample_ear $x $p -1 3]
+    sample_paint m3 [expr {$x - 0.77}] 0 [expr {$x - 0.43}] [expr {$high + 0.2}]
+    sample_ear $x $n 1 3
+    sample_ear $x $p 1 3
+    sample_paint m3 [expr {$x + 0.43}] [expr {$low - 0.2}] [expr {$x + 0.77}] 11.2
+    # p gate pad grown downward to take the complement phase on metal2
+    set top [lindex [dict get $p pad] 1]
+    sample_paint m1 [expr {$x - 0.16}] [expr {$top - 0.32}] [expr {$x + 0.16}] $top
+    sample_square via1 $x [expr {$top - 0.16}] 0.26
+    return [list [dict get $n pad] $top]
+}
+
+proc sample_layout {} {
+    global sample_queue
+    set sample_queue {}
+    set pitch_x 8.06
+    set pitch_y 6.6
+    set left 17.0
+    set trunk 15.5
+    set cx0 [expr {$left + 3.43}]
+    set cy0 2.7
+    set cx5 [expr {$cx0 + 5 * $pitch_x}]
+    set cx6 [expr {$cx0 + 6 * $pitch_x}]
+    set plate_edge [expr {$cx6 + 3.43}]
+    set column [expr {$plate_edge + 2.6}]
+    set width [expr {$column + 1.5}]
+
+    # RAILS
+    sample_paint m1 0 0 $width 1
+    sample_paint m1 0 9 $width 10
+
+    # DEVICE ROW
+    # smp inverter, input gate, ramp gate, cmp inverter; both gates built the same way
+    sample_paint nwell 0.845 5.655 15.655 9.495
+    sample_inverter 2.0 1
+    lassign [sample_gate 6.0 1] input_pad input_top
+    lassign [sample_gate 10.5 2] ramp_pad ramp_top
+    sample_inverter 14.5 -1
+
+    # smp in, smp to the input gate n pad, smp_b to its p pad
+    sample_port smp m1 0 4.5 2.0 4.8
+    sample_paint m1 1.855 [lindex $input_pad 0] 6.145 [lindex $input_pad 1]
+    sample_paint m2 2.4 [expr {$input_top - 0.32}] 6.2 $input_top
+
+    # cmp in from the bottom edge, cmp to the ramp gate n pad, cmp_b to its p pad
+    sample_paint m1 14.355 4.44 15.265 4.76
+    sample_stack 15.1 4.6 1 3
+    sample_port cmp m3 14.93 0 15.27 4.8
+    sample_paint m1 10.355 [lindex $ramp_pad 0] 14.645 [lindex $ramp_pad 1]
+    sample_paint m2 10.3 [expr {$ramp_top - 0.32}] 14.1 $ramp_top
+
+    # vs, ramp and bp
+    sample_port vs m3 5.23 0 5.57 0.5
+    sample_port ramp m3 9.73 0 10.07 0.5
+    sample_paint m3 6.43 10.8 [expr {$trunk + 0.2}] 11.2
+    sample_port bp m3 [expr {$trunk - 0.2}] 10.3 [expr {$trunk + 0.2}] 31.8
+
+    # CAPACITOR ARRAY
+    # 7 x 5 units; the inner 5 x 3 is a checkerboard of Cs (odd) and Ca (even) about the Cs centre unit,
+    # the outer ring is dummies with both plates on vss
+    for {set r 0} {$r < 5} {incr r} {
+        for {set c 0} {$c < 7} {incr c} {
+            set cx [expr {$cx0 + $c * $pitch_x}]
+            set cy [expr {$cy0 + $r * $pitch_y}]
+            sample_device sky130_fd_pr__cap_mim_m3_1 $cx $cy {w 5 l 5}
+            set dummy [expr {$r == 0 || $r == 4 || $c == 0 || $c == 6}]
+            if {$dummy} {
+                sample_paint m4 [expr {$cx + 1.575}] [expr {$cy - 1.0}] [expr {$cx + 2.93}] [expr {$cy + 1.0}]
+                if {$r > 0 && $r < 4} {
+                    sample_stack [expr {$cx + 2.24}] [expr {$cy - 1.2}] 2 3
+                }
+            } else {
+                if {($c + $r) % 2} {
+                    sample_stack [expr {$cx + 2.24}] [expr {$cy + 1.2}] 2 3
+                } else {
+                    sample_stack [expr {$cx + 2.24}] [expr {$cy - 1.2}] 2 3
+                }
+                sample_paint m4 [expr {$cx - 0.93}] [expr {$cy + 2.305}] [expr {$cx - 0.53}] [expr {$cy + 3.5}]
+            }
+        }
+    }
+
+    # dummy ring bottom plates joined on metal3; each joint is as wide as the plates, because a notch
+    # near a MIM edge breaks capm.11
+    for {set c 0} {$c < 6} {incr c} {
+        set x1 [expr {$cx0 + $c * $pitch_x + 3.43}]
+        set x2 [expr {$x1 + $pitch_x - 6.86}]
+        sample_paint m3 $x1 0 $x2 5.4
+        sample_paint m3 $x1 [expr {$cy0 + 4 * $pitch_y - 2.7}] $x2 [expr {$cy0 + 4 * $pitch_y + 2.7}]
+    }
+    for {set r 0} {$r < 4} {incr r} {
+        set y1 [expr {$cy0 + $r * $pitch_y + 2.7}]
+        foreach cx [list $cx0 $cx6] {
+            sample_paint m3 [expr {$cx - 3.43}] $y1 [expr {$cx + 3.43}] [expr {$y1 + 1.2}]
+        }
+    }
+    for {set c 0} {$c < 7} {incr c} {
+        sample_stack [expr {$cx0 + $c * $pitch_x + 2.24}] 0.5 1 3
+    }
+
+    # bottom plate lines under the active rows: bp above the centre, vss below
+    for {set r 1} {$r < 4} {incr r} {
+        set cy [expr {$cy0 + $r * $pitch_y}]
+        sample_paint m2 [expr {$trunk - 0.2}] [expr {$cy + 1.0}] [expr {$cx5 + 2.44}] [expr {$cy + 1.4}]
+        sample_stack $trunk [expr {$cy + 1.2}] 2 3
+        sample_paint m2 [expr {$cx0 + 2.04}] [expr {$cy - 1.4}] [expr {$cx6 + 2.44}] [expr {$cy - 1.0}]
+    }
+
+    # x on metal4: a strip in the gap above each active row, joined by a spine between columns 5 and 6,
+    # then out through the gap under row 1 and down beside the array to the two metal2 stubs;
+    # its metal3 landing stays outside the array, because capm.11 keeps other metal3 1.34 um from a MIM;
+    # a vss patch on metal2 covers the vdd rail where the spine crosses it
+    set spine [expr {$cx5 + 4.03}]
+    set descent [expr {$plate_edge + 0.6}]
+    for {set r 1} {$r < 4} {incr r} {
+        set cy [expr {$cy0 + $r * $pitch_y}]
+        sample_paint m4 [expr {$cx0 + $pitch_x - 0.93}] [expr {$cy + 3.1}] [expr {$spine + 0.2}] [expr {$cy + 3.5}]
+    }
+    sample_paint m4 [expr {$spine - 0.2}] 5.8 [expr {$spine + 0.2}] [expr {$cy0 + 3 * $pitch_y + 3.5}]
+    sample_paint m2 [expr {$spine - 0.6}] [expr {$cy0 + $pitch_y - 1.4}] [expr {$spine + 0.6}] 10.1
+    sample_paint m4 [expr {$spine - 0.2}] 5.8 [expr {$descent + 0.2}] 6.2
+    sample_paint m4 [expr {$descent - 0.2}] 2.4 [expr {$descent + 0.2}] 6.2
+    sample_paint m3 [expr {$descent - 0.2}] 2.4 [expr {$descent + 0.2}] 4.4
+    sample_square via3 $descent 3.4 0.32
+    foreach y {2.6 4.2} {
+        sample_square via2 $descent $y 0.28
+        sample_paint m2 [expr {$descent - 0.2}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+        sample_port x m2 [expr {$width - 0.6}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+    }
+
+    # vss shields beside the x stubs, tied up to the corner plate, and a vss lid and wall over them
+    set lid [expr {$plate_edge + 1.1}]
+    foreach y {1.8 3.4 5.0} {
+        sample_paint m2 [expr {$cx6 + 1.9}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+        sample_stack [expr {$cx6 + 2.24}] $y 2 3
+        sample_stack [expr {$lid + 0.2}] $y 2 3
+        sample_port vss m2 [expr {$width - 0.6}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+    }
+    sample_paint m3 $lid 0 [expr {$width - 0.2}] 5.4
+    sample_paint m3 $lid 0 [expr {$lid + 0.4}] 7.5
+
+    # AZ INVERTER
+    # beside the array, above the x stubs, so az and az_b reach the shared edge without crossing x
+    set n [sample_mos sky130_fd_pr__nfet_01v8 $column 13.525 0.42 0.15 down]
+    set p [sample_mos sky130_fd_pr__pfet_01v8 $column 10.845 0.84 0.15 up]
+    sample_tap $column 9.685 9.855
+    sample_tap $column 14.28 14.45
+    sample_paint m1 [expr {$cx6 + 1.9}] 14.1 [expr {$column + 0.9}] 15.1
+    sample_stack [expr {$cx6 + 2.24}] 14.6 1 3
+    sample_strap $column $n 1 15.0
+    sample_strap $column $p 1 10.0
+    set high [sample_ear $column $n -1 2]
+    sample_ear $column $p -1 2
+    sample_paint m2 [expr {$column - 0.8}] 5.8 [expr {$column - 0.4}] [expr {$high + 0.2}]
+    sample_paint m1 [expr {$column - 0.145}] [lindex [dict get $p pad] 0] [expr {$column + 0.145}] [lindex [dict get $n pad] 1]
+    sample_stack $column 12.3 1 2
+    sample_paint m2 [expr {$column - 0.2}] 6.7 [expr {$column + 0.2}] 12.5
+    sample_paint m2 [expr {$column - 0.2}] 6.7 $width 7.0
+    sample_paint m2 [expr {$column - 0.8}] 5.8 $width 6.1
+    sample_port az m2 [expr {$width - 0.6}] 6.7 $width 7.0
+    sample_port az_b m2 [expr {$width - 0.6}] 5.8 $width 6.1
+
+    # SUPPLY PORTS
+    sample_port vss m1 [expr {$width - 0.6}] 0 $width 1
+    sample_port vdd m1 [expr {$width - 0.6}] 9 $width 10
+
+    # DEVICES
+    sample_draw_queue
+
+    # CHECK
+    select top cell
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    if {$errors != 0} {
+        error "$errors DRC errors in Magic's rules: [drc list why]"
+    }
+}
+
+# a failed draw or a DRC error stops the run before any GDS of the cell is written
 proc draw_sample {} {
+    if {[catch sample_layout message]} {
+        puts stderr "legramp_sample: $message"
+        exit 1
+    }
 }
 
 # FIRST STAGE
