@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VIN ?= 0.80
 
-.PHONY: all logic layout deps convert test clean
+.PHONY: all logic layout deps convert crossings test clean
 
 all: logic layout
 
@@ -22,13 +22,25 @@ deps:
 convert: deps logic
 	signoff sim signoff/legramp.toml convert_full --corner tt --at vin=$(VIN)
 
+# CORNER CROSSINGS
+# Each block's shortest bench at the crossings outside CI. signoff writes its table before it judges,
+# so a failed row still leaves build/signoff/legramp_crossings/spec/table.md; the target then fails.
+crossings: logic
+	@status=0; signoff run crossings/legramp_crossings.toml || status=$$?; \
+	if [ -f build/signoff/legramp_crossings/spec/table.md ]; then cat build/signoff/legramp_crossings/spec/table.md; \
+	else echo "CROSSINGS: no table was written"; status=1; fi; \
+	if [ $$status -ne 0 ]; then echo "CROSSINGS: rows failed (signoff exit $$status), see the table above"; fi; \
+	exit $$status
+
 # TESTS
-# Unit tests and the controller's Icarus bench, then the whole sign-off run and the open list.
-test: deps logic
+# Unit tests, then the whole sign-off run of every configuration in signoff/ and the open list.
+# Every configuration runs even when one fails; the target fails if any did.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: deps logic layout
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/legramp.toml
-	@echo "OPEN ITEMS (signoff/pending)"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "OPEN ITEMS (signoff/pending)"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
