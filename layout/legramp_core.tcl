@@ -159,18 +159,56 @@ proc sample_gate {x w} {
     return [list [dict get $n pad] $top]
 }
 
+# capacitor map, top row first: s is a Cs unit (x to bp), a a Ca unit (x to vss), d the centre dummy
+set sample_map {
+    {a s a s a a s}
+    {s a s a a s a}
+    {a a s d s a a}
+    {a s a a s a s}
+    {s a a s a s a}
+}
+
+# both capacitors must share the array's centroid, so the map must be point-symmetric about the dummy
+proc sample_check_map {map} {
+    set rows [llength $map]
+    set columns [llength [lindex $map 0]]
+    set count [dict create s 0 a 0 d 0]
+    for {set r 0} {$r < $rows} {incr r} {
+        if {[llength [lindex $map $r]] != $columns} {
+            error "capacitor map row $r has [llength [lindex $map $r]] units, not $columns"
+        }
+        for {set c 0} {$c < $columns} {incr c} {
+            set kind [lindex $map $r $c]
+            if {![dict exists $count $kind]} {
+                error "capacitor map unit ($r, $c) is '$kind', not s, a or d"
+            }
+            if {$kind ne [lindex $map [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]} {
+                error "capacitor map unit ($r, $c) has no point-symmetric partner"
+            }
+            dict incr count $kind
+        }
+    }
+    if {[dict get $count s] != 14 || [dict get $count a] != 20 || [dict get $count d] != 1} {
+        error "capacitor map holds [dict get $count s] Cs, [dict get $count a] Ca and [dict get $count d] dummies"
+    }
+}
+
 proc sample_layout {} {
-    global sample_queue
+    global sample_queue sample_map
     set sample_queue {}
+    sample_check_map $sample_map
+    set rows [expr {[llength $sample_map] + 2}]
+    set columns [expr {[llength [lindex $sample_map 0]] + 2}]
     set pitch_x 8.06
     set pitch_y 6.6
     set left 17.0
     set trunk 15.5
     set cx0 [expr {$left + 3.43}]
     set cy0 2.7
-    set cx5 [expr {$cx0 + 5 * $pitch_x}]
-    set cx6 [expr {$cx0 + 6 * $pitch_x}]
-    set plate_edge [expr {$cx6 + 3.43}]
+    set cx_last [expr {$cx0 + ($columns - 2) * $pitch_x}]
+    set cx_ring [expr {$cx0 + ($columns - 1) * $pitch_x}]
+    set cy_ring [expr {$cy0 + ($rows - 1) * $pitch_y}]
+    set plate_edge [expr {$cx_ring + 3.43}]
     set column [expr {$plate_edge + 2.6}]
     set width [expr {$column + 1.5}]
 
@@ -202,70 +240,73 @@ proc sample_layout {} {
     sample_port vs m3 5.23 0 5.57 0.5
     sample_port ramp m3 9.73 0 10.07 0.5
     sample_paint m3 6.43 10.8 [expr {$trunk + 0.2}] 11.2
-    sample_port bp m3 [expr {$trunk - 0.2}] 10.3 [expr {$trunk + 0.2}] 31.8
+    sample_port bp m3 [expr {$trunk - 0.2}] 10.3 [expr {$trunk + 0.2}] [expr {$cy_ring + 2.7}]
 
     # CAPACITOR ARRAY
-    # 7 x 5 units; the inner 5 x 3 is a checkerboard of Cs (odd) and Ca (even) about the Cs centre unit,
-    # the outer ring is dummies with both plates on vss
-    for {set r 0} {$r < 5} {incr r} {
-        for {set c 0} {$c < 7} {incr c} {
+    # the map inside a ring of dummies; a Cs plate lands on the bp line above the unit's centre, every
+    # other plate in an active row on the vss line below it, and a dummy's top plate is tied to its own
+    # bottom plate
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
             set cx [expr {$cx0 + $c * $pitch_x}]
             set cy [expr {$cy0 + $r * $pitch_y}]
             sample_device sky130_fd_pr__cap_mim_m3_1 $cx $cy {w 5 l 5}
-            set dummy [expr {$r == 0 || $r == 4 || $c == 0 || $c == 6}]
-            if {$dummy} {
-                sample_paint m4 [expr {$cx + 1.575}] [expr {$cy - 1.0}] [expr {$cx + 2.93}] [expr {$cy + 1.0}]
-                if {$r > 0 && $r < 4} {
-                    sample_stack [expr {$cx + 2.24}] [expr {$cy - 1.2}] 2 3
-                }
+            set active_row [expr {$r > 0 && $r < $rows - 1}]
+            if {$active_row && $c > 0 && $c < $columns - 1} {
+                set kind [lindex $sample_map [expr {$rows - 2 - $r}] [expr {$c - 1}]]
             } else {
-                if {($c + $r) % 2} {
-                    sample_stack [expr {$cx + 2.24}] [expr {$cy + 1.2}] 2 3
-                } else {
-                    sample_stack [expr {$cx + 2.24}] [expr {$cy - 1.2}] 2 3
-                }
+                set kind ring
+            }
+            if {$kind eq "s"} {
+                sample_stack [expr {$cx + 2.24}] [expr {$cy + 1.2}] 2 3
+            } elseif {$active_row} {
+                sample_stack [expr {$cx + 2.24}] [expr {$cy - 1.2}] 2 3
+            }
+            if {$kind in {s a}} {
                 sample_paint m4 [expr {$cx - 0.93}] [expr {$cy + 2.305}] [expr {$cx - 0.53}] [expr {$cy + 3.5}]
+            } else {
+                sample_paint m4 [expr {$cx + 1.575}] [expr {$cy - 1.0}] [expr {$cx + 2.93}] [expr {$cy + 1.0}]
             }
         }
     }
 
     # dummy ring bottom plates joined on metal3; each joint is as wide as the plates, because a notch
     # near a MIM edge breaks capm.11
-    for {set c 0} {$c < 6} {incr c} {
+    for {set c 0} {$c < $columns - 1} {incr c} {
         set x1 [expr {$cx0 + $c * $pitch_x + 3.43}]
         set x2 [expr {$x1 + $pitch_x - 6.86}]
         sample_paint m3 $x1 0 $x2 5.4
-        sample_paint m3 $x1 [expr {$cy0 + 4 * $pitch_y - 2.7}] $x2 [expr {$cy0 + 4 * $pitch_y + 2.7}]
+        sample_paint m3 $x1 [expr {$cy_ring - 2.7}] $x2 [expr {$cy_ring + 2.7}]
     }
-    for {set r 0} {$r < 4} {incr r} {
+    for {set r 0} {$r < $rows - 1} {incr r} {
         set y1 [expr {$cy0 + $r * $pitch_y + 2.7}]
-        foreach cx [list $cx0 $cx6] {
+        foreach cx [list $cx0 $cx_ring] {
             sample_paint m3 [expr {$cx - 3.43}] $y1 [expr {$cx + 3.43}] [expr {$y1 + 1.2}]
         }
     }
-    for {set c 0} {$c < 7} {incr c} {
+    for {set c 0} {$c < $columns} {incr c} {
         sample_stack [expr {$cx0 + $c * $pitch_x + 2.24}] 0.5 1 3
     }
 
     # bottom plate lines under the active rows: bp above the centre, vss below
-    for {set r 1} {$r < 4} {incr r} {
+    for {set r 1} {$r < $rows - 1} {incr r} {
         set cy [expr {$cy0 + $r * $pitch_y}]
-        sample_paint m2 [expr {$trunk - 0.2}] [expr {$cy + 1.0}] [expr {$cx5 + 2.44}] [expr {$cy + 1.4}]
+        sample_paint m2 [expr {$trunk - 0.2}] [expr {$cy + 1.0}] [expr {$cx_last + 2.44}] [expr {$cy + 1.4}]
         sample_stack $trunk [expr {$cy + 1.2}] 2 3
-        sample_paint m2 [expr {$cx0 + 2.04}] [expr {$cy - 1.4}] [expr {$cx6 + 2.44}] [expr {$cy - 1.0}]
+        sample_paint m2 [expr {$cx0 + 2.04}] [expr {$cy - 1.4}] [expr {$cx_ring + 2.44}] [expr {$cy - 1.0}]
     }
 
-    # x on metal4: a strip in the gap above each active row, joined by a spine between columns 5 and 6,
-    # then out through the gap under row 1 and down beside the array to the two metal2 stubs;
-    # its metal3 landing stays outside the array, because capm.11 keeps other metal3 1.34 um from a MIM;
-    # a vss patch on metal2 covers the vdd rail where the spine crosses it
-    set spine [expr {$cx5 + 4.03}]
+    # x on metal4: a strip in the gap above each active row, joined by a spine beside the last inner
+    # column, then out through the gap under the first active row and down beside the array to the two
+    # metal2 stubs; its metal3 landing stays outside the array, because capm.11 keeps other metal3
+    # 1.34 um from a MIM; a vss patch on metal2 covers the vdd rail where the spine crosses it
+    set spine [expr {$cx_last + 4.03}]
     set descent [expr {$plate_edge + 0.6}]
-    for {set r 1} {$r < 4} {incr r} {
+    for {set r 1} {$r < $rows - 1} {incr r} {
         set cy [expr {$cy0 + $r * $pitch_y}]
         sample_paint m4 [expr {$cx0 + $pitch_x - 0.93}] [expr {$cy + 3.1}] [expr {$spine + 0.2}] [expr {$cy + 3.5}]
     }
-    sample_paint m4 [expr {$spine - 0.2}] 5.8 [expr {$spine + 0.2}] [expr {$cy0 + 3 * $pitch_y + 3.5}]
+    sample_paint m4 [expr {$spine - 0.2}] 5.8 [expr {$spine + 0.2}] [expr {$cy_ring - $pitch_y + 3.5}]
     sample_paint m2 [expr {$spine - 0.6}] [expr {$cy0 + $pitch_y - 1.4}] [expr {$spine + 0.6}] 10.1
     sample_paint m4 [expr {$spine - 0.2}] 5.8 [expr {$descent + 0.2}] 6.2
     sample_paint m4 [expr {$descent - 0.2}] 2.4 [expr {$descent + 0.2}] 6.2
@@ -280,8 +321,8 @@ proc sample_layout {} {
     # vss shields beside the x stubs, tied up to the corner plate, and a vss lid and wall over them
     set lid [expr {$plate_edge + 1.1}]
     foreach y {1.8 3.4 5.0} {
-        sample_paint m2 [expr {$cx6 + 1.9}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
-        sample_stack [expr {$cx6 + 2.24}] $y 2 3
+        sample_paint m2 [expr {$cx_ring + 1.9}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+        sample_stack [expr {$cx_ring + 2.24}] $y 2 3
         sample_stack [expr {$lid + 0.2}] $y 2 3
         sample_port vss m2 [expr {$width - 0.6}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
     }
@@ -294,8 +335,8 @@ proc sample_layout {} {
     set p [sample_mos sky130_fd_pr__pfet_01v8 $column 10.845 0.84 0.15 up]
     sample_tap $column 9.685 9.855
     sample_tap $column 14.28 14.45
-    sample_paint m1 [expr {$cx6 + 1.9}] 14.1 [expr {$column + 0.9}] 15.1
-    sample_stack [expr {$cx6 + 2.24}] 14.6 1 3
+    sample_paint m1 [expr {$cx_ring + 1.9}] 14.1 [expr {$column + 0.9}] 15.1
+    sample_stack [expr {$cx_ring + 2.24}] 14.6 1 3
     sample_strap $column $n 1 15.0
     sample_strap $column $p 1 10.0
     set high [sample_ear $column $n -1 2]
