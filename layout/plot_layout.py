@@ -33,6 +33,7 @@ def main():
         raise SystemExit(f"missing layer properties {kit}")
     build = Path("build/layout")
     figures = Path("doc/figures")
+    figures.mkdir(parents=True, exist_ok=True)
     for name in sys.argv[1:]:
         gds = build / f"{name}.gds"
         if not gds.exists():
