@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who read only the specification and the
-plan, and later by a second reading of the plan. Each finding below is a failing case they
-showed, how the plan or the design answers it, and the bench or run that covers it. "Run" means
-the bench ran in the sign-off configuration on the current schematic; "open" means the item stands
-in ``signoff/pending``.
+plan, and later by a second reading of the plan (R1 to R8, S1, S2). The first cut of the channel
+was then reviewed on its schematic (R9 to R13). Each finding below is a failing case they showed,
+how the plan or the design answers it, and the bench or run that covers it. "Run" means the bench
+ran in the sign-off configuration, with the drawn core extracted; "open" means the item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -49,8 +50,9 @@ in ``signoff/pending``.
        vin 1.30 V and the ramp at 0.30 V, so the off switch leaks for most of 51.2 us
      - degrades DNL and full-ramp margins
      - alpha 0.35 to 0.40, V_QP 0.48 to 0.63 V, x above 0.08 V
-     - convert_full at vin 1.25 V (run at tt); the hold-node leakage bench for the model is not
-       built yet (open)
+     - convert_full at vin 1.25 V (run at tt); the hold bench holds x over 51.2 us at vin 1.30 V with
+       the ramp at 0.30 V, with the own row hold_floor at every corner (run); the model's leakage
+       term is not built yet (open)
    * - R6
      - series feedback switches leave a middle node that refills through leakage when hot and
        moves the trip point by 0.33 mV
@@ -88,3 +90,44 @@ in ``signoff/pending``.
        above and low for good below, and fails if the run below ends high or the run above ends
        low
      - decision bench at every corner (run)
+   * - R9
+     - the standard-threshold ramp gate sits in the dead zone at ss 1.62 V -20 C (261 kOhm at
+       0.90 V), so codes in the 0.80 to 0.95 V band decide late; no bench input landed there
+     - degrades DNL and conversion margins
+     - low-threshold ramp gate (2/0.15 nfet, 2/0.35 pfet), at most 10.7 kOhm over 0.30 to 1.30 V
+       at every corner and crossing
+     - ramp_gate bench with the own row ramp_gate_resistance at every corner, extracted (run), and
+       on legramp_sample alone in the core configuration (run); conversion_midstep at 0.907422 V
+       (run); crossings (run)
+   * - R10
+     - the window rows cannot see a transition shift of up to 1 LSB, because 0.80 V lies exactly on
+       a ramp level
+     - degrades margin, hides the shift the model must predict
+     - own row conversion_midstep: 0.30 V + (k + 0.5) LSB for k = 12, 155 and 243 must return
+       exactly the ideal code at every corner
+     - conversion_midstep at every corner, extracted (run); the transition shift beside the model
+       agreement is not built yet (open)
+   * - R11
+     - noise had 5% margin on the schematic (0.571 mV at ff 85 C) and scales as 1/alpha, which
+       extraction lowers; alpha was 0.325 at sf -20 C
+     - blocks input noise once extracted
+     - Cs and Ca grown to 14 and 20 units with alpha 0.364 to 0.387 at V_QP over the corners and
+       crossings; the hold-node floor is held by its own row, because alpha for a full 1 V step is
+       larger than at V_QP; noise held at 0.54 mV on the extracted core by its own row
+     - own rows attenuation, hold_floor and input_noise_margin at every corner, extracted (run);
+       first_stage, hold and noise at the crossings (run)
+   * - R12
+     - the power row counts the analog channel only, while the controller clocks 57 flip-flops per
+       column at 20 MHz
+     - degrades the column's real power
+     - per-column capture reduced to what a column must own; logic power from the flow, and a
+       power table in the datasheet
+     - not built yet (open)
+   * - R13
+     - phase lines coupled onto the floating x move the trip point directly, about 0.6 mV for each
+       0.1 fF
+     - blocks residual offset once extracted
+     - x on metal4 over the array and on shielded metal2 stubs between grounded strips; the phase
+       inverters and gates sit away from the array
+     - coupling benches print the extracted coupling from every phase net to x (run);
+       residual_offset on the extracted core (run)
