@@ -150,6 +150,13 @@ proc draw_stage1 {} {
         stage1_rect m2 0 [expr {$y - 0.2}] 4.51 [expr {$y + 0.2}]
         stage1_via1 4.35 $y
     }
+    stage1_rect m2 4.4 3.2 6.6 3.6
+
+    # The x riser passes the open ends of az and az_b, so a grounded wall on metal2 and
+    # metal3 stands between them (it cuts their coupling to x from 0.032 to 0.010 fF).
+    stage1_rect m2 3.75 4.8 4.05 7.3
+    stage1_via2 3.65 5.0
+    stage1_rect m3 3.45 4.7 3.85 7.6
 
     # PORTS
     stage1_port vss m1 0 0 0.5 1.0
