@@ -64,7 +64,7 @@ proc stage1_port {name layer x0 y0 x1 y1} {
     port make
 }
 
-proc draw_stage1 {} {
+proc stage1_draw {} {
     set ring {viagb 100 viagt 100}
 
     # DEVICES
@@ -171,6 +171,25 @@ proc draw_stage1 {} {
     stage1_port vbn m2 11.6 2.4 12.1 2.8
     stage1_port y m2 11.6 4.0 12.1 4.4
     stage1_port vbp m2 10.24 17.6 10.56 18.1
+}
+
+proc draw_stage1 {} {
+    if {[catch stage1_draw problem]} {
+        puts stderr "legramp_stage1: $problem"
+        exit 1
+    }
+
+    # CHECKS
+    # a device left parked or a stray shape moves the outline; Magic's own rules must pass
+    select top cell
+    set outline [lmap value [box values] {format %.3f [magic::i2u $value]}]
+    drc check
+    drc catchup
+    set errors [drc listall count total]
+    if {$outline ne {0.000 0.000 12.100 18.100} || $errors != 0} {
+        puts stderr "legramp_stage1: outline $outline um, $errors DRC errors"
+        exit 1
+    }
 }
 
 # CELLS
