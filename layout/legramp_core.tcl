@@ -4,11 +4,11 @@
 set out build/layout
 file mkdir $out
 
-# DEVICE AT A POINT
-# kit procedure, drawn flat into the edit cell with its centre at (x, y) in um
-proc device {name x y params} {
-    box position ${x}um ${y}um
-    box size 0 0
+# KIT DEVICE
+# The kit's draw procedures paint at the origin whatever the box, and leave the device's outline
+# as the cell's FIXED_BBOX, so each cell moves its devices into place and clears that property.
+proc device {name params} {
+    box values 0 0 0 0
     sky130::${name}_draw [dict merge [sky130::${name}_defaults] $params]
 }
 
@@ -39,7 +39,7 @@ proc sample_draw_queue {} {
     sample_shift -20 -20 200 100 $away 0
     foreach entry $sample_queue {
         lassign $entry name x y params
-        device $name 0 0 $params
+        device $name $params
         sample_shift -9 -9 9 9 [expr {$x + $away}] $y
     }
     sample_shift [expr {$away - 20}] -20 [expr {$away + 200}] 100 [expr {-$away}] 0
@@ -386,8 +386,7 @@ proc stage1_rect {layer x0 y0 x1 y1} {
 # A move erases the selected layers wherever the selection passes through, so the vertical
 # step is taken first, near the empty origin.
 proc stage1_device {name x y params} {
-    box values 0 0 0 0
-    sky130::${name}_draw [dict merge [sky130::${name}_defaults] $params]
+    device $name $params
     box values -8um -8um 8um 8um
     select area
     move n ${y}um
