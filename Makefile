@@ -19,13 +19,13 @@ deps:
 
 # FULL-RAMP CONVERSION
 # One 256-step conversion of VIN at the typical corner, on transistors with the controller in d_cosim.
-convert: deps logic
+convert: deps logic layout
 	signoff sim signoff/legramp.toml convert_full --corner tt --at vin=$(VIN)
 
 # CORNER CROSSINGS
 # Each block's shortest bench at the crossings outside CI. signoff writes its table before it judges,
 # so a failed row still leaves build/signoff/legramp_crossings/spec/table.md; the target then fails.
-crossings: logic
+crossings: logic layout
 	@status=0; signoff run crossings/legramp_crossings.toml || status=$$?; \
 	if [ -f build/signoff/legramp_crossings/spec/table.md ]; then cat build/signoff/legramp_crossings/spec/table.md; \
 	else echo "CROSSINGS: no table was written"; status=1; fi; \

@@ -11,7 +11,10 @@ IBIAS vdd ibias 2u
 
 * COMPARE PHASE
 * az open, cmp and ramp_en high, x held at its quiescent point by an inductor that is open above
-* about 10 Hz, so the gain and alpha read at 1 kHz are open-loop figures
+* about 10 Hz, so the gain read at 1 kHz is the open-loop figure. alpha is read as x over bp at
+* 100 MHz, where the stage's gain is down to about ten: at 1 kHz the extracted x-to-y coupling
+* (0.3 fF) times a gain of thousands adds a Miller capacitance of up to 1.6 pF, which is no part of
+* the capacitive divider that a ramp step sees.
 VINSRC vin_source 0 {vin}
 XCOLUMN vin_source vin 0 legramp_column_source
 VRAMP ramp_source 0 DC {vin} AC 1
@@ -40,8 +43,9 @@ let vqp_v = v(x)
 let supply = v(vdd)
 print vqp_v
 
-ac dec 10 100 1meg
-meas ac alpha find vm(x) at=1k
+ac dec 10 100 1g
+let divider = vm(x)/vm(bp)
+meas ac alpha find divider at=100meg
 let stage_gain = vm(y)/vm(x)
 meas ac gain find stage_gain at=1k
 print alpha gain

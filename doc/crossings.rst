@@ -72,10 +72,10 @@ The configuration is crossings/legramp_crossings.toml and the target is ``make c
 prints signoff's table from build/signoff/legramp_crossings/spec/table.md and fails when a row
 fails.
 
-Run of 2026-12-22
------------------
+First run, 2026-12-22
+---------------------
 
-The run was made on the schematic with estimated wire loads, with this command from the project's
+The first run was made on the schematic with estimated wire loads, with this command from the project's
 root:
 
 .. code-block:: none
@@ -214,8 +214,8 @@ Every block works at every crossing. One row misses:
   smaller hot. The high MIM corner raises Cs and Ca alike but not the stage's gate capacitance, so
   it raises alpha too (ff reads 0.372 with low passives and 0.392 with high). alpha spans 0.360 to
   0.408 over the crossings, nearly the whole 0.35 to 0.40 window. The sampling network and the
-  first stage set it, and neither was changed by this run, so the miss stands open in
-  signoff/pending.
+  first stage set it, and neither was changed by this run, so the miss stood open in
+  signoff/pending until the runs below.
 
 Other figures to note:
 
@@ -228,3 +228,163 @@ Other figures to note:
 - Power at 1.98 V and 85 C is 85.9 uW. The power row holds the typical corner only.
 - The hold-node floor is lowest at the sign-off corner sf 1.62 V 85 C, not at a crossing (0.076 V
   there, below the hold_floor row).
+
+Second run, 2026-12-22
+----------------------
+
+With Cs grown to fourteen units and Ca to twenty (see the design notes), the same command on the
+schematic met all nine rows: alpha 0.364 to 0.387 at 1 kHz, the hold-node floor at least 0.134 V
+(sf_cold), V_QP at least 0.521 V, the ramp gate at most 10.67 kOhm, and the decision at most
+47.6 ns (sf_cold). Its table was read from the terminal and not kept beyond these figures.
+
+Run of 2026-12-23, drawn core extracted
+---------------------------------------
+
+The configuration gives legramp_sample and legramp_stage1 their layout keys, so every bench
+simulates the drawn core extracted (build/layout, written by ``make layout``), with the bias
+generator, gain stages and test mux on their schematic. The first_stage bench now reads alpha as x
+over bp at 100 MHz (see "Attenuation read through the Miller capacitance" in the design notes).
+The command, from the project's root:
+
+.. code-block:: none
+
+   make crossings
+
+It ended ``SIGNOFF PASS``, with all nine rows met. The figures below are read from each bench's
+run.log under build/signoff/legramp_crossings/spec/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_low_supply
+     - fs_hot
+     - sf_cold
+     - ss_passives_low
+     - ff_passives_high
+   * - ramp gate worst on-resistance (kOhm)
+     - at most 25
+     - 4.02
+     - 4.91
+     - 7.62
+     - 10.67
+     - 2.32
+   * - ramp level of the worst (V)
+     -
+     - 1.07
+     - 0.96
+     - 0.99
+     - 0.885
+     - 1.30
+   * - hold-node floor x (V)
+     - at least 0.08
+     - 0.140
+     - 0.190
+     - 0.139
+     - 0.196
+     - 0.178
+   * - hold-node drift over 51 us (mV)
+     -
+     - -0.004
+     - -0.003
+     - 0.195
+     - 0.201
+     - -0.033
+   * - V_QP (V)
+     - 0.48 to 0.63
+     - 0.522
+     - 0.579
+     - 0.525
+     - 0.581
+     - 0.565
+   * - alpha, x over bp at 100 MHz
+     - 0.35 to 0.40
+     - 0.385
+     - 0.392
+     - 0.387
+     - 0.387
+     - 0.389
+   * - first-stage open-loop gain at 1 kHz
+     -
+     - 1006
+     - 808
+     - 4438
+     - 5127
+     - 582
+   * - NAND1 margin M (mV)
+     - 30 to 100
+     - 77.5
+     - 78.2
+     - 60.6
+     - 60.6
+     - 82.8
+   * - auto-zero phase margin (deg)
+     - at least 45
+     - 89.3
+     - 87.2
+     - 91.5
+     - 85.9
+     - 89.5
+   * - bias start-up, worse ramp (us)
+     - at most 5
+     - 0.08
+     - 0
+     - 4.14
+     - 2.50
+     - 0.04
+   * - first stage within 1 mV, 1 us ramp (us)
+     -
+     - 0.11
+     - 0.11
+     - 0.12
+     - 0.20
+     - 0.08
+   * - first stage within 1 mV, 100 us ramp (us)
+     -
+     - 9.56
+     - 9.56
+     - 9.66
+     - 9.66
+     - 9.50
+   * - decision time at 2 mV (ns)
+     - at most 100
+     - 14.8
+     - 14.8
+     - 39.5
+     - 43.9
+     - 24.5
+   * - code at vin 0.80 V (ideal 129)
+     -
+     - 129
+     - 129
+     - 129
+     - 129
+     - 129
+   * - code error (LSB)
+     - at most 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - supply power over one window (uW)
+     -
+     - 41.5
+     - 39.5
+     - 20.5
+     - 19.5
+     - 86.3
+
+Every block works at every crossing and every row is met on the extracted core. Figures to note:
+
+- alpha spans 0.385 to 0.392 over the crossings, inside 0.35 to 0.40 with 0.008 to spare at fs_hot.
+- The first-stage gain is 808 at fs_hot and 582 at ff_passives_high, under the plan's budget of
+  1000, which no row holds.
+- The bias start-up at sf_cold (4.14 us) is the closest to its 5 us limit, from the 100 us ramp.
+- The first stage follows the supply during a slow ramp, so it comes within 1 mV of its final
+  point only as the 100 us ramp ends, 9.5 to 9.7 us after the 90 % point. After the 1 us ramp it
+  is there within 0.20 us.
+- Power at 1.98 V and 85 C is 86.3 uW. The power row holds the typical corner only.
+- The hold-node floor is lowest at the sign-off corner sf 1.62 V 85 C (0.103 V in the sign-off run
+  of the same day), not at a crossing.

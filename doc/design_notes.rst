@@ -144,3 +144,52 @@ Cs is now fourteen units and Ca twenty (1.7 pF in all). On the schematic alpha r
 -20 C) to 0.387 (fs 85 C), the floor is 0.098 V at sf, and noise is 0.482 mV at ff 85 C (0.227 mV
 sampled, 0.425 mV compare phase). The 34 units fill a 5 by 7 common-centroid array with a dummy
 unit at the centre, so both capacitors share one centroid.
+
+Kit device procedures in the layout script
+------------------------------------------
+
+The first layout script called the kit's device procedures (``sky130::sky130_fd_pr__nfet_01v8_draw``
+and the MIM capacitor's) inside the cell and expected the device where the cursor box was. They
+paint at the origin of the edit cell and set a fixed bounding box, so every device landed on the
+first one and the cell kept the first device's box. The script now draws each device once, through
+one ``device`` procedure, into its own cell at the origin, and places that cell where it belongs.
+
+MIM keep-out on the hold node
+-----------------------------
+
+The capacitor rule capm.11 keeps met3 1.34 um from a MIM bottom plate that is not its own, so x
+could not run on met3 between the units. Both capacitors' top plates are strapped on met4 inside
+the array, and x leaves the array on met3 only past the dummy ring, where the grounded ring stands
+between it and the phase lines.
+
+Narrow first-stage fingers
+--------------------------
+
+The first cut of the first stage folded its devices into 3 um fingers to fit the cell's height.
+Extraction then read V_QP 10 mV higher than the schematic at every corner, the narrow-width shift of
+the threshold. With 6 um fingers the extracted quiescent point is within 1 mV of the schematic's
+(0.5805 V at tt).
+
+Feedback switch in two units
+----------------------------
+
+To match the two half dummies device for device, the feedback switch was drawn once as two units of
+the dummies' size. The extracted residual offset's mean rose by 0.1 to 0.2 mV, because the two
+units' drain area on x doubled the junction that injects onto x when az opens. The switch is back
+to the single device, with the half dummies beside it in the same orientation.
+
+Attenuation read through the Miller capacitance
+-----------------------------------------------
+
+On the extracted core the attenuation row failed, 0.22 to 0.33 at the five corners, though the
+capacitors and transistors were those of the schematic. The first_stage bench read alpha as x over
+the ramp at 1 kHz, where the stage's gain is in the thousands, and the extracted 0.3 fF from x to y
+(wires and the feedback switch's overlap) then adds up to 1.6 pF of Miller capacitance to x. A ramp
+step is not seen that way: y is at a rail until the crossing and the stage is past its unity-gain
+frequency within nanoseconds. The bench now reads alpha as x over bp at 100 MHz, where the stage's
+gain is about ten, and it reads 0.393 extracted against 0.397 on the schematic at ss.
+
+The noise bench reads its own alpha, x over the ramp at 100 kHz, to refer the sampled charge and
+the compare-phase noise to the input. At 100 kHz the extracted Miller term still lowers it (0.334 at
+ff 85 C against 0.383 from the first_stage bench), so the noise figure of 0.466 mV is an
+overestimate. It is left so, since it errs on the safe side of both noise rows.

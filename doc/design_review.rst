@@ -6,7 +6,8 @@ plan, and later by a second reading of the plan (R1 to R8, S1, S2). The first cu
 was then reviewed on its schematic (R9 to R13). Each finding below is a failing case they showed,
 how the plan or the design answers it, and the bench or run that covers it. "Run" means the bench
 ran in the sign-off configuration, with the drawn core extracted; "open" means the item stands in
-``signoff/pending``.
+``signoff/pending``. The runs are ``signoff run`` of signoff/legramp.toml and
+signoff/legramp_core.toml and ``make crossings``, all of 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -111,9 +112,10 @@ ran in the sign-off configuration, with the drawn core extracted; "open" means t
      - noise had 5% margin on the schematic (0.571 mV at ff 85 C) and scales as 1/alpha, which
        extraction lowers; alpha was 0.325 at sf -20 C
      - blocks input noise once extracted
-     - Cs and Ca grown to 14 and 20 units with alpha 0.364 to 0.387 at V_QP over the corners and
-       crossings; the hold-node floor is held by its own row, because alpha for a full 1 V step is
-       larger than at V_QP; noise held at 0.54 mV on the extracted core by its own row
+     - Cs and Ca grown to 14 and 20 units; on the extracted core alpha reads 0.383 to 0.393 at the
+       corners and 0.385 to 0.392 at the crossings (x over bp at 100 MHz); the hold-node floor is
+       held by its own row (0.103 V at sf), because alpha for a full 1 V step is larger than at
+       V_QP; noise is 0.466 mV at ff 85 C extracted, under the own row's 0.54 mV
      - own rows attenuation, hold_floor and input_noise_margin at every corner, extracted (run);
        first_stage, hold and noise at the crossings (run)
    * - R12
@@ -129,5 +131,7 @@ ran in the sign-off configuration, with the drawn core extracted; "open" means t
      - blocks residual offset once extracted
      - x on metal4 over the array and on shielded metal2 stubs between grounded strips; the phase
        inverters and gates sit away from the array
-     - coupling benches print the extracted coupling from every phase net to x (run);
-       residual_offset on the extracted core (run)
+     - coupling benches read the extracted coupling from every phase net to x, held by the own
+       rows coupling_sample_x and coupling_stage1_x at 0.1 fF (0.0066 and 0.0096 fF, run);
+       residual_offset on the extracted core (0.468 mV, run); the planted layout fault
+       dummy_gate_open is caught by LVS (run)

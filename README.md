@@ -23,70 +23,115 @@ y input is a ratioed replica of the first stage, so its threshold follows the qu
 
 ## Results
 
-All figures below are from `signoff run signoff/legramp.toml` on the schematic (transistors, with
-estimated wire loads and no layout yet), as run by `.ci/run` in a clean clone on 2026-12-22; the
-report is build/signoff/legramp/spec/table.md.
+All figures below are from `signoff run signoff/legramp.toml` of 2026-12-23 (report in
+build/signoff/legramp/spec/table.md), which `.ci/run` repeats in a clean clone with the same fixed
+seeds. The two cells of the drawn core, legramp_sample and legramp_stage1, are simulated extracted
+from their layout (Magic, with parasitic capacitance); the bias generator, the gain stages, the test
+mux and the phase buffers stay on their schematic, and the routes from the core to them keep an
+estimated wire load. signoff labels a row "met on the schematic" whenever any block of the netlist is
+a schematic, so the table's "source" column says what each row simulated.
 Corners: tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 85 C, fs 1.62 V -20 C, sf 1.62 V 85 C, with the
 kit's high and low resistor and capacitor corners at the extremes.
 
 | row | bench | worst | limit | where | source |
 |---|---|---|---|---|---|
-| full-ramp conversion, vin 0.35 and 1.25 V | convert_full | 0 LSB | 1 LSB | tt | transistors |
-| 16-step window conversion, vin 0.35, 0.80, 1.25 V | convert | 1 LSB | 1 LSB | ss and sf, vin 0.35 V | transistors |
-| window conversion, 10 mismatch seeds, vin 0.35 and 0.80 V | convert | 1 LSB | 1 LSB (own row) | tt and ss | transistors |
-| residual offset, abs mean + 3 sigma, 40 seeds | offset | 0.73 mV | 2.0 mV | ss -20 C | schematic (row asks for extracted) |
-| residual offset sigma (stretch) | offset | 0.074 mV | 0.333 mV | ss 85 C | schematic (row asks for extracted) |
-| decision time at 2 mV | decision | 59.7 ns | 100 ns | ss | schematic (row asks for extracted) |
-| auto-zero settling to 0.5 mV | autozero | 80.4 ns | 400 ns | ss | schematic (row asks for extracted) |
-| input-referred noise at 85 C | noise | 0.571 mV | 0.6 mV | ff | estimate from .noise, schematic |
-| supply power over auto-zero and one window | convert | 48.7 uW | 60 uW | tt vin 0.80 V | transistors |
-| auto-zero loop phase margin | stability | 73.2 deg | 45 deg | fs | transistors |
-| bias start-up, 1 us and 100 us supply ramps | startup | 3.26 us | 5 us | sf | transistors |
-| first-stage quiescent point | first_stage | 0.485 to 0.617 V | 0.48 to 0.63 V (own row) | sf, fs | transistors |
-| NAND1 margin M | first_stage | 58 to 81 mV | 30 to 100 mV (own row) | ss, ff | transistors |
+| full-ramp conversion, vin 0.35 and 1.25 V | convert_full | 0 LSB | 1 LSB | tt | extracted core |
+| 16-step window conversion, vin 0.35, 0.80, 1.25 V | convert | 1 LSB | 1 LSB | ss, vin 0.35 V | extracted core |
+| window conversion, 10 mismatch seeds, vin 0.35 and 0.80 V | convert | 1 LSB | 1 LSB (own row) | tt, vin 0.35 V | extracted core |
+| mid-step conversion, codes 12, 155 and 243 | convert | 0 LSB | 0 LSB (own row) | every corner | extracted core |
+| residual offset, abs mean + 3 sigma, 40 seeds | offset | 0.468 mV | 2.0 mV | ss -20 C | extracted core |
+| residual offset sigma (stretch) | offset | 0.030 mV | 0.333 mV | ss 85 C | extracted core |
+| decision time at 2 mV | decision | 42.9 ns | 100 ns | ss | extracted core |
+| auto-zero settling to 0.5 mV | autozero | 186.8 ns | 400 ns | ss | extracted core |
+| input-referred noise at 85 C | noise | 0.466 mV | 0.6 mV, and 0.54 mV (own row) | ff | .noise estimate, extracted core |
+| supply power over auto-zero and one window | convert | 48.6 uW | 60 uW | tt vin 0.80 V | extracted core |
+| auto-zero loop phase margin | stability | 82.6 deg | 45 deg | fs | extracted core |
+| bias start-up, 1 us and 100 us supply ramps | startup | 3.28 us | 5 us | sf | extracted core |
+| ramp gate worst on-resistance, 0.30 to 1.30 V | ramp_gate | 10.7 kOhm | 25 kOhm (own row) | ss | extracted core |
+| hold-node floor, vin 1.30 V, full ramp | hold | 0.103 V | 0.08 V (own row) | sf | extracted core |
+| first-stage quiescent point | first_stage | 0.487 to 0.620 V | 0.48 to 0.63 V (own row) | sf, fs | extracted core |
+| attenuation alpha | first_stage | 0.383 to 0.393 | 0.35 to 0.40 (own row) | ff, ss | extracted core |
+| NAND1 margin M | first_stage | 60.6 to 82.8 mV | 30 to 100 mV (own row) | ss, ff | extracted core |
+| phase nets to x, sampling network | coupling_sample | 0.0066 fF | 0.1 fF (own row) | layout | extracted |
+| phase nets to x, first stage | coupling_stage1 | 0.0096 fF | 0.1 fF (own row) | layout | extracted |
 
-The power figure is the mean current of the channel, its phase buffers, the decision's logic input
-and the 2 uA bias current, from az rising to cmp falling. The controller runs in d_cosim and draws
-nothing, so its own power is not in the figure.
+The noise splits into 0.245 mV sampled (kT/C on x, referred through alpha) and 0.396 mV in the
+compare phase, at ff 85 C. The power figure is the mean current of the channel, its phase buffers,
+the decision's logic input and the 2 uA bias current, from az rising to cmp falling. The controller
+runs in d_cosim and draws nothing, so its own power is not in the figure.
 
-The first_stage bench also prints the first stage's open-loop gain and alpha. Two budgets of the plan
-are missed, though no row of the specification depends on them directly: the gain is 594 at ff
-(1551 at tt, 5168 at ss) against 1000, and alpha is 0.333 to 0.357 against 0.35 to 0.40. The
-bias generator's vbp is 0.67 V at ff against a 0.55 V target (vdd - vbp = 1.313 V printed by the
-startup bench at ff in the same run). See doc/design_notes.rst.
+The startup bench also shows the first stage, with az high, within 1 mV of its quiescent point 0.08
+to 0.20 us after the supply reaches 90% of a 1 us ramp. During a 100 us ramp it follows the supply
+and arrives 9.5 to 9.7 us after the 90% point, as the ramp ends (doc/crossings.rst).
+
+Two budgets of the plan are missed, though no row of the specification depends on them directly:
+the first-stage gain is 582 at ff (1521 at tt, 5127 at ss) against 1000, and the power is 48.6 uW
+at tt against 20 uW (the limit is 60 uW). See doc/design_notes.rst.
+
+`make crossings` runs each block's shortest bench at five crossings of process, supply, temperature
+and passives outside the sign-off corners, on the same extracted core; its run of 2026-12-23 met all
+nine rows (doc/crossings.rst).
+
+### The drawn core
+
+| cell | size | area | wiring capacitance |
+|---|---|---|---|
+| legramp_sample | 92.44 x 45.00 um | 4159.8 um2 | 264.9 fF |
+| legramp_stage1 | 12.10 x 18.10 um | 219.0 um2 | 33.45 fF |
+
+The two cells abut at x and y into a core of 104.54 x 45.00 um. Fourteen Cs and twenty Ca MIM units
+of 5 x 5 um fill the inner 5 x 7 places of a common-centroid array with a ring of dummy units (9 x
+7 in all); the feedback switch sits between its two half dummies in the same orientation; x leaves
+the array on met3 past the dummy ring and runs between grounded strips. signoff/legramp_core.toml
+holds both cells to zero DRC errors (KLayout and Magic), an LVS match and one row on each cell
+alone: the ramp gate's on-resistance on legramp_sample and the first stage's quiescent point on
+legramp_stage1 (0.487 to 0.620 V extracted). The sizes and wiring capacitances are signoff's own
+figures from that run.
+
+![legramp_sample](doc/figures/legramp_sample.png)
+
+![legramp_stage1](doc/figures/legramp_stage1.png)
+
+The plots are drawn by layout/plot_layout.py from build/layout/*.gds.
 
 Rows not built yet (DNL and the Python model, model agreement, trip-point search, the controller's
-Verilator bench and reset test as sign-off benches, the OpenROAD flow) and the layout, test mode,
-planted faults and corner crossings stand in `signoff/pending`, which CI prints.
+Verilator bench and reset test as sign-off benches, the OpenROAD flow), test mode, the planted
+faults on the model and the logic, and the datasheet stand in `signoff/pending`, which CI prints.
 
 ## Use
 
 The project needs these tools, which the machine image provides: `signoff` (the sign-off command),
-ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, and the sky130A PDK under `PDK_ROOT`.
-Python packages (numpy, scipy, pytest, matplotlib) come from PyPI through `requirements.txt`; all
-are served, so none is replaced.
-
-Two commands do all set-up:
+ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Magic, Netgen and KLayout (signoff's
+DRC, LVS and extraction use them), and the sky130A PDK under `PDK_ROOT`. Python packages (numpy,
+scipy, pytest, matplotlib) come from PyPI through `requirements.txt`; all are served, so none is
+replaced.
 
 ```
+make layout             # Magic draws legramp_sample and legramp_stage1 into build/layout/*.gds
 make convert VIN=0.80   # one full-ramp conversion at typical on transistors; prints code and ideal
-make test               # unit tests, the controller bench, then signoff run and the open list
+make crossings          # each block's shortest bench at the corner crossings, outside CI
+make test               # unit tests, the controller bench, the layout, then signoff run on every configuration and the open list
 ```
 
-`make test` is the test command that CI runs (`.ci/run`). Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off. While items stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+`make test` is the test command that CI runs (`.ci/run`). It runs `signoff run` on
+signoff/legramp_core.toml (DRC, LVS and the two cell rows) and on signoff/legramp.toml (every row on
+the extracted core and the planted faults). Only a last line of `SIGNOFF PASS` from `signoff run` is
+signed off. While items stand in `signoff/pending` the verdict of signoff/legramp.toml is
+`SIGNOFF OPEN`.
 
-CI (`.ci/run` in a clean clone with an empty HOME) took 105 s of wall time on 8 cores, of which
-`signoff run` was 102 s and about 10 min of CPU. On 2 cores expect about four times as long. The
-CI wall time is printed at the end of `.ci/run`.
+On 8 cores `signoff run signoff/legramp.toml` took about 3 min of wall time on 2026-12-23 (spec
+117 s, the planted fault 52 s, extraction of the two cells before them). The CI wall time is printed
+at the end of `.ci/run`. On 2 cores expect about four times as long.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| circuits | one SPICE subcircuit a block, and legramp_core and legramp_channel above them; estimated wire loads in legramp_wires.spice |
+| circuits | one SPICE subcircuit a block, and legramp_core and legramp_channel above them; estimated wire loads of the routes from the core to the undrawn blocks in legramp_wires.spice |
+| layout | legramp_core.tcl, the Magic script that draws the two core cells, and plot_layout.py, which draws their PNGs |
 | logic | legramp_ctrl (SystemVerilog), its d_cosim top with the bench Gray counter, and its Icarus bench |
 | benches | ngspice decks named as the sign-off rows' benches; lib holds the ramp generator, the ramp line and the column source |
 | signoff | the configuration, the locked limits copied byte for byte, and the pending list |
-| doc | design review table and design notes |
-| tests | pytest cases; tests/cases holds inputs the project writes |
+| doc | design review table, design notes, the corner crossings and the layout figures |
+| tests | pytest cases; tests/cases holds inputs the project writes, tests/faults the planted faults |
+| crossings | the configuration of the corner crossings, outside signoff/ so CI does not run it |
