@@ -121,7 +121,8 @@ signed off. While items stand in `signoff/pending` the verdict of signoff/legram
 
 On 8 cores `signoff run signoff/legramp.toml` took about 3 min of wall time on 2026-12-23 (spec
 117 s, the planted fault 52 s, extraction of the two cells before them). The CI wall time is printed
-at the end of `.ci/run`. On 2 cores expect about four times as long.
+at the end of `.ci/run`; in a clean clone with an empty HOME it was 186 s on 2026-12-23. On 2 cores
+expect about four times as long.
 
 ## Layout of the repository
 
