@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VIN ?= 0.80
 
-.PHONY: all logic layout deps convert crossings test clean
+.PHONY: all logic layout deps convert crossings flow test clean
 
 all: logic layout
 
@@ -21,6 +21,11 @@ deps:
 # One 256-step conversion of VIN at the typical corner, on transistors with the controller in d_cosim.
 convert: deps logic layout
 	signoff sim signoff/legramp.toml convert_full --corner tt --at vin=$(VIN)
+
+# LOGIC FLOW
+# The stock OpenROAD flow of legramp_ctrl into build/flow; prints violations, slack and power by corner.
+flow:
+	bash flow/run_flow.sh
 
 # CORNER CROSSINGS
 # Each block's shortest bench at the crossings outside CI. signoff writes its table before it judges,
