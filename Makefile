@@ -23,7 +23,7 @@ convert: deps logic layout
 	signoff sim signoff/legramp.toml convert_full --corner tt --at vin=$(VIN)
 
 # LOGIC FLOW
-# The stock OpenROAD flow of legramp_ctrl into build/flow; prints violations, slack and power by corner.
+# The stock OpenROAD flow of legramp_ctrl into build/flow. It prints violations, slack and power by corner.
 flow:
 	bash flow/run_flow.sh
 
