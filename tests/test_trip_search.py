@@ -101,7 +101,7 @@ def test_missing_file_is_refused(tmp_path):
 
 def test_weak_crossing_is_refused(tmp_path):
     path = tmp_path / "weak.txt"
-    rows = [(0.801, "1111011111"), (0.802, "1011001101"), (0.803, "0001000010")]
+    rows = [(0.801, "1111011101"), (0.802, "1011001100"), (0.803, "0001000010")]
     decision_records.write(path, [(level, decision_records.frame([int(c) for c in bits])) for level, bits in rows])
     with pytest.raises(trip_search.RecordError, match="falls too little"):
         trip_search.search(path, 0.80)
