@@ -54,7 +54,8 @@ Results
 -------
 
 From ``signoff sim signoff/legramp.toml flow`` of 2026-12-23, on two CPUs (NUM_CORES=2), with
-logic/legramp_ctrl.sv as the only source. The flow took 103 s of wall time, and the bench 104 s.
+logic/legramp_ctrl.sv as the only source. The flow took 88 s of wall time (103 s in an earlier run of
+the same files, with the same figures).
 
 .. list-table::
    :header-rows: 1
