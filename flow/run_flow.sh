@@ -24,7 +24,7 @@ else
   start=$(date +%s)
   if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
       LEGRAMP_ROOT="$root" NUM_CORES="${NUM_CORES:-$(nproc)}" finish > "$log" 2>&1; then
-    tail -n 40 "$log"
+    tail -n 40 "$log" >&2
     fail "the stock flow failed, see $log"
   fi
   echo "flow: finished in $(( $(date +%s) - start )) s"
