@@ -27,6 +27,8 @@ Checks
 Every frame and every level is checked before the fit, and the first fault stops the search:
 
 - a line must hold exactly a level and a 27-bit frame, and the file at least one such line;
+- the last line must be the end mark ``end N``, with N the number of records above it, and no
+  record may follow it;
 - a frame must hold only 0 and 1, the header 1010, even parity, the decision mode, a count of 1
   to 16, and zeros in the data bits beyond its count;
 - a level must be a plain decimal number within 0.30 to 1.30 V, above the level before it, and
@@ -38,8 +40,8 @@ trust. The last test needs the fit to beat a level-independent fraction by 15.1 
 1e-4 for one degree of freedom). Ten decisions a level at 8, 5 and 2 ones is refused by it, while
 sixteen at 14, 8 and 2 passes.
 
-A record cut at a line boundary is found only when the cut leaves the crossing unbracketed, because
-the record file carries no count of its lines and no end mark.
+The end mark is there because a read cut at a line boundary leaves well-formed records, and the fit
+alone finds such a cut only when it leaves the crossing unbracketed.
 
 Bench
 -----
@@ -63,7 +65,7 @@ From ``signoff sim signoff/legramp.toml trip_search`` of 2026-12-23 (about 1.5 s
      - 0.0403 LSB (ramp 0.80 V, +3.40 mV set, +3.242 mV found)
      - 0.25 LSB
    * - bad_records_accepted
-     - 0 of 32 cases
+     - 0 of 35 cases
      - 0
 
 The fitted noise of the seven columns lay between 0.411 and 0.546 mV.

@@ -41,6 +41,7 @@ def write(path, rows, comments=()):
             out.write(f"# {comment}\n")
         for level, bits in rows:
             out.write(f"{level:.6f} {bits}\n")
+        out.write(f"end {len(rows)}\n")
 
 
 def main(argv=None):

@@ -68,12 +68,19 @@ def read_records(path):
     texts = []
     frames = []
     seen = {}
+    end_line = None
     for number, line in enumerate(lines, 1):
         text = line.strip()
         if not text or text.startswith("#"):
             continue
         where = f"{path}:{number}"
+        if end_line is not None:
+            raise RecordError(f"{where}: a record follows the end mark of line {end_line}")
         fields = text.split()
+        if fields[0] == "end":
+            check_end(fields, len(levels), where)
+            end_line = number
+            continue
         if len(fields) == 1:
             missing = "frame" if "." in fields[0] else "level"
             raise RecordError(f"{where}: the line has no {missing}")
@@ -95,7 +102,18 @@ def read_records(path):
 
     if not levels:
         raise RecordError(f"{path}: no decision records")
+    if end_line is None:
+        raise RecordError(f"{path}: no end mark after {len(levels)} records, so the read was cut")
     return np.array(levels), frames
+
+
+# A read cut at a line boundary leaves well-formed records, so the tester closes every file with
+# the number of records it wrote.
+def check_end(fields, records, where):
+    if len(fields) != 2 or not fields[1].isdigit():
+        raise RecordError(f"{where}: the end mark must read 'end N'")
+    if int(fields[1]) != records:
+        raise RecordError(f"{where}: the end mark counts {fields[1]} records, the file holds {records}")
 
 
 # PROBIT FIT
