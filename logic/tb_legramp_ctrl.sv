@@ -14,10 +14,14 @@ module tb_legramp_ctrl;
   logic       start = 1'b0;
   logic [8:0] steps = 9'(WindowSteps);
   logic       test_mode = 1'b0;
+  logic       test_decision = 1'b0;
   logic       decision = 1'b0;
+  logic       scan_clk = 1'b0;
+  logic       scan_en = 1'b0;
+  logic       scan_in = 1'b0;
   logic [7:0] gray;
 
-  logic       az, smp, cmp, ramp_en, test, ramp_start, overrange, done;
+  logic       az, smp, cmp, ramp_en, test, ramp_start, overrange, done, scan_out;
   logic [7:0] code;
 
   logic [7:0] start_code = 8'd40;
@@ -54,9 +58,10 @@ module tb_legramp_ctrl;
   always @(posedge clk) begin
     if (rst_n) begin
       #1;
-      if ($isunknown({az, smp, cmp, ramp_en, test, ramp_start, code, overrange, done})) begin
+      if ($isunknown({az, smp, cmp, ramp_en, test, ramp_start, code, overrange, done, scan_out})) begin
         if (unknown_outputs == 0)
-          $display("first unknown output at %0t: %b", $time, {az, smp, cmp, ramp_en, test, ramp_start, code, overrange, done});
+          $display("first unknown output at %0t: %b", $time,
+                   {az, smp, cmp, ramp_en, test, ramp_start, code, overrange, done, scan_out});
         unknown_outputs++;
       end
     end
@@ -148,7 +153,7 @@ module tb_legramp_ctrl;
     gray_unknown = 1'b1;
     repeat (4) @(posedge clk);
     #1;
-    check("outputs low in reset", {az, smp, cmp, ramp_en, test, ramp_start, code, overrange, done} === '0);
+    check("outputs low in reset", {az, smp, cmp, ramp_en, test, ramp_start, code, overrange, done, scan_out} === '0);
     decision = 1'b0;
     gray_unknown = 1'b0;
     start = 1'b1;
@@ -208,16 +213,19 @@ module tb_legramp_ctrl;
     walk_conversion("full ramp overrange", FullSteps);
     check_code("full ramp overrange", 8'd255, 1'b1);
 
-    // test select follows test_mode one edge later
+    // test select follows the synchronised test_mode three edges later while idle
     start = 1'b0;
     @(posedge clk);
     #1;
     test_mode = 1'b1;
+    repeat (2) @(posedge clk);
+    #1;
+    check("test still low two edges after test_mode", test === 1'b0);
     @(posedge clk);
     #1;
     check("test follows test_mode", test === 1'b1);
     test_mode = 1'b0;
-    @(posedge clk);
+    repeat (3) @(posedge clk);
     #1;
     check("test low with test_mode low", test === 1'b0);
 
@@ -229,7 +237,7 @@ module tb_legramp_ctrl;
     check("compare phase running before reset", cmp === 1'b1);
     rst_n = 1'b0;
     #1;
-    check("outputs low at once on reset", {az, smp, cmp, ramp_en, test, ramp_start, code, overrange, done} === '0);
+    check("outputs low at once on reset", {az, smp, cmp, ramp_en, test, ramp_start, code, overrange, done, scan_out} === '0);
     #(ClockPeriod * 2);
     rst_n = 1'b1;
     repeat (3) @(posedge clk);

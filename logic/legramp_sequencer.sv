@@ -1,0 +1,161 @@
+// Phase sequencer, test mode selection and Gray pairing shared by a bank of Legramp columns.
+`timescale 1ns / 1ps
+
+module legramp_sequencer (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic [8:0] steps,          // ramp steps in the window, 1 to 256
+    input  logic       test_mode,      // asynchronous
+    input  logic       test_decision,  // asynchronous
+    input  logic [7:0] gray,
+    output logic       az,
+    output logic       smp,
+    output logic       cmp,
+    output logic       ramp_en,
+    output logic       test,
+    output logic       ramp_start,
+    output logic       done,
+    output logic [7:0] gray_paired,
+    output logic       arm,            // column latches open at this edge
+    output logic       track,          // column synchronisers run through the window
+    output logic       valid,          // decisions past the blanking
+    output logic       finish,         // window end
+    output logic       load_code,
+    output logic       load_decision
+);
+
+  localparam int AutozeroClocks = 16;
+  localparam int ClocksPerStep = 4;
+  localparam int DecisionClocks = 16;
+
+  // Decisions sampled at the first edge after compare start are blanked.
+  // A sample taken at edge C0 + k reaches the latch at edge C0 + k + 2.
+  localparam int FirstValidCount = 3;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    AUTOZERO,
+    ISOLATE,
+    PAUSE,
+    COMPARE,
+    RELEASE
+  } phase_t;
+
+  phase_t      phase;
+  logic [10:0] count;            // clocks in the current phase
+  logic [1:0]  test_sync;
+  logic [1:0]  decision_mode_sync;
+  logic        decision_cycle;   // decision test mode, fixed for the cycle
+  logic [7:0]  gray_delayed;
+  logic [10:0] window_clocks;
+  logic        comparing;
+
+  assign comparing = (phase == COMPARE);
+
+  // WINDOW
+  // The window end waits two clocks beyond the window for the synchroniser, so that a
+  // decision sampled at the last edge of the window is still seen.
+  assign window_clocks = decision_cycle ? 11'(DecisionClocks) : 11'(steps) * 11'(ClocksPerStep);
+  assign finish = comparing && (count == window_clocks + 11'd1);
+  assign valid = comparing && (count >= 11'(FirstValidCount));
+  assign arm = (phase == PAUSE) && !decision_cycle;
+  assign track = comparing && decision_cycle;
+  assign load_code = finish && !decision_cycle;
+  assign load_decision = finish && decision_cycle;
+
+  // MODE PINS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      test_sync          <= '0;
+      decision_mode_sync <= '0;
+    end else begin
+      test_sync          <= {test_sync[0], test_mode};
+      decision_mode_sync <= {decision_mode_sync[0], test_decision};
+    end
+  end
+
+  // GRAY PAIRING
+  // gray is delayed by the same two flops as each column's decision, so that a decision
+  // sample stays paired with the count present at the edge that took it.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gray_delayed <= '0;
+      gray_paired  <= '0;
+    end else if (comparing && !decision_cycle) begin
+      gray_delayed <= gray;
+      gray_paired  <= gray_delayed;
+    end
+  end
+
+  // PHASE SEQUENCER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase          <= IDLE;
+      count          <= '0;
+      az             <= 1'b0;
+      smp            <= 1'b0;
+      cmp            <= 1'b0;
+      ramp_en        <= 1'b0;
+      ramp_start     <= 1'b0;
+      done           <= 1'b0;
+      test           <= 1'b0;
+      decision_cycle <= 1'b0;
+    end else begin
+      count <= count + 11'd1;
+
+      case (phase)
+        IDLE: begin
+          count          <= '0;
+          test           <= test_sync[1];
+          decision_cycle <= test_sync[1] && decision_mode_sync[1];
+          if (start) begin
+            phase <= AUTOZERO;
+            az    <= 1'b1;
+            smp   <= 1'b1;
+            done  <= 1'b0;
+          end
+        end
+
+        AUTOZERO: begin
+          if (count == 11'(AutozeroClocks - 1)) begin
+            phase <= ISOLATE;
+            az    <= 1'b0;
+          end
+        end
+
+        ISOLATE: begin
+          phase <= PAUSE;
+          smp   <= 1'b0;
+        end
+
+        // The ramp is asked for only in a conversion. In decision test mode the bench
+        // holds the ramp line at a DC level.
+        PAUSE: begin
+          phase      <= COMPARE;
+          count      <= '0;
+          cmp        <= 1'b1;
+          ramp_en    <= 1'b1;
+          ramp_start <= !decision_cycle;
+        end
+
+        COMPARE: begin
+          if (finish) begin
+            phase <= RELEASE;
+            done  <= 1'b1;
+          end
+        end
+
+        RELEASE: begin
+          phase      <= IDLE;
+          cmp        <= 1'b0;
+          ramp_en    <= 1'b0;
+          ramp_start <= 1'b0;
+        end
+
+        default: phase <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
