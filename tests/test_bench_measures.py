@@ -222,3 +222,104 @@ def test_startup_fails_when_the_stage_still_moves(tmp_path):
 def test_startup_fails_at_a_wrong_quiescent_point(tmp_path):
     figures = startup(tmp_path, settle1=3e-6, settle2=95e-6, final1=0.1)
     assert "stage1_settle_us" not in figures
+
+
+# TEST MODE
+
+READS = (4200e-9, 16800e-9)
+
+
+def frame_bits(mode, count, data, parity_flip=False, header=(1, 0, 1, 0)):
+    body = [mode] + [(count >> (4 - i)) & 1 for i in range(5)] + data
+    parity = sum(body) % 2 ^ int(parity_flip)
+    return list(header) + body + [parity]
+
+
+def decision_frame(decisions, **changes):
+    return frame_bits(1, len(decisions), [0] * (16 - len(decisions)) + list(decisions), **changes)
+
+
+def code_frame(code, overrange=0, **changes):
+    data = [0] * 7 + [overrange] + [(code >> (7 - i)) & 1 for i in range(8)]
+    return frame_bits(0, 1, data, **changes)
+
+
+def scan_pwl(frames):
+    # each bit moves to the next 130 ns after a rising scan_clk, as the controller's synchroniser does
+    points = [(0.0, 0.0)]
+    for start, bits in zip(READS, frames):
+        level = 1.8 * bits[0]
+        points += [(start - 400e-9, points[-1][1]), (start - 399e-9, level)]
+        for k, bit in enumerate(bits[1:] + [0], start=1):
+            change = start + (k - 1) * 300e-9 + 130e-9
+            points += [(change, points[-1][1]), (change + 1e-9, 1.8 * bit)]
+    return " ".join(f"{time:.4e} {value}" for time, value in points)
+
+
+def run_testmode(tmp_path, frames, port_code=129, vtest=0.80195, done=1.8):
+    bits = {f"bit{i}": 1.8 * ((port_code >> i) & 1) for i in range(8)}
+    circuit = stub("testmode_stub.sp", scan_pwl=scan_pwl(frames), vtest=vtest, test=1.8, done=done,
+                   **bits)
+    return run_control(tmp_path, "testmode", circuit)
+
+
+def test_testmode_reads_both_frames(tmp_path):
+    figures = run_testmode(tmp_path, [decision_frame([1, 0]), code_frame(129)])
+    assert figures["decision_first"] == 1 and figures["decision_second"] == 0
+    assert figures["scan_code"] == 129
+    assert figures["frame_errors"] == 0
+    assert figures["decision_errors"] == 0
+    assert figures["code_error_lsb"] == 0
+    assert figures["port_mismatch"] == 0
+
+
+def test_testmode_counts_swapped_decisions(tmp_path):
+    figures = run_testmode(tmp_path, [decision_frame([0, 1]), code_frame(129)])
+    assert figures["decision_errors"] == 2
+    assert figures["frame_errors"] == 0
+
+
+def test_testmode_code_error_in_both_directions(tmp_path):
+    assert run_testmode(tmp_path, [decision_frame([1, 0]), code_frame(132)],
+                    port_code=132)["code_error_lsb"] == 3
+    assert run_testmode(tmp_path, [decision_frame([1, 0]), code_frame(126)],
+                    port_code=126)["code_error_lsb"] == 3
+
+
+def test_testmode_flags_a_code_port_that_differs(tmp_path):
+    assert run_testmode(tmp_path, [decision_frame([1, 0]), code_frame(129)],
+                    port_code=128)["port_mismatch"] == 1
+
+
+def test_testmode_rejects_bad_parity(tmp_path):
+    figures = run_testmode(tmp_path, [decision_frame([1, 0]), code_frame(129, parity_flip=True)])
+    assert figures["frame_errors"] == 1
+
+
+def test_testmode_rejects_a_garbled_header(tmp_path):
+    figures = run_testmode(tmp_path, [decision_frame([1, 0], header=(1, 1, 1, 0)), code_frame(129)])
+    assert figures["frame_errors"] == 1
+
+
+def test_testmode_rejects_a_wrong_count(tmp_path):
+    figures = run_testmode(tmp_path, [decision_frame([1, 1, 0]), code_frame(129)])
+    assert figures["frame_errors"] == 1
+
+
+def test_testmode_reads_an_overrange_code_as_a_sound_frame(tmp_path):
+    figures = run_testmode(tmp_path, [decision_frame([1, 0]), code_frame(255, overrange=1)],
+                           port_code=255)
+    assert figures["frame_errors"] == 0
+    assert figures["scan_overrange"] == 1
+    assert figures["code_error_lsb"] == 126
+
+
+def test_testmode_fails_on_a_silent_port(tmp_path):
+    figures = run_testmode(tmp_path, [[0] * 27, [0] * 27])
+    assert figures["frame_errors"] == 2
+    assert figures["decision_errors"] >= 1
+
+
+def test_testmode_fails_when_the_code_cycle_never_ends(tmp_path):
+    figures = run_testmode(tmp_path, [decision_frame([1, 0]), code_frame(129)], done=0.0)
+    assert "frame_errors" not in figures
