@@ -1,4 +1,6 @@
 // Self-checking Verilator bench of the Legramp controller against its reference model.
+#include <algorithm>
+#include <array>
 #include <cstdio>
 #include <functional>
 #include <map>
@@ -21,9 +23,9 @@ constexpr int FrameBits = LegrampModel::FrameBits;
 constexpr unsigned Seed = 7321;
 
 // SCAN PORT TIMING
-// The slowest a tester may run the port at the clk of 20 MHz: scan_clk high and low for two
-// clk periods, scan_en three clk periods before the first rise and two after the last, and
-// scan_in changed only at falling edges of scan_clk.
+// The fastest a tester may run the port with the 20 MHz clk: scan_clk high and low for two clk
+// periods, scan_en three clk periods before the first rise and two after the last, and scan_in
+// changed only at falling edges of scan_clk.
 constexpr long ScanMinHigh = 100;
 constexpr long ScanMinLow = 100;
 constexpr long ScanEnableSetup = 150;
@@ -145,15 +147,13 @@ class Bench {
     run_edges(1);
   }
 
-  void finish_cycle() { wait_idle(); }
-
   // SCAN READ
   // Reads bits of the frame as a tester does: scan_out is taken at each rising scan_clk, before
   // the shift, and shift_in is presented at the falling edge before it.
   std::vector<bool> scan_read(int bits, const std::vector<bool>& shift_in, bool minimum_timing,
                               Frame* snapshot = nullptr) {
     std::vector<bool> read;
-    long time = quiet_tick();
+    long time = quiet_tick(pick(1, ClockPeriod));
     bool first_in = shift_in.empty() ? false : shift_in[0];
     at(time, [this, first_in] {
       dut->scan_en = 1;
@@ -212,7 +212,7 @@ class Bench {
 
   // scan_clk pulses with scan_en low, which must shift nothing
   void scan_noise(int pulses) {
-    long time = quiet_tick();
+    long time = quiet_tick(ScanEnableHold + pick(0, ClockPeriod));
     for (int k = 0; k < pulses; k++) {
       at(time, [this] { dut->scan_clk = 1; dut->scan_in = pick(0, 1); });
       time += pick(20, 300);
@@ -362,6 +362,11 @@ bool frame_sound(const Frame& frame) {
   return frame[0] && !frame[1] && frame[2] && !frame[3] && !parity;
 }
 
+void expect_literal(Bench& bench, const char* name, const Frame& frame, const std::string& expected) {
+  if (bits_of(frame) != expected)
+    bench.fail(std::string(name) + ": frame " + bits_of(frame) + ", expected " + expected);
+}
+
 // DIRECTED NORMAL MODE
 void directed_conversions(Bench& bench) {
   bench.set_start_code(40);
@@ -369,51 +374,51 @@ void directed_conversions(Bench& bench) {
   // blanking glitch, capture at step 6, later fall and rise
   bench.cycle(16, {{10, true}, {60, false}, {6 * StepTime + 120, true}, {9 * StepTime + 30, false},
                    {12 * StepTime + 50, true}, {16 * StepTime + 140, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "capture at step 6 with blanking glitch", 46, false);
 
   bench.cycle(16, {});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "overrange in window", 55, true);
 
   // decision high through blanking
   bench.set_start_code(100);
   bench.cycle(16, {{-300, true}, {16 * StepTime + 140, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "decision high through blanking captures step 0", 100, false);
 
   // a pulse seen by the blanked edge only, then by the first valid edge only
   bench.cycle(16, {{40, true}, {60, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "pulse on the blanked edge only", 115, true);
   bench.cycle(16, {{90, true}, {110, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "pulse on the first valid edge", 100, false);
 
   bench.cycle(16, {{3 * StepTime + 190, true}, {16 * StepTime + 140, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "decision 190 ns into step 3", 103, false);
 
   bench.cycle(16, {{4 * StepTime + 10, true}, {16 * StepTime + 140, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "decision 10 ns into step 4", 104, false);
 
   bench.cycle(16, {{15 * StepTime + 190, true}, {16 * StepTime + 140, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "decision late in the last step", 115, false);
 
   // out rising after the last sample is not taken
   bench.cycle(16, {{16 * StepTime + 10, true}, {16 * StepTime + 140, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "decision after the window", 115, true);
 
   // full ramp
   bench.set_start_code(0);
   bench.cycle(256, {{200 * StepTime + 100, true}, {256 * StepTime + 140, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "full ramp capture at step 200", 200, false);
   bench.cycle(256, {});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "full ramp overrange", 255, true);
 
   // back to back with start held high
@@ -422,7 +427,7 @@ void directed_conversions(Bench& bench) {
   bench.run_until(bench.window_end_time() + 1);
   expect_code(bench, "back to back, first code", 12, false);
   bench.cycle(16, {{2 * StepTime + 70, true}, {16 * StepTime + 140, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "back to back, second code", 9, false);
 }
 
@@ -457,7 +462,7 @@ void random_conversions(Bench& bench, int count) {
     bool back_to_back = k + 1 < count && bench.pick(0, 3) == 0;
     bench.cycle(steps, decisions, back_to_back);
     if (!back_to_back)
-      bench.finish_cycle();
+      bench.wait_idle();
   }
   bench.set_random_gray(false);
 }
@@ -478,7 +483,7 @@ void code_test_mode(Bench& bench, int count) {
       bench.run_until(compare + bench.pick(-900, steps * StepTime));
       bench.scan_read(bench.pick(1, FrameBits), {}, false);
     }
-    bench.finish_cycle();
+    bench.wait_idle();
     if (bench.model.load_dropped && !overlapped)
       bench.fail("code test mode: frame load dropped with the port quiet");
     Frame frame = bench.read_frame(k % 2 == 0);
@@ -513,7 +518,7 @@ void decision_cycle(Bench& bench, bool level, bool back_to_back = false) {
   if (back_to_back)
     bench.run_until(bench.window_end_time() + 1);
   else
-    bench.finish_cycle();
+    bench.wait_idle();
   if (bench.model.last_decision != level)
     bench.fail("decision test mode: the model took the wrong level");
 }
@@ -550,10 +555,27 @@ void decision_test_mode(Bench& bench, int records) {
   decision_cycle(bench, true);
   bench.set_mode(true, false);
   bench.cycle(16, {{500, true}, {3400, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   bench.set_mode(true, true);
   decision_cycle(bench, false);
   expect_frame(bench, "record after a code frame", bench.read_frame(false), decision_frame({false}));
+  bench.set_mode(false, false);
+}
+
+// SCAN CONTRACT
+// Two frames spelled out bit by bit, header first, as a tester reads them.
+void contract_frames(Bench& bench) {
+  bench.read_frame(true);
+  bench.set_mode(true, true);
+  decision_cycle(bench, true);
+  decision_cycle(bench, false);
+  expect_literal(bench, "decisions 1 then 0", bench.read_frame(true), "101010001000000000000000101");
+
+  bench.set_mode(true, false);
+  bench.set_start_code(40);
+  bench.cycle(16, {{6 * StepTime + 120, true}, {16 * StepTime + 140, false}});
+  bench.wait_idle();
+  expect_literal(bench, "code 46", bench.read_frame(false), "101000000100000000001011101");
   bench.set_mode(false, false);
 }
 
@@ -563,7 +585,7 @@ void scan_port(Bench& bench, int rounds) {
   for (int k = 0; k < rounds; k++) {
     bench.set_start_code(bench.pick(0, 255));
     bench.cycle(16, {{bench.pick(0, 3400), true}, {3500, false}});
-    bench.finish_cycle();
+    bench.wait_idle();
     bench.scan_noise(bench.pick(0, 4));
 
     // the bits shifted in come back in order on the next read
@@ -581,7 +603,7 @@ void scan_port(Bench& bench, int rounds) {
   // a read over a window end loads nothing
   bench.set_start_code(30);
   bench.cycle(16, {{4 * StepTime + 100, true}, {3500, false}});
-  bench.finish_cycle();
+  bench.wait_idle();
   std::vector<bool> pattern(FrameBits, true);
   bench.read_frame(true, pattern);
   long compare = bench.cycle(16, {{2 * StepTime + 100, true}, {3500, false}});
@@ -589,7 +611,7 @@ void scan_port(Bench& bench, int rounds) {
   bench.scan_read(3, {}, false);
   if (!bench.model.load_dropped)
     bench.fail("code read over a window end: the window end was not covered");
-  bench.finish_cycle();
+  bench.wait_idle();
   expect_code(bench, "code register loads under a read", 32, false);
   Frame left{};
   for (int i = 0; i < FrameBits; i++)
@@ -604,7 +626,7 @@ void scan_port(Bench& bench, int rounds) {
   bench.scan_read(FrameBits, {}, false);
   if (!bench.model.load_dropped)
     bench.fail("read over a window end: the window end was not covered");
-  bench.finish_cycle();
+  bench.wait_idle();
   decision_cycle(bench, false);
   expect_frame(bench, "record after a dropped load", bench.read_frame(true), decision_frame({false}));
   bench.set_mode(false, false);
@@ -619,7 +641,7 @@ void modes_and_reset(Bench& bench, int rounds) {
     long compare = bench.cycle(16, {{bench.pick(0, 3000), true}, {3400, false}});
     bench.run_until(compare - bench.pick(0, 800));
     bench.set_mode(bench.pick(0, 1), bench.pick(0, 1));
-    bench.finish_cycle();
+    bench.wait_idle();
 
     // reset at a random point of a cycle or a read
     compare = bench.cycle(16, {{bench.pick(0, 3000), true}, {3400, false}});
@@ -627,7 +649,7 @@ void modes_and_reset(Bench& bench, int rounds) {
       bench.run_until(compare + bench.pick(-900, 3600));
       bench.reset(bench.pick(1, 120));
     } else {
-      bench.finish_cycle();
+      bench.wait_idle();
       bench.reset_during_read(bench.pick(0, 26), bench.pick(1, 120));
     }
     bench.wait_idle();
@@ -644,6 +666,7 @@ int main(int argc, char** argv) {
 
   bench.reset(100);
   directed_conversions(bench);
+  contract_frames(bench);
   random_conversions(bench, 400);
   code_test_mode(bench, 60);
   decision_test_mode(bench, 40);
