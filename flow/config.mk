@@ -1,12 +1,15 @@
 # LOGIC SOURCES
-# Every file of legramp_ctrl, relative to logic/; add a module file here when the controller gains one.
-LOGIC_SOURCES ?= legramp_ctrl.sv
+# The controller's file list, one path a line from the project's root, shared with the logic bench.
+LOGIC_SOURCES := $(shell cat $(LEGRAMP_ROOT)/logic/legramp_ctrl.f)
+ifeq ($(strip $(LOGIC_SOURCES)),)
+$(error no controller sources in $(LEGRAMP_ROOT)/logic/legramp_ctrl.f)
+endif
 
 export DESIGN_NAME     = legramp_ctrl
 export DESIGN_NICKNAME = legramp_ctrl
 export PLATFORM        = sky130hd
 
-export VERILOG_FILES      = $(addprefix $(LEGRAMP_ROOT)/logic/,$(LOGIC_SOURCES))
+export VERILOG_FILES      = $(addprefix $(LEGRAMP_ROOT)/,$(LOGIC_SOURCES))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(LEGRAMP_ROOT)/flow/constraint.sdc
 
