@@ -8,9 +8,9 @@ prints the router's violations, the worst setup and hold slack at the slow and f
 logic's power at each corner. It is the command bench ``flow`` of the main configuration, whose rows
 require no violation and no negative slack.
 
-The logic's files are listed once, in ``LOGIC_SOURCES`` at the top of flow/config.mk, relative to
-logic/. A new module file is added there, or the list is given on the command line
-(``make flow LOGIC_SOURCES="legramp_ctrl.sv other.sv"``).
+The controller's files are listed once, in logic/legramp_ctrl.f, which the logic bench also reads.
+The script then runs the same flow on legramp_column alone (flow/column.mk), the capture that a bank
+repeats in every column, and prints its power beside the whole controller's.
 
 Settings
 --------
@@ -53,9 +53,8 @@ The figures are read as follows:
 Results
 -------
 
-From ``signoff sim signoff/legramp.toml flow`` of 2026-12-23, on two CPUs (NUM_CORES=2), with
-logic/legramp_ctrl.sv as the only source. The flow took 88 s of wall time (103 s in an earlier run of
-the same files, with the same figures).
+From ``signoff sim signoff/legramp.toml flow`` of 2026-12-23 on four CPUs (NUM_CORES=4), with the
+four files of logic/legramp_ctrl.f. Both flows took 155 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -65,28 +64,33 @@ the same files, with the same figures).
      - fast
      - limit
    * - worst setup slack
-     - 36.664 ns
-     - 38.912 ns
+     - 33.102 ns
+     - 38.079 ns
      - 0 ns or more
    * - worst hold slack
-     - 0.799 ns
-     - 0.087 ns
+     - 0.828 ns
+     - 0.088 ns
      - 0 ns or more
-   * - logic power at 20 MHz
-     - 98.2 uW
-     - 158.3 uW
+   * - power of the whole controller at 20 MHz
+     - 172.3 uW
+     - 276.0 uW
+     - printed only
+   * - power of legramp_column alone at 20 MHz
+     - 61.9 uW
+     - 99.8 uW
      - printed only
    * - router violations
      - 0
      -
      - 0
 
-The controller synthesised to 211 cells (2,534 um2) with 58 flip-flops. The routed block has 387
-instances with taps, buffers and fill on a die of 93.08 x 93.08 um, and the cells cover 52% of the
-core. The tightest figure is the fast corner's hold slack, which the flow's hold repair leaves just
-under its 0.1 ns margin after routing. Timing the same routed design again without the derate gave
-0.104 ns of hold slack at fast and 36.849 ns of setup slack at slow.
+The controller synthesised to 416 cells (4,703 um2) with 99 flip-flops, of which legramp_column
+holds 70 cells (998 um2) and 20 flip-flops. The routed controller covers 6,091 um2 at 46%
+utilisation. The tightest figure is the fast corner's hold slack, which the flow's hold repair
+leaves just under its 0.1 ns margin after routing.
 
-The power is that of one column's whole controller, sequencer and synchroniser included. It is
-larger than the analog channel's (48.6 uW at typical), so a bank must share the sequencer, the test
-mode and the scan port and keep in each column only its decision capture and code.
+The power figures use OpenSTA's default switching activity on every input, with no activity file
+from a simulation. Most column inputs change a few times a conversion, so the figures are upper
+estimates. The flip-flops take enables, not a gated clock, so every clock pin still toggles at
+20 MHz and sets a floor under the column's power. The shared part (sequencer, Gray pairing, test
+mode and scan) is the difference of the two runs, about 110 uW at slow, and a bank pays it once.

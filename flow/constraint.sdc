@@ -1,4 +1,4 @@
-current_design legramp_ctrl
+current_design $::env(DESIGN_NAME)
 
 # CLOCK
 set clock_period 50.0

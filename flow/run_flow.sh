@@ -21,11 +21,19 @@ else
   mkdir -p "$work"
 
   # FLOW
+  # The whole controller, then the column's own capture alone, whose power is the part that a bank
+  # repeats for every column.
   start=$(date +%s)
   if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
       LEGRAMP_ROOT="$root" NUM_CORES="${NUM_CORES:-$(nproc)}" finish > "$log" 2>&1; then
     tail -n 40 "$log" >&2
     fail "the stock flow failed, see $log"
+  fi
+  mkdir -p "$work/column"
+  if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/column.mk" WORK_HOME="$work/column" \
+      LEGRAMP_ROOT="$root" NUM_CORES="${NUM_CORES:-$(nproc)}" finish > "$work/column/flow.log" 2>&1; then
+    tail -n 40 "$work/column/flow.log" >&2
+    fail "the stock flow of the column failed, see $work/column/flow.log"
   fi
   echo "flow: finished in $(( $(date +%s) - start )) s"
 fi
@@ -52,4 +60,13 @@ for figure in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_sl
   line=$(grep -E "^$figure = -?[0-9]+(\.[0-9]+)?$" "$corners_report" || true)
   [ "$(printf '%s' "$line" | grep -c .)" -eq 1 ] || fail "$figure missing, repeated or unparsed in $corners_report"
   echo "$line"
+done
+
+# COLUMN POWER
+column_report=$work/column/reports/sky130hd/legramp_column/base/legramp_corners.rpt
+[ -f "$column_report" ] || fail "no corner report $column_report"
+for corner in slow fast; do
+  line=$(grep -E "^power_${corner}_uw = -?[0-9]+(\.[0-9]+)?$" "$column_report" || true)
+  [ "$(printf '%s' "$line" | grep -c .)" -eq 1 ] || fail "power_${corner}_uw missing, repeated or unparsed in $column_report"
+  echo "power_column_${line#power_}"
 done

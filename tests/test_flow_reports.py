@@ -6,6 +6,7 @@ from benchctl import ROOT
 
 SCRIPT = ROOT / "flow" / "run_flow.sh"
 BASE = "sky130hd/legramp_ctrl/base"
+COLUMN = "sky130hd/legramp_column/base"
 
 ROUTE_LOG = """[INFO DRT-0199]   Number of violations = 4.
 [INFO DRT-0199]   Number of violations = 1.
@@ -19,14 +20,24 @@ hold_slack_fast_ns = -0.0870
 power_slow_uw = 98.164
 power_fast_uw = 158.290
 """
+COLUMN_CORNERS = """setup_slack_slow_ns = 40.1
+hold_slack_slow_ns = 0.5
+setup_slack_fast_ns = 44.2
+hold_slack_fast_ns = 0.2
+power_slow_uw = 61.889
+power_fast_uw = 99.752
+"""
 
 
-def write_run(work, last=0, reported=0, corners=CORNERS):
+def write_run(work, last=0, reported=0, corners=CORNERS, column_corners=COLUMN_CORNERS):
     (work / "logs" / BASE).mkdir(parents=True)
     (work / "reports" / BASE).mkdir(parents=True)
     (work / "logs" / BASE / "5_2_route.log").write_text(ROUTE_LOG.format(last=last))
     (work / "reports" / BASE / "5_route_drc.rpt").write_text(VIOLATION * reported)
     (work / "reports" / BASE / "legramp_corners.rpt").write_text(corners)
+    column = work / "column" / "reports" / COLUMN
+    column.mkdir(parents=True)
+    (column / "legramp_corners.rpt").write_text(column_corners)
     return work
 
 
@@ -50,7 +61,15 @@ def test_prints_every_figure(tmp_path):
         "hold_slack_fast_ns": -0.087,
         "power_slow_uw": 98.164,
         "power_fast_uw": 158.29,
+        "power_column_slow_uw": 61.889,
+        "power_column_fast_uw": 99.752,
     }
+
+
+@pytest.mark.parametrize("column_corners", ["", "power_slow_uw = 61.889\n", "power_slow_uw = 1\npower_slow_uw = 2\npower_fast_uw = 3\n"])
+def test_column_power_missing_or_repeated_fails(tmp_path, column_corners):
+    status, _ = read(write_run(tmp_path, column_corners=column_corners))
+    assert status != 0
 
 
 @pytest.mark.parametrize("last, reported, expected", [(3, 1, 3), (0, 2, 2)])

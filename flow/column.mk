@@ -1,0 +1,6 @@
+# The column's own capture through the same flow, for its power alone.
+include $(LEGRAMP_ROOT)/flow/config.mk
+
+export DESIGN_NAME     = legramp_column
+export DESIGN_NICKNAME = legramp_column
+export VERILOG_FILES   = $(LEGRAMP_ROOT)/logic/legramp_column.sv
