@@ -1,0 +1,96 @@
+"""Datasheet plots from one sign-off run of the main configuration."""
+import csv
+import json
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+RUN = Path("build/signoff/legramp/spec")
+FIGURES = Path("doc/figures")
+CORNERS = ["tt", "ss", "ff", "fs", "sf"]
+FIGURE = re.compile(r"^([a-z_0-9]+) = ([-+0-9.eE]+)$")
+
+
+def printed(log):
+    """Figures a bench printed as NAME = VALUE, the last of each name."""
+    if not log.is_file():
+        raise SystemExit(f"missing {log}: run signoff run signoff/legramp.toml first")
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def needed(figures, name, where):
+    if name not in figures:
+        raise SystemExit(f"{where} printed no {name}")
+    return figures[name]
+
+
+# OFFSET HISTOGRAM
+def offset_histogram():
+    groups = {}
+    for folder in sorted((RUN / "offset").glob("*_sample_*")):
+        temperature = re.search(r"temp_(-?\d+)", folder.name)
+        if not temperature:
+            raise SystemExit(f"unreadable offset run {folder.name}")
+        value = needed(printed(folder / "run.log"), "offset_mv", folder)
+        groups.setdefault(int(temperature.group(1)), []).append(value)
+    if not groups or any(len(values) != 40 for values in groups.values()):
+        raise SystemExit(f"offset runs: expected 40 seeds at each temperature, found {[len(v) for v in groups.values()]}")
+
+    fig, axis = plt.subplots(figsize=(6, 3.4))
+    bins = np.linspace(min(map(min, groups.values())) - 0.02, max(map(max, groups.values())) + 0.02, 25)
+    for temperature, values in sorted(groups.items()):
+        values = np.array(values)
+        label = f"ss 1.62 V {temperature} C: mean {values.mean():.3f} mV, sigma {values.std(ddof=1):.3f} mV"
+        axis.hist(values, bins=bins, alpha=0.6, label=label)
+    axis.set_xlabel("residual offset (mV)")
+    axis.set_ylabel("seeds")
+    axis.set_title("Residual offset, 40 mismatch seeds (extracted core)")
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(FIGURES / "datasheet_offset.png", dpi=110)
+    plt.close(fig)
+
+
+# NOISE SPLIT
+def noise_split():
+    sampled, compare = [], []
+    for corner in CORNERS:
+        figures = printed(RUN / "noise" / f"{corner}_temp_85" / "run.log")
+        sampled.append(needed(figures, "sampled_mv", f"noise {corner}"))
+        compare.append(needed(figures, "compare_mv", f"noise {corner}"))
+    total = np.hypot(sampled, compare)
+
+    fig, axis = plt.subplots(figsize=(6, 3.2))
+    positions = np.arange(len(CORNERS))
+    axis.bar(positions - 0.25, sampled, 0.25, label="sampled kT/C")
+    axis.bar(positions, compare, 0.25, label="compare phase")
+    axis.bar(positions + 0.25, total, 0.25, label="total (rms sum)")
+    axis.axhline(0.54, color="k", linestyle="--", linewidth=0.8)
+    axis.set_xticks(positions, [f"{corner} 85 C" for corner in CORNERS])
+    axis.set_ylabel("input-referred noise (mV rms)")
+    axis.set_title("Noise split, .noise estimate (extracted core)")
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(FIGURES / "datasheet_noise.png", dpi=110)
+    plt.close(fig)
+
+
+def main():
+    FIGURES.mkdir(parents=True, exist_ok=True)
+    offset_histogram()
+    noise_split()
+
+
+if __name__ == "__main__":
+    sys.exit(main())
