@@ -23,7 +23,7 @@ Every figure below names its source: extracted (the drawn legramp_sample and leg
 their layout, with the bias generator, gain stages, test mux and phase buffers on their schematic),
 schematic, model (the Python model with parameters from block simulations of the extracted core at
 the same corner), or flow (the stock OpenROAD flow of the controller). Unless a row says otherwise
-the figures come from ``signoff run signoff/legramp.toml`` of RUN_DATE, as run by ``.ci/run``
+the figures come from ``signoff run signoff/legramp.toml`` of 2026-12-23, as run by ``.ci/run``
 in a clean clone, and the plots from ``python3 doc/plot_datasheet.py`` on that run.
 
 Pins
@@ -129,7 +129,158 @@ offset rows run ss at -20 and 85 C, and the noise and DNL rows run every process
 Electrical characteristics
 --------------------------
 
-ELECTRICAL_TABLE
+Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typical
+     - max
+     - unit
+     - source
+     - note
+   * - resolution
+     -
+     - 8
+     -
+     - bit
+     -
+     -
+   * - conversion error, full ramp, vin 0.35 and 1.25 V
+     -
+     - 0
+     - 0
+     - LSB
+     - extracted
+     - tt only
+   * - conversion error, 16-step window, vin 0.35, 0.80, 1.25 V
+     - 0
+     - 0
+     - 1
+     - LSB
+     - extracted
+     - 1 LSB at ss, vin 0.35 V
+   * - conversion error at mid-step inputs (codes 12, 155, 243)
+     - 0
+     - 0
+     - 0
+     - LSB
+     - extracted
+     - every corner
+   * - transition shift of code 155 from its ideal level
+     - -1.87
+     - -0.76
+     - -0.71
+     - mV
+     - extracted
+     - ss to fs
+   * - DNL over a full ramp at 85 C
+     - 0.075
+     - 0.124
+     - 0.237
+     - LSB
+     - model
+     - worst at ss; limit 0.5
+   * - model transition against transistors, code 155
+     - 0.004
+     - 0.041
+     - 0.043
+     - mV
+     - model and extracted
+     - limit 2
+   * - residual offset, abs mean + 3 sigma, 40 seeds
+     -
+     -
+     - 0.468
+     - mV
+     - extracted
+     - ss -20 C; 0.439 at ss 85 C
+   * - residual offset sigma, 40 seeds
+     -
+     -
+     - 0.030
+     - mV
+     - extracted
+     - ss -20 and 85 C
+   * - input-referred noise at 85 C, sampled and compare phase
+     - 0.391
+     - 0.440
+     - 0.466
+     - mV rms
+     - extracted, .noise estimate
+     - worst at ff
+   * - decision time at 2 mV overdrive
+     - 16.1
+     - 23.1
+     - 42.9
+     - ns
+     - extracted
+     - from the released point
+   * - auto-zero settling to 0.5 mV
+     - 84.2
+     - 119.2
+     - 186.8
+     - ns
+     - extracted
+     - auto-zero lasts 800 ns
+   * - auto-zero loop phase margin
+     - 82.6
+     - 89.7
+     - 90.9
+     - deg
+     - extracted
+     -
+   * - bias start-up, 1 us and 100 us supply ramps
+     - 0
+     - 0.10
+     - 3.28
+     - us
+     - extracted
+     - worst at sf
+   * - first-stage quiescent point V_QP
+     - 0.487
+     - 0.581
+     - 0.620
+     - V
+     - extracted
+     -
+   * - attenuation alpha
+     - 0.383
+     - 0.389
+     - 0.393
+     -
+     - extracted
+     - x over bp at 100 MHz
+   * - NAND1 margin M
+     - 60.6
+     - 72.9
+     - 82.8
+     - mV
+     - extracted
+     -
+   * - hold-node floor, vin 1.30 V, full ramp
+     - 0.103
+     - 0.194
+     - 0.229
+     - V
+     - extracted
+     - lowest at sf
+   * - ramp gate on-resistance, 0.30 to 1.30 V
+     - 2.32
+     - 4.02
+     - 10.67
+     - kOhm
+     - extracted
+     - worst at ss
+   * - phase-net coupling to x, sampling network and first stage
+     -
+     -
+     - 0.0096
+     - fF
+     - extracted
+     - layout
 
 Phase timing
 ------------
@@ -196,9 +347,55 @@ the trip point.
 Power
 -----
 
-POWER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - figure
+     - conditions
+     - source
+   * - analog channel, with its phase buffers and the 2 uA bias
+     - 48.6 uW
+     - tt 1.8 V 27 C, mean over auto-zero and one 16-step window (supply_power row)
+     - extracted
+   * - per-column logic (legramp_column: decision capture, Gray latch, code register)
+     - 61.9 uW slow, 99.8 uW fast
+     - 20 MHz, OpenSTA's default activity, routed alone
+     - flow
+   * - shared logic (sequencer, Gray pairing, test mode, scan), once a bank
+     - about 110 uW slow, 176 uW fast
+     - the whole controller (172.3 uW slow, 276.0 uW fast) less legramp_column
+     - flow
+
+The logic figures come from ``signoff sim signoff/legramp.toml flow`` of 2026-12-23 (doc/flow.rst)
+and use OpenSTA's default switching activity with no activity file, so they are upper estimates.
+The column's 20 flip-flops take enables rather than a gated clock, so their clock pins toggle at
+20 MHz through the whole conversion. Gating the column's clock is the next step for a bank, since
+the column's logic then draws as much as its analog channel.
 
 Plots
 -----
 
-PLOTS
+The plots are drawn by doc/plot_datasheet.py from the run named above. The model's plots are at
+the corner with the worst DNL.
+
+.. image:: figures/datasheet_transfer.png
+
+.. image:: figures/datasheet_dnl.png
+
+The first transition sits closer to the ideal level than the rest, because at compare start y
+leaves the released quiescent point and not the rail, so the first step's decision is faster. That
+step sets the worst DNL.
+
+.. image:: figures/datasheet_offset.png
+
+.. image:: figures/datasheet_decision.png
+
+.. image:: figures/datasheet_noise.png
+
+Layout of legramp_sample (92.44 x 45.00 um) and legramp_stage1 (12.10 x 18.10 um), which abut at x
+and y into a core of 104.54 x 45.00 um:
+
+.. image:: figures/legramp_sample.png
+
+.. image:: figures/legramp_stage1.png

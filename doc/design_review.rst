@@ -34,7 +34,8 @@ signoff/legramp_core.toml and ``make crossings``, all of 2026-12-23.
      - the latch holds from the first decision until the next auto-zero, the code register loads
        before cmp and ramp_en fall
      - controller bench case with out falling after capture (run); convert reads the code
-       register after the window (run); decision test mode is not built yet (open)
+       register after the window (run); decision test mode samples out before cmp falls, in
+       the logic bench and on transistors in the testmode bench at tt and ss (run)
    * - R3
      - the 100 us supply ramp: vbp follows vdd, so it settles 9.4 us after the 90 % point
      - blocks bias start-up
@@ -52,8 +53,9 @@ signoff/legramp_core.toml and ``make crossings``, all of 2026-12-23.
      - degrades DNL and full-ramp margins
      - alpha 0.35 to 0.40, V_QP 0.48 to 0.63 V, x above 0.08 V
      - convert_full at vin 1.25 V (run at tt); the hold bench holds x over 51.2 us at vin 1.30 V with
-       the ramp at 0.30 V, with the own row hold_floor at every corner (run); the model's leakage
-       term is not built yet (open)
+       the ramp at 0.30 V, with the own row hold_floor at every corner (run); the model bench
+       measures leakage against x at 85 C down to the lowest x of a full ramp, and the dnl row
+       holds its effect (0.237 LSB at ss 85 C, run)
    * - R6
      - series feedback switches leave a middle node that refills through leakage when hot and
        moves the trip point by 0.33 mV
@@ -66,7 +68,9 @@ signoff/legramp_core.toml and ``make crossings``, all of 2026-12-23.
      - blocks model agreement
      - a two-step stimulus for the model's decision data, capture against the 200 ns step with
        the line delay
-     - agreement bench, not built yet (open)
+     - model bench takes decision time against overdrive from a two-step stimulus, with y from
+       the rail; agreement bench at every corner, code 155 on transistors against the model within
+       0.043 mV (run)
    * - R8
      - 80 extracted offset runs with a 100 us fine ramp cost 40 to 130 CPU minutes
      - degrades the CI time
@@ -106,8 +110,9 @@ signoff/legramp_core.toml and ``make crossings``, all of 2026-12-23.
      - degrades margin, hides the shift the model must predict
      - own row conversion_midstep: 0.30 V + (k + 0.5) LSB for k = 12, 155 and 243 must return
        exactly the ideal code at every corner
-     - conversion_midstep at every corner, extracted (run); the transition shift beside the model
-       agreement is not built yet (open)
+     - conversion_midstep at every corner, extracted (run); the agreement bench prints the
+       transistor transition's shift, held by the own row transition_shift within half an LSB
+       (-0.71 to -1.87 mV, run)
    * - R11
      - noise had 5% margin on the schematic (0.571 mV at ff 85 C) and scales as 1/alpha, which
        extraction lowers; alpha was 0.325 at sf -20 C
@@ -122,9 +127,11 @@ signoff/legramp_core.toml and ``make crossings``, all of 2026-12-23.
      - the power row counts the analog channel only, while the controller clocks 57 flip-flops per
        column at 20 MHz
      - degrades the column's real power
-     - per-column capture reduced to what a column must own; logic power from the flow, and a
-       power table in the datasheet
-     - not built yet (open)
+     - controller split into a shared sequencer and scan port and a per-column capture of 20
+       enabled flip-flops; logic power from the flow, and a power table in the datasheet
+     - flow bench runs the controller and legramp_column alone (run): 61.9 uW a column and about
+       110 uW shared at slow with OpenSTA's default activity; the column's clock is not gated, so
+       its clock pins still toggle through the conversion
    * - R13
      - phase lines coupled onto the floating x move the trip point directly, about 0.6 mV for each
        0.1 fF

@@ -86,10 +86,78 @@ def noise_split():
     plt.close(fig)
 
 
+# MODEL: TRANSFER CURVE AND DNL
+def model_runs():
+    runs = {}
+    for corner in CORNERS:
+        folder = RUN / "model" / f"{corner}_temp_85"
+        transfer = folder / "transfer.csv"
+        parameters = folder / "parameters.json"
+        if not transfer.is_file() or not parameters.is_file():
+            raise SystemExit(f"missing model output in {folder}")
+        with transfer.open() as table:
+            rows = list(csv.DictReader(table))
+        if len(rows) != 255:
+            raise SystemExit(f"{transfer}: {len(rows)} transitions, not 255")
+        runs[corner] = (rows, json.loads(parameters.read_text()))
+    return runs
+
+
+def transfer_and_dnl(runs):
+    # the last transition has no step above it, so no DNL
+    worst = max(runs, key=lambda corner: max(abs(float(row["dnl_lsb"])) for row in runs[corner][0] if row["dnl_lsb"]))
+    rows = runs[worst][0]
+    code = np.array([int(row["code"]) for row in rows])
+    transition = np.array([float(row["transition_v"]) for row in rows])
+    shift = np.array([float(row["shift_mv"]) for row in rows])
+    dnl = np.array([float(row["dnl_lsb"]) if row["dnl_lsb"] else np.nan for row in rows])
+
+    fig, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    upper.plot(code, shift, linewidth=1)
+    upper.set_ylabel("transition shift (mV)")
+    upper.set_title(f"Model, full ramp at {worst} 85 C (worst DNL)")
+    lower.plot(code, dnl, linewidth=1)
+    lower.axhline(0.5, color="k", linestyle="--", linewidth=0.8)
+    lower.axhline(-0.5, color="k", linestyle="--", linewidth=0.8)
+    lower.set_ylabel("DNL (LSB)")
+    lower.set_xlabel("code")
+    fig.tight_layout()
+    fig.savefig(FIGURES / "datasheet_dnl.png", dpi=110)
+    plt.close(fig)
+
+    fig, axis = plt.subplots(figsize=(6, 3.4))
+    axis.step(transition, code, where="post", linewidth=1)
+    axis.set_xlabel("input (V)")
+    axis.set_ylabel("code")
+    axis.set_title(f"Transfer curve, model at {worst} 85 C")
+    fig.tight_layout()
+    fig.savefig(FIGURES / "datasheet_transfer.png", dpi=110)
+    plt.close(fig)
+    return worst
+
+
+# MODEL: DECISION TIME AGAINST OVERDRIVE
+def decision_time(runs):
+    fig, axis = plt.subplots(figsize=(6, 3.4))
+    for corner, (_, parameters) in runs.items():
+        table = parameters["decision_ramp"]
+        axis.loglog(table["overdrive_mv"], table["time_ns"], marker="o", markersize=3, label=f"{corner} 85 C")
+    axis.set_xlabel("overdrive at the crossing step (mV)")
+    axis.set_ylabel("decision time (ns)")
+    axis.set_title("Decision time, two-step stimulus, y from the rail (extracted core)")
+    axis.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(FIGURES / "datasheet_decision.png", dpi=110)
+    plt.close(fig)
+
+
 def main():
     FIGURES.mkdir(parents=True, exist_ok=True)
     offset_histogram()
     noise_split()
+    runs = model_runs()
+    print(f"worst DNL at {transfer_and_dnl(runs)} 85 C")
+    decision_time(runs)
 
 
 if __name__ == "__main__":

@@ -54,6 +54,16 @@ kit's high and low resistor and capacitor corners at the extremes.
 | NAND1 margin M | first_stage | 60.6 to 82.8 mV | 30 to 100 mV (own row) | ss, ff | extracted core |
 | phase nets to x, sampling network | coupling_sample | 0.0066 fF | 0.1 fF (own row) | layout | extracted |
 | phase nets to x, first stage | coupling_stage1 | 0.0096 fF | 0.1 fF (own row) | layout | extracted |
+| DNL over a full ramp at 85 C | model | 0.237 LSB | 0.5 LSB | ss | model, extracted-core parameters |
+| model transition against transistors, code 155 | agreement | 0.043 mV | 2 mV | sf | model and extracted core |
+| code 155 transition shift from its ideal level | agreement | -1.87 mV | +/-1.95 mV (own row) | ss | extracted core |
+| test mode: decisions, frames and code over the scan port | testmode | 0 errors | 0 (own rows) | tt and ss | extracted core |
+| trip-point search, offset recovered | trip_search | 0.040 LSB | 0.25 LSB | | model records |
+| trip-point search, bad records accepted | trip_search | 0 of 35 | 0 | | model records |
+| controller bench against its reference model | logic | 0 failures | 0 | | Verilator |
+| unknown outputs after reset | logic | 0 | 0 | | Icarus |
+| controller routed, violations | flow | 0 | 0 | | OpenROAD flow |
+| setup and hold slack, 5% derate | flow | 33.10 / 0.83 ns slow, 38.08 / 0.09 ns fast | 0 ns | | OpenROAD flow |
 
 The noise splits into 0.245 mV sampled (kT/C on x, referred through alpha) and 0.396 mV in the
 compare phase, at ff 85 C. The power figure is the mean current of the channel, its phase buffers,
@@ -67,6 +77,8 @@ and arrives 9.5 to 9.7 us after the 90% point, as the ramp ends (doc/crossings.r
 Two budgets of the plan are missed, though no row of the specification depends on them directly:
 the first-stage gain is 582 at ff (1521 at tt, 5127 at ss) against 1000, and the power is 48.6 uW
 at tt against 20 uW (the limit is 60 uW). See doc/design_notes.rst.
+
+The datasheet is doc/datasheet.rst, with its plots drawn by doc/plot_datasheet.py from the run above.
 
 `make crossings` runs each block's shortest bench at five crossings of process, supply, temperature
 and passives outside the sign-off corners, on the same extracted core; its run of 2026-12-23 met all
@@ -94,15 +106,41 @@ figures from that run.
 
 The plots are drawn by layout/plot_layout.py from build/layout/*.gds.
 
-Rows not built yet (DNL and the Python model, model agreement, trip-point search, the controller's
-Verilator bench and reset test as sign-off benches, the OpenROAD flow), test mode, the planted
-faults on the model and the logic, and the datasheet stand in `signoff/pending`, which CI prints.
+The model (model/legramp_model.py) predicts every code transition of a full ramp from block
+simulations of the extracted core made by the model bench at the same corner: residual offset,
+M/(A alpha), noise, hold-node leakage against x, decision time against overdrive from a two-step
+stimulus, the ramp gate's delay against the ramp level and the line delay. The agreement bench
+finds the code 155 transition of the whole channel on transistors by bisection of window
+conversions and compares it with the model's. The controller's logic power, per column and shared,
+is in the datasheet (doc/datasheet.rst) and doc/flow.rst.
+
+Nothing stands in `signoff/pending`: every row, block and planted fault of the specification is
+built, and both configurations end `SIGNOFF PASS`.
+
+### Scan frame
+
+In test mode a tester reads each column over the scan port, one 27-bit frame a read, header first
+(doc/controller.rst gives the port timing):
+
+| bits in shift order | field | value |
+|---|---|---|
+| 4 | header | 1010 |
+| 1 | mode | 1 in decision test mode, 0 for a code |
+| 5 | count | decisions held, 1 to 16, or 1 for a code |
+| 16 | data | decisions with the newest last, unused bits 0; or 7 zeros, overrange, code[7:0] MSB first |
+| 1 | parity | even over mode, count, data and parity |
+
+A tester rejects a frame whose header, parity, mode or count is wrong. The trip-point search
+(model/trip_search.py) reads one frame per vtest level, closed by an end mark `end N`, refuses any
+missing or garbled record, and fits the fraction of ones against vtest to place the column's trip
+point (doc/trip_search.rst).
 
 ## Use
 
 The project needs these tools, which the machine image provides: `signoff` (the sign-off command),
-ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Magic, Netgen and KLayout (signoff's
-DRC, LVS and extraction use them), and the sky130A PDK under `PDK_ROOT`. Python packages (numpy,
+ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Verilator, Yosys, OpenROAD with its
+flow scripts under `FLOW_HOME`, Magic, Netgen and KLayout (signoff's DRC, LVS and extraction use
+them), and the sky130A PDK under `PDK_ROOT`. Python packages (numpy,
 scipy, pytest, matplotlib) come from PyPI through `requirements.txt`; all are served, so none is
 replaced.
 
@@ -110,6 +148,7 @@ replaced.
 make layout             # Magic draws legramp_sample and legramp_stage1 into build/layout/*.gds
 make convert VIN=0.80   # one full-ramp conversion at typical on transistors; prints code and ideal
 make crossings          # each block's shortest bench at the corner crossings, outside CI
+make flow               # the stock OpenROAD flow of the controller, and of legramp_column alone, into build/flow
 make test               # unit tests, the controller bench, the layout, then signoff run on every configuration and the open list
 ```
 
@@ -119,10 +158,10 @@ the extracted core and the planted faults). Only a last line of `SIGNOFF PASS` f
 signed off. While items stand in `signoff/pending` the verdict of signoff/legramp.toml is
 `SIGNOFF OPEN`.
 
-On 8 cores `signoff run signoff/legramp.toml` took about 3 min of wall time on 2026-12-23 (spec
-117 s, the planted fault 52 s, extraction of the two cells before them). The CI wall time is printed
-at the end of `.ci/run`; in a clean clone with an empty HOME it was 186 s on 2026-12-23. On 2 cores
-expect about four times as long.
+On 8 cores `signoff run signoff/legramp.toml` took 601 s of wall time on 2026-12-23 (spec 377 s,
+the three planted faults 223 s). The CI wall time is printed at the end of `.ci/run`; in a clean
+clone with an empty HOME it was CI_SECONDS s on 2026-12-23. On 2 cores expect about four times as
+long.
 
 ## Layout of the repository
 
@@ -130,9 +169,11 @@ expect about four times as long.
 |---|---|
 | circuits | one SPICE subcircuit a block, and legramp_core and legramp_channel above them; estimated wire loads of the routes from the core to the undrawn blocks in legramp_wires.spice |
 | layout | legramp_core.tcl, the Magic script that draws the two core cells, and plot_layout.py, which draws their PNGs |
-| logic | legramp_ctrl (SystemVerilog), its d_cosim top with the bench Gray counter, and its Icarus bench |
+| logic | legramp_ctrl in four SystemVerilog modules (legramp_ctrl.f), its d_cosim top with the bench Gray counter, the Verilator bench with its reference model, and the Icarus benches |
 | benches | ngspice decks named as the sign-off rows' benches; lib holds the ramp generator, the ramp line and the column source |
 | signoff | the configuration, the locked limits copied byte for byte, and the pending list |
-| doc | design review table, design notes, the corner crossings and the layout figures |
+| doc | datasheet and its plot script, design review table, design notes, controller, flow, trip search, the corner crossings, and the figures |
 | tests | pytest cases; tests/cases holds inputs the project writes, tests/faults the planted faults |
+| model | the Python model of the code transitions, the trip-point search and its record generator |
+| flow | the OpenROAD flow script of the controller, its settings and constraints |
 | crossings | the configuration of the corner crossings, outside signoff/ so CI does not run it |
