@@ -193,3 +193,21 @@ The noise bench reads its own alpha, x over the ramp at 100 kHz, to refer the sa
 the compare-phase noise to the input. At 100 kHz the extracted Miller term still lowers it (0.334 at
 ff 85 C against 0.383 from the first_stage bench), so the noise figure of 0.466 mV is an
 overestimate. It is left so, since it errs on the safe side of both noise rows.
+
+Decision records cut at a line boundary
+---------------------------------------
+
+The first record format held only a level and a frame a line. A read cut between two lines left
+well-formed records, and the search refused it only when the cut took the crossing with it. Every
+record file now ends with ``end N``, the number of records above it, and the search refuses a file
+without it, with a wrong count, or with a record after it (three cases in tests/cases/trip_records).
+
+Logic power against the analog channel
+--------------------------------------
+
+After the split into a shared sequencer and scan port and a per-column capture, the stock flow still
+reports 61.9 uW at slow for legramp_column alone, more than the analog channel's 48.6 uW. The figure
+uses OpenSTA's default switching activity, which overstates inputs that change a few times a
+conversion, but the column's 20 flip-flops take enables and not a gated clock, so their clock pins
+toggle at 20 MHz through the whole conversion. A gated column clock is the fix for a bank; it is not
+built, and the datasheet's power table says so.
