@@ -193,3 +193,72 @@ The noise bench reads its own alpha, x over the ramp at 100 kHz, to refer the sa
 the compare-phase noise to the input. At 100 kHz the extracted Miller term still lowers it (0.334 at
 ff 85 C against 0.383 from the first_stage bench), so the noise figure of 0.466 mV is an
 overestimate. It is left so, since it errs on the safe side of both noise rows.
+
+Model benches on shared output
+------------------------------
+
+The first run of the model's ramp-gate sweep at ss 85 C lost one of its 21 rows. ngspice wrote a
+note on stderr into the middle of an echoed row, and the bench counted 20. The model's runner now
+starts ngspice through ``stdbuf -oL``, as signoff does for its own decks.
+
+Paths inside included library files
+-----------------------------------
+
+The agreement bench's first window conversion never ended. The runner expanded ``$ROOT`` in the
+deck but not in benches/lib/conversion.spice, which it included, so d_cosim was given
+``$root/build/logic/legramp_cosim.vvp``, found no controller and waited. The runner now copies each
+``$ROOT`` include into the deck, expanded, and a run that takes more than 15 minutes fails.
+
+Ramp-gate delay read at 100 kHz
+-------------------------------
+
+The gate sweep first read the delay as minus phase over omega at 100 kHz. With a ramp gate near
+cut-off the phase there approaches 90 degrees, so no reading can pass 2.5 us, and a gate that lets
+bp fall tens of microseconds behind read as 2.5 us. The model then spread the lost codes over many
+steps and printed 0.40 and 0.42 LSB at ss and sf for a gate that loses codes. The sweep now reads at 10 kHz, which is
+true to several microseconds; the working gate reads the same (0.3 to 7 ns) at both frequencies.
+
+First step timed net of the gate
+--------------------------------
+
+The released decision table was first kept net of the line and gate delay at 0.80 V, like the
+ramp table. With a slow gate the net times at compare start came out negative and the bench
+stopped, although the first step does not wait on the line: at compare start the ramp is already
+there, and for the first codes bp barely moves. That table is now kept as measured from compare
+start, and the model gives step 0 the whole window.
+
+Decision table of a slow comparator
+-----------------------------------
+
+With the overdrives first set at 0.1 to 2.5 mV and 400 ns after the step, a comparator twice as
+slow as the design left two or three columns undecided and the bench stopped instead of printing a
+DNL. The columns now reach 3.5 mV, which still keeps the step before the crossing below the
+threshold, and are timed to 700 ns after the step.
+
+Code 1 and the hot DNL
+----------------------
+
+The model's worst code at every corner is code 1, 0.08 to 0.24 LSB at 85 C: the first step starts
+from the released quiescent point and needs almost no overdrive, while every later step finds y at
+its rail. Hold-node leakage adds almost nothing. The sweep reads -3.7 to +36 pA into x at 85 C over
+the whole range of x, because x never falls under 0.1 V and the open switch sees its gate below its
+source, so the drift over a full ramp is about 0.2 mV. We tried single slips of the circuit to see
+what moves the 85 C DNL, on edited copies of the extracted netlist with the model bench alone, at
+ss and sf. A y load of 30 to 100 fF, a first-stage input pfet of half the width, twice the length
+or with width and length swapped, standard-threshold pfet cascodes, a standard-threshold input
+nfet, a wider NAND1 pull-down and a 10 pF output load all stayed between 0.15 and 0.498 LSB. Each
+of them delays the released decision as well, so code 1 narrows at most by the overdrive the ramp
+steps need. A feedback switch of low threshold or ten times the width was only swept for leakage:
+they changed the current into x at x = 0.1 V by +12 pA and -2 pA at sf 85 C, too little to show.
+A ramp gate that stops passing part of the ramp loses codes, and this is the planted fault
+tests/faults/ramp_gate_nfet_only.patch. Without its pfet, drawn and extracted, the model reads
+0.965 LSB at ss, 0.990 LSB at fs and 0.500 LSB at sf at 85 C (0.303 at tt, 0.081 at ff, where the
+1.98 V gate still passes the whole ramp).
+
+Transition shift at the slow corner
+-----------------------------------
+
+On transistors the transition into code 155 lies 1.869 mV below its ideal level at ss -20 C, within
+the 1.953 mV row but with 0.08 mV left. The model accounts for it as 0.37 mV of threshold and
+1.47 mV of overdrive that a step from the rail needs to decide within the 200 ns count. A decision
+from the rail only a little slower at ss would make mid-step inputs read the code above.

@@ -313,3 +313,24 @@ def test_bench_fails_outside_signoff(tmp_path):
                           env={"PATH": "/usr/bin:/bin"}, cwd=tmp_path)
     assert done.returncode != 0
     assert "dnl_lsb" not in done.stdout
+
+
+def test_gate_rows_read_every_level(tmp_path):
+    rows = "".join(f"gate_row {0.30 + 0.05 * i:.2f} 7.0 {1.0 + i:.1f}\n" for i in range(21))
+    (tmp_path / "run.log").write_text("Note: something\n" + rows)
+    level, line_ns, gate_ns = blocksim.gate_rows(tmp_path)
+    assert level[0] == pytest.approx(0.30) and level[-1] == pytest.approx(1.30)
+    assert gate_ns[20] == pytest.approx(21.0)
+
+
+def test_gate_row_broken_by_a_message_fails(tmp_path):
+    rows = [f"gate_row {0.30 + 0.05 * i:.2f} 7.0 1.0" for i in range(21)]
+    rows[13] = "te_row 0.95 7.0 1.0"
+    (tmp_path / "run.log").write_text("\n".join(rows) + "\n")
+    with pytest.raises(blocksim.SimulationError):
+        blocksim.gate_rows(tmp_path)
+
+
+def test_corner_needs_every_signoff_setting(tmp_path):
+    with pytest.raises(blocksim.SimulationError):
+        blocksim.Corner({"SIGNOFF_HEADER": str(tmp_path / "header.spice")})
