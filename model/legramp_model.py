@@ -214,7 +214,7 @@ def transitions(p, first_code=0, steps=FULL_RAMP):
     return first_code + m, found
 
 
-def linearity(codes, levels):
+def linearity(levels):
     """Code widths against their mean, as DNL and end-point INL, in LSB of the mean width."""
     widths = np.diff(levels)
     mean_width = (levels[-1] - levels[0]) / len(widths)
@@ -241,7 +241,7 @@ class Result:
 
 def full_ramp(p):
     codes, levels = transitions(p)
-    dnl, inl, mean_width = linearity(codes, levels)
+    dnl, inl, mean_width = linearity(levels)
     ideal = RAMP_BOTTOM + (codes - 1) * LSB
     return Result(codes, ideal, levels, dnl, inl, mean_width, p.noise_mv)
 
