@@ -172,7 +172,7 @@ long.
 | logic | legramp_ctrl in four SystemVerilog modules (legramp_ctrl.f), its d_cosim top with the bench Gray counter, the Verilator bench with its reference model, and the Icarus benches |
 | benches | ngspice decks named as the sign-off rows' benches; lib holds the ramp generator, the ramp line and the column source |
 | signoff | the configuration, the locked limits copied byte for byte, and the pending list |
-| doc | datasheet and its plot script, design review table, design notes, controller, flow, trip search, the corner crossings, and the figures |
+| doc | datasheet and its plot script, design review table, design notes, model, controller, flow, trip search, the corner crossings, and the figures |
 | tests | pytest cases; tests/cases holds inputs the project writes, tests/faults the planted faults |
 | model | the Python model of the code transitions, the trip-point search and its record generator |
 | flow | the OpenROAD flow script of the controller, its settings and constraints |
