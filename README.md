@@ -160,7 +160,7 @@ signed off. While items stand in `signoff/pending` the verdict of signoff/legram
 
 On 8 cores `signoff run signoff/legramp.toml` took 601 s of wall time on 2026-12-23 (spec 377 s,
 the three planted faults 223 s). The CI wall time is printed at the end of `.ci/run`; in a clean
-clone with an empty HOME it was 595 s on 2026-12-23. On 2 cores expect about four times as
+clone with an empty HOME it was 564 s on 2026-12-23. On 2 cores expect about four times as
 long.
 
 ## Layout of the repository
