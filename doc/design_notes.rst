@@ -280,3 +280,13 @@ On transistors the transition into code 155 lies 1.869 mV below its ideal level 
 the 1.953 mV row but with 0.08 mV left. The model accounts for it as 0.37 mV of threshold and
 1.47 mV of overdrive that a step from the rail needs to decide within the 200 ns count. A decision
 from the rail only a little slower at ss would make mid-step inputs read the code above.
+
+Per-column power from one flow run
+----------------------------------
+
+To split the controller's power between the column and the shared part in one run, the flow was
+first tried with hierarchical synthesis (SYNTH_HIERARCHICAL with the three modules kept). Yosys
+stopped with "No such module: legramp_column", because the slang front end leaves no module of that
+name to keep, and after flat synthesis only the flip-flops keep their module prefix. The flow script
+now runs the stock flow a second time on legramp_column alone and prints its power beside the whole
+controller's.

@@ -29,6 +29,12 @@ def printed(log):
     return figures
 
 
+def save(fig, name):
+    fig.tight_layout()
+    fig.savefig(FIGURES / name, dpi=110)
+    plt.close(fig)
+
+
 def needed(figures, name, where):
     if name not in figures:
         raise SystemExit(f"{where} printed no {name}")
@@ -57,9 +63,7 @@ def offset_histogram():
     axis.set_ylabel("seeds")
     axis.set_title("Residual offset, 40 mismatch seeds (extracted core)")
     axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(FIGURES / "datasheet_offset.png", dpi=110)
-    plt.close(fig)
+    save(fig, "datasheet_offset.png")
 
 
 # NOISE SPLIT
@@ -81,9 +85,7 @@ def noise_split():
     axis.set_ylabel("input-referred noise (mV rms)")
     axis.set_title("Noise split, .noise estimate (extracted core)")
     axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(FIGURES / "datasheet_noise.png", dpi=110)
-    plt.close(fig)
+    save(fig, "datasheet_noise.png")
 
 
 # MODEL: TRANSFER CURVE AND DNL
@@ -121,18 +123,14 @@ def transfer_and_dnl(runs):
     lower.axhline(-0.5, color="k", linestyle="--", linewidth=0.8)
     lower.set_ylabel("DNL (LSB)")
     lower.set_xlabel("code")
-    fig.tight_layout()
-    fig.savefig(FIGURES / "datasheet_dnl.png", dpi=110)
-    plt.close(fig)
+    save(fig, "datasheet_dnl.png")
 
     fig, axis = plt.subplots(figsize=(6, 3.4))
     axis.step(transition, code, where="post", linewidth=1)
     axis.set_xlabel("input (V)")
     axis.set_ylabel("code")
     axis.set_title(f"Transfer curve, model at {worst} 85 C")
-    fig.tight_layout()
-    fig.savefig(FIGURES / "datasheet_transfer.png", dpi=110)
-    plt.close(fig)
+    save(fig, "datasheet_transfer.png")
     return worst
 
 
@@ -146,9 +144,7 @@ def decision_time(runs):
     axis.set_ylabel("decision time (ns)")
     axis.set_title("Decision time, two-step stimulus, y from the rail (extracted core)")
     axis.legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(FIGURES / "datasheet_decision.png", dpi=110)
-    plt.close(fig)
+    save(fig, "datasheet_decision.png")
 
 
 def main():
