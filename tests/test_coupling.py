@@ -29,6 +29,17 @@ def test_keeps_the_victims_apart():
     assert figures["phases_to_xfb_ff"] > figures["phases_to_x_ff"]
 
 
+def test_hold_node_sums_every_name():
+    figures = coupling.coupling(CASE, "legramp_stage1")
+    assert figures["phases_to_hold_ff"] == pytest.approx(0.21)
+    assert coupling.coupling(CASE, "legramp_sample")["phases_to_hold_ff"] == pytest.approx(0.055)
+
+
+def test_hold_node_sum_in_both_orders():
+    swapped = CASE.replace("C0 xfb az 0.2f", "C0 xfb az 0.01f").replace("C1 x az_b 0.01f", "C1 x az_b 0.2f")
+    assert coupling.coupling(swapped, "legramp_stage1")["phases_to_hold_ff"] == pytest.approx(0.21)
+
+
 def test_garbled_value_fails():
     with pytest.raises(ValueError):
         coupling.coupling(CASE.replace("0.004f", "0.0.04f"), "legramp_sample")
