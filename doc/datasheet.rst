@@ -162,7 +162,7 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - LSB
      - extracted
      - 1 LSB at ss, vin 0.35 V
-   * - conversion error at mid-step inputs (codes 12, 155, 243)
+   * - conversion error at mid-step inputs (codes 13, 156, 244)
      - 0
      - 0
      - 0

@@ -108,8 +108,8 @@ signoff/legramp_core.toml and ``make crossings``, all of 2026-12-23.
      - the window rows cannot see a transition shift of up to 1 LSB, because 0.80 V lies exactly on
        a ramp level
      - degrades margin, hides the shift the model must predict
-     - own row conversion_midstep: 0.30 V + (k + 0.5) LSB for k = 12, 155 and 243 must return
-       exactly the ideal code at every corner
+     - own row conversion_midstep: the mid-steps of codes 13, 156 and 244 (0.30 V + (code - 0.5)
+       LSB, that is 0.348828, 0.907422 and 1.251172 V) must return exactly the ideal code at every corner
      - conversion_midstep at every corner, extracted (run); the agreement bench prints the
        transistor transition's shift, held by the own row transition_shift within half an LSB
        (-0.71 to -1.87 mV, run)

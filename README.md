@@ -38,7 +38,7 @@ kit's high and low resistor and capacitor corners at the extremes.
 | full-ramp conversion, vin 0.35 and 1.25 V | convert_full | 0 LSB | 1 LSB | tt | extracted core |
 | 16-step window conversion, vin 0.35, 0.80, 1.25 V | convert | 1 LSB | 1 LSB | ss, vin 0.35 V | extracted core |
 | window conversion, 10 mismatch seeds, vin 0.35 and 0.80 V | convert | 1 LSB | 1 LSB (own row) | tt, vin 0.35 V | extracted core |
-| mid-step conversion, codes 12, 155 and 243 | convert | 0 LSB | 0 LSB (own row) | every corner | extracted core |
+| mid-step conversion, codes 13, 156 and 244 | convert | 0 LSB | 0 LSB (own row) | every corner | extracted core |
 | residual offset, abs mean + 3 sigma, 40 seeds | offset | 0.468 mV | 2.0 mV | ss -20 C | extracted core |
 | residual offset sigma (stretch) | offset | 0.030 mV | 0.333 mV | ss 85 C | extracted core |
 | decision time at 2 mV | decision | 42.9 ns | 100 ns | ss | extracted core |
