@@ -6,6 +6,7 @@
 .include $ROOT/benches/lib/ramp_line.spice
 .include $ROOT/benches/lib/staircase.spice
 .include $ROOT/benches/lib/phase_driver.spice
+.include $ROOT/benches/lib/sequence.spice
 
 * vtest lies mid-step for code 129, and vin far from it, so a mux that passes vin shows
 .param lsb={1.0/256} test_code=129 vtest={0.30 + (test_code - 0.5)*lsb} vin=0.40
@@ -14,10 +15,13 @@
 * TIMELINE
 * Rising clock edges at 25 ns + n 50 ns, rst_n released at 60 ns. The decision cycles start at
 * 175 ns and 2075 ns (start held high), compare at 1075 ns and 2975 ns, and take out at 1875 ns
-* and 3775 ns. The code cycle starts at 12225 ns and compares from 13125 ns, where the ramp
-* window begins. scan_clk rises every 300 ns from 4200 ns; scan_en frames the 27 rising edges
-* of each read, from 4200 ns and from 16800 ns, and changes only at scan_clk falling edges.
-.param code_compare=13125n read1=4200n read2=16800n scan_period=300n
+* and 3775 ns. The code cycle starts at 12225 ns and compares from 13125 ns, and its ramp window
+* begins settle_clocks later. scan_clk rises every 300 ns from 4200 ns; scan_en frames the 27
+* rising edges of each read, from 4200 ns and from 16800 ns plus the settle interval rounded up to
+* whole scan periods, and changes only at scan_clk falling edges.
+.param scan_period=300n read_shift={scan_period*floor((settle_clocks*50 + 299)/300)}
+.param code_compare=13125n code_ramp={code_compare + settle_clocks*50n} read1=4200n read2={16800n + read_shift}
+.csparam read_shift={read_shift}
 
 * SUPPLY AND BIAS
 VDD vdd 0 {vdd}
@@ -41,7 +45,8 @@ VCODE0 first0 0 {vdd*(first_code - 2*floor(first_code/2))}
 
 * SCAN PORT
 VSCANCLK scan_clk 0 PULSE(0 {vdd} {read1} 1n 1n 149n {scan_period})
-VSCANEN scan_en 0 PWL(0 0 4050n 0 4051n {vdd} 12150n {vdd} 12151n 0 16650n 0 16651n {vdd} 24750n {vdd} 24751n 0)
+VSCANEN scan_en 0 PWL(0 0 4050n 0 4051n {vdd} 12150n {vdd} 12151n 0 {read2 - 150n} 0 {read2 - 149n} {vdd}
++ {read2 + 7950n} {vdd} {read2 + 7951n} 0)
 VSCANIN scan_in 0 0
 
 * CONTROLLER
@@ -65,7 +70,7 @@ XTESTLINE vtest_source vtest 0 legramp_column_source
 * cycle and 1 LSB below for the second, and returns to 0 before the code cycle's auto-zero.
 VHOLD hold 0 PWL(0 {vtest + lsb - first_level} 2500n {vtest + lsb - first_level}
 + 2510n {vtest - lsb - first_level} 12190n {vtest - lsb - first_level} 12200n 0)
-XRAMPGEN ramp_source hold legramp_staircase ramp_first={first_code} ramp_steps=16 ramp_start={code_compare}
+XRAMPGEN ramp_source hold legramp_staircase ramp_first={first_code} ramp_steps=16 ramp_start={code_ramp}
 XLINE ramp_source ramp 0 legramp_ramp_line
 
 * CHANNEL
@@ -74,14 +79,16 @@ XLOAD out decision vdd 0 legramp_decision_load
 
 .control
 save v(vdd) v(vtest_source) v(scan_out) v(done) v(test) v(ramp) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 1n 24.8u
+let t_end = 24.8u + read_shift
+let t_code = 16.6u + read_shift
+tran 1n $&t_end
 meas tran supply find v(vdd) at=10n
 meas tran vtest_level find v(vtest_source) at=10n
 let half = supply/2
 meas tran test_select find v(test) at=1.5u
 meas tran ramp_high find v(ramp) at=1.8u
 meas tran ramp_low find v(ramp) at=3.7u
-meas tran loaded find v(done) at=16.6u
+meas tran loaded find v(done) at=$&t_code
 if loaded < half
   echo "testmode: the code cycle never finished"
   quit 1
@@ -92,14 +99,14 @@ if test_select < half
 end
 
 * CODE PORT
-meas tran port7 find v(code7) at=16.6u
-meas tran port6 find v(code6) at=16.6u
-meas tran port5 find v(code5) at=16.6u
-meas tran port4 find v(code4) at=16.6u
-meas tran port3 find v(code3) at=16.6u
-meas tran port2 find v(code2) at=16.6u
-meas tran port1 find v(code1) at=16.6u
-meas tran port0 find v(code0) at=16.6u
+meas tran port7 find v(code7) at=$&t_code
+meas tran port6 find v(code6) at=$&t_code
+meas tran port5 find v(code5) at=$&t_code
+meas tran port4 find v(code4) at=$&t_code
+meas tran port3 find v(code3) at=$&t_code
+meas tran port2 find v(code2) at=$&t_code
+meas tran port1 find v(code1) at=$&t_code
+meas tran port0 find v(code0) at=$&t_code
 let port_code = 128*(port7 gt half) + 64*(port6 gt half) + 32*(port5 gt half) + 16*(port4 gt half)
 let port_code = port_code + 8*(port3 gt half) + 4*(port2 gt half) + 2*(port1 gt half) + (port0 gt half)
 
@@ -119,7 +126,7 @@ while frame < 2
   let parity = 0
   let k = 0
   while k < 27
-    let t_bit = 4200e-9 + frame*12600e-9 + k*300e-9 - 10e-9
+    let t_bit = 4200e-9 + frame*(12600e-9 + read_shift) + k*300e-9 - 10e-9
     let index = floor(points - mean(time ge t_bit)*points + 0.5)
     let b = v(scan_out)[index] gt half
     if k < 4

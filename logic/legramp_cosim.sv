@@ -8,7 +8,9 @@
 // bench_out: az, smp, cmp, ramp_en, test, ramp_start, done, overrange, code[7:0], gray[7:0],
 //            scan_out
 // Every bus is listed MSB first.
-module legramp_cosim (
+module legramp_cosim #(
+    parameter int SettleClocks = 5
+) (
     input  logic [0:17] bench_in,
     output logic [0:24] bench_out
 );
@@ -55,7 +57,7 @@ module legramp_cosim (
 
   // BENCH GRAY COUNTER
   // The count advances on every fourth edge after ramp_start, so step n of the ramp
-  // spans clocks 4n to 4n + 4 from compare start.
+  // spans clocks 4n to 4n + 4 from ramp start.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count       <= '0;
@@ -73,7 +75,9 @@ module legramp_cosim (
   assign gray = count ^ (count >> 1);
 
   // CONTROLLER
-  legramp_ctrl controller (
+  legramp_ctrl #(
+      .SettleClocks(SettleClocks)
+  ) controller (
       .clk          (clk),
       .rst_n        (rst_n),
       .start        (start),

@@ -1,7 +1,9 @@
 // Legramp controller for one column: the shared sequencer and scan port with one column's capture.
 `timescale 1ns / 1ps
 
-module legramp_ctrl (
+module legramp_ctrl #(
+    parameter int SettleClocks = 5     // clocks from compare start to ramp start
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
@@ -37,7 +39,9 @@ module legramp_ctrl (
   logic       result_overrange;
 
   // SHARED
-  legramp_sequencer sequencer (
+  legramp_sequencer #(
+      .SettleClocks(SettleClocks)
+  ) sequencer (
       .clk          (clk),
       .rst_n        (rst_n),
       .start        (start),

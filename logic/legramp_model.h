@@ -31,13 +31,15 @@ struct LegrampOutputs {
 };
 
 // The model keeps every pin as sampled at each edge since reset and works each output out
-// from the phase timing: compare start C0 = e0 + 18 edges after az rises at e0, window end
-// F = C0 + W + 2, cmp falls at F + 1. The code is the count sampled at the first edge in
-// C0 + 2 .. C0 + W that saw the decision high; a decision test cycle keeps the sample at C0 + 16.
+// from the phase timing: compare start C0 = e0 + 18 edges after az rises at e0, ramp start
+// R = C0 + S, window end F = R + W + 2, cmp falls at F + 1. The code is the count sampled at
+// the first edge in R + 2 .. R + W that saw the decision high. A decision test cycle starts no
+// ramp (R = C0) and keeps the sample at C0 + 16.
 class LegrampModel {
  public:
   static constexpr int AutozeroEdges = 16;
   static constexpr int CompareStart = AutozeroEdges + 2;
+  static constexpr int SettleEdges = 5;  // the controller's SettleClocks
   static constexpr int DecisionWindow = 16;
   static constexpr int FrameBits = 27;
 
@@ -62,7 +64,8 @@ class LegrampModel {
   bool in_decision_cycle() const { return active && decision_cycle; }
 
   // edge index of the next window end, valid while a cycle runs
-  long window_end() const { return first + CompareStart + window + 2; }
+  long window_end() const { return first + CompareStart + settle() + window + 2; }
+  int settle() const { return decision_cycle ? 0 : SettleEdges; }
   long edges() const { return static_cast<long>(history.size()); }
 
   void edge(const LegrampPins& pins) {
@@ -83,13 +86,14 @@ class LegrampModel {
 
     // PHASES
     const long compare = first + CompareStart;
-    const long finish = compare + window + 2;
+    const long ramp = compare + settle();
+    const long finish = ramp + window + 2;
     if (active) {
       out.az = n - first < AutozeroEdges;
       out.smp = n - first < AutozeroEdges + 1;
       out.cmp = n >= compare && n <= finish;
       out.ramp_en = out.cmp;
-      out.ramp_start = out.cmp && !decision_cycle;
+      out.ramp_start = n >= ramp && n <= finish && !decision_cycle;
       if (n == finish)
         out.done = true;
       if (n == finish + 1)
@@ -115,8 +119,8 @@ class LegrampModel {
           load_decision_frame(last_decision);
       } else {
         bool found = false;
-        uint8_t gray = sampled(compare + window).gray;
-        for (long s = compare + 2; s <= compare + window && !found; s++) {
+        uint8_t gray = sampled(ramp + window).gray;
+        for (long s = ramp + 2; s <= ramp + window && !found; s++) {
           if (sampled(s).decision) {
             found = true;
             gray = sampled(s).gray;

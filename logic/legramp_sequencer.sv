@@ -1,7 +1,9 @@
 // Phase sequencer, test mode selection and Gray pairing shared by a bank of Legramp columns.
 `timescale 1ns / 1ps
 
-module legramp_sequencer (
+module legramp_sequencer #(
+    parameter int SettleClocks = 5     // ramp held at its bottom level after compare start
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
@@ -29,8 +31,10 @@ module legramp_sequencer (
   localparam int ClocksPerStep = 4;
   localparam int DecisionClocks = 16;
 
-  // Decisions sampled at the first edge after compare start are blanked.
-  // A sample taken at edge C0 + k reaches the latch at edge C0 + k + 2.
+  // Every column dumps its sample onto the shared ramp line at compare start, so the ramp
+  // waits SettleClocks for the line to recover and decisions are blanked until then. From
+  // ramp start R, a sample taken at edge R + k reaches the latch at edge R + k + 2, and the
+  // sample at R + 1 is blanked as well, because out can pulse as n1 discharges.
   localparam int FirstValidCount = 3;
 
   typedef enum logic [2:0] {
@@ -49,6 +53,7 @@ module legramp_sequencer (
   logic        decision_cycle;   // decision test mode, fixed for the cycle
   logic [7:0]  gray_delayed;
   logic [10:0] window_clocks;
+  logic [10:0] settle;           // compare start to ramp start
   logic        comparing;
 
   assign comparing = (phase == COMPARE);
@@ -56,9 +61,11 @@ module legramp_sequencer (
   // WINDOW
   // The window end waits two clocks beyond the window for the synchroniser, so that a
   // decision sampled at the last edge of the window is still seen.
+  // A decision test cycle starts no ramp, so its window runs from compare start.
+  assign settle = decision_cycle ? 11'd0 : 11'(SettleClocks);
   assign window_clocks = decision_cycle ? 11'(DecisionClocks) : 11'(steps) * 11'(ClocksPerStep);
-  assign finish = comparing && (count == window_clocks + 11'd1);
-  assign valid = comparing && (count >= 11'(FirstValidCount));
+  assign finish = comparing && (count == settle + window_clocks + 11'd1);
+  assign valid = comparing && (count >= settle + 11'(FirstValidCount));
   assign arm = (phase == PAUSE) && !decision_cycle;
   assign track = comparing && decision_cycle;
   assign load_code = finish && !decision_cycle;
@@ -136,10 +143,12 @@ module legramp_sequencer (
           count      <= '0;
           cmp        <= 1'b1;
           ramp_en    <= 1'b1;
-          ramp_start <= !decision_cycle;
+          ramp_start <= !decision_cycle && (SettleClocks == 0);
         end
 
         COMPARE: begin
+          if (!decision_cycle && count == 11'(SettleClocks - 1))
+            ramp_start <= 1'b1;
           if (finish) begin
             phase <= RELEASE;
             done  <= 1'b1;

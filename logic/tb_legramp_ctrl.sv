@@ -8,6 +8,8 @@ module tb_legramp_ctrl;
   localparam int WindowSteps = 16;
   localparam int FullSteps = 256;
   localparam int AutozeroEdges = 16;
+  localparam int SettleClocks = 5;
+  localparam realtime SettleTime = SettleClocks * ClockPeriod;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -35,7 +37,7 @@ module tb_legramp_ctrl;
 
   event compare_started;
 
-  legramp_ctrl dut (.*);
+  legramp_ctrl #(.SettleClocks(SettleClocks)) dut (.*);
 
   always #(ClockPeriod / 2) clk = ~clk;
 
@@ -92,12 +94,14 @@ module tb_legramp_ctrl;
   // falls, and compares every registered output with the sequence.
   task automatic walk_conversion(input string name, input int steps_value);
     int compare_start;
+    int ramp_start_edge;
     int window_end;
     int mismatches;
     logic [5:0] expected;
 
     compare_start = AutozeroEdges + 2;
-    window_end = compare_start + 4 * steps_value + 2;
+    ramp_start_edge = compare_start + SettleClocks;
+    window_end = ramp_start_edge + 4 * steps_value + 2;
     mismatches = 0;
 
     for (int rel = 0; rel <= window_end + 1; rel++) begin
@@ -109,7 +113,7 @@ module tb_legramp_ctrl;
       expected[4] = rel < AutozeroEdges + 1;
       expected[3] = rel >= compare_start && rel <= window_end;
       expected[2] = expected[3];
-      expected[1] = expected[3];
+      expected[1] = rel >= ramp_start_edge && rel <= window_end;
       expected[0] = rel >= window_end;
       if ({az, smp, cmp, ramp_en, ramp_start, done} !== expected || test !== 1'b0) begin
         if (mismatches == 0)
@@ -122,14 +126,14 @@ module tb_legramp_ctrl;
   endtask
 
   // DECISION PULSES
-  // Pulses are timed from compare start and replayed once per conversion.
+  // Pulses are timed from ramp start and replayed once per conversion from compare start.
   realtime pulse_rise [4];
   realtime pulse_fall [4];
   int pulses = 0;
 
   task automatic add_pulse(input realtime rise, input realtime fall);
-    pulse_rise[pulses] = rise;
-    pulse_fall[pulses] = fall;
+    pulse_rise[pulses] = rise + SettleTime;
+    pulse_fall[pulses] = fall + SettleTime;
     pulses++;
   endtask
 
@@ -189,6 +193,16 @@ module tb_legramp_ctrl;
     add_pulse(0ns, WindowSteps * StepTime + 140ns);
     walk_conversion("level capture", WindowSteps);
     check_code("decision high through blanking captures step 0", 8'd100, 1'b0);
+
+    // a kick at compare start that is over before the ramp starts, then one that lasts to the
+    // blanked edge
+    add_pulse(-SettleTime + 10ns, -20ns);
+    walk_conversion("kick over the settle interval", WindowSteps);
+    check_code("kick over the settle interval", 8'd115, 1'b1);
+
+    add_pulse(-SettleTime + 10ns, 40ns);
+    walk_conversion("kick to the blanked edge", WindowSteps);
+    check_code("kick lasting to the blanked edge", 8'd115, 1'b1);
 
     // late in a step and just after the step boundary
     add_pulse(3 * StepTime + 190ns, WindowSteps * StepTime + 140ns);

@@ -19,6 +19,7 @@ constexpr long ClockPeriod = 50;  // ns, one tick is 1 ns
 constexpr long ClockRise = 25;    // rising edges at 25 + 50 n
 constexpr long StepTime = 200;
 constexpr long CompareDelay = LegrampModel::CompareStart * ClockPeriod;
+constexpr long SettleDelay = LegrampModel::SettleEdges * ClockPeriod;
 constexpr int FrameBits = LegrampModel::FrameBits;
 constexpr unsigned Seed = 7321;
 
@@ -94,6 +95,7 @@ class Bench {
   }
 
   void set_mode(bool test_mode, bool test_decision) {
+    decision_mode = test_mode && test_decision;
     long time = quiet_tick();
     at(time, [this, test_mode, test_decision] {
       dut->test_mode = test_mode;
@@ -106,10 +108,11 @@ class Bench {
   void set_random_gray(bool on) { random_gray = on; }
 
   // CYCLES
-  // Starts one cycle of steps ramp steps and lays the decision waveform against compare start.
-  // Each pair is a time from compare start in ns and the level that out takes there. With
-  // hold_start the next call follows back to back, and must come before the next cycle would
-  // start. Returns compare start.
+  // Starts one cycle of steps ramp steps and lays the decision waveform against the window's
+  // start, which is ramp start in a conversion and compare start in decision test mode. Each
+  // pair is a time from that start in ns and the level that out takes there. With hold_start
+  // the next call follows back to back, and must come before the next cycle would start.
+  // Returns the window's start.
   long cycle(int steps, const std::vector<std::pair<long, bool>>& decisions, bool hold_start = false) {
     long first;
     if (dut->start && !model.idle()) {
@@ -123,16 +126,16 @@ class Bench {
       first = next_edge(raise + 1);
       at(raise, [this] { dut->start = 1; });
     }
-    long compare = first + CompareDelay;
+    long origin = first + CompareDelay + (decision_mode ? 0 : SettleDelay);
     if (!hold_start)
       at(first + 5, [this] { dut->start = 0; });
     for (const auto& [offset, level] : decisions) {
       bool value = level;
-      at(compare + offset, [this, value] { dut->decision = value; });
+      at(origin + offset, [this, value] { dut->decision = value; });
     }
     cycles++;
     run_until(first + 1);
-    return compare;
+    return origin;
   }
 
   long window_end_time() const { return time_of_edge(model.window_end()); }
@@ -237,6 +240,7 @@ class Bench {
   uint8_t count = 0;
   int step_clocks = 0;
   bool random_gray = false;
+  bool decision_mode = false;
 
   long time_of_edge(long index) const { return first_edge + index * ClockPeriod; }
 
@@ -386,6 +390,14 @@ void directed_conversions(Bench& bench) {
   bench.cycle(16, {{-300, true}, {16 * StepTime + 140, false}});
   bench.wait_idle();
   expect_code(bench, "decision high through blanking captures step 0", 100, false);
+
+  // a column kicked high at compare start and back low before the ramp starts
+  bench.cycle(16, {{-SettleDelay + 10, true}, {-20, false}});
+  bench.wait_idle();
+  expect_code(bench, "kick over the settle interval", 115, true);
+  bench.cycle(16, {{-SettleDelay + 10, true}, {40, false}});
+  bench.wait_idle();
+  expect_code(bench, "kick lasting to the blanked edge", 115, true);
 
   // a pulse seen by the blanked edge only, then by the first valid edge only
   bench.cycle(16, {{40, true}, {60, false}});

@@ -13,6 +13,7 @@ from scipy.interpolate import PchipInterpolator
 LSB = 1.0 / 256                # V
 RAMP_BOTTOM = 0.30             # V, level of step 0
 STEP_TIME = 200e-9             # s, one Gray count
+SETTLE_TIME = 5 * 50e-9        # s, compare start to ramp start, the controller's SettleClocks
 FULL_RAMP = 256                # steps
 
 
@@ -172,7 +173,8 @@ def held_charge(p, vin, first_code, steps):
     for n in range(steps):
         level = RAMP_BOTTOM + (first_code + n) * LSB
         x = p.vqp_v + p.alpha * (level - vin - threshold) + charge[:, n] * p.alpha / p.cs_f
-        charge[:, n + 1] = charge[:, n] + leakage_current(p.leakage, x) * STEP_TIME
+        held = STEP_TIME + (SETTLE_TIME if n == 0 else 0.0)
+        charge[:, n + 1] = charge[:, n] + leakage_current(p.leakage, x) * held
     return charge
 
 
@@ -182,15 +184,16 @@ def transitions(p, first_code=0, steps=FULL_RAMP):
     """Input at which the code steps from c - 1 to c, for c = first_code + 1 to first_code + steps - 1.
 
     The code latch pairs a decision with the count that was present when the synchroniser sampled it,
-    so a decision that reaches the latch within (m T, (m + 1) T] after compare start reads count m.
+    so a decision that reaches the latch within (m T, (m + 1) T] after ramp start reads count m.
     The code therefore reaches first_code + m only if no earlier step j decided by m T:
 
         T(m) = max over j < m of  L(j) - threshold(j) - overdrive_needed(m T - j T - delay(L(j)))
 
     where threshold(j) = offset + M/(A alpha) - Q(j)/Cs, with Q(j) the charge leaked onto x by step j.
-    Step 0 is compare start, where y leaves the released quiescent point with the ramp already on bp's
-    side of the gate, so its time is counted from compare start; later steps find y at its rail and
-    reach bp through the line and the gate.
+    Step 0 begins at compare start, where y leaves the released quiescent point with the ramp already
+    on bp's side of the gate, and the ramp holds it through the settle interval S, so its time is
+    counted from compare start and is S longer; later steps find y at its rail and reach bp through
+    the line and the gate.
     """
     m = np.arange(1, steps)
     levels = RAMP_BOTTOM + (first_code + np.arange(steps)) * LSB
@@ -201,7 +204,7 @@ def transitions(p, first_code=0, steps=FULL_RAMP):
         found = np.full(len(m), -np.inf)
         for j in range(steps - 1):
             if j == 0:
-                available, decision = m * STEP_TIME * 1e9, p.decision_first
+                available, decision = (m * STEP_TIME + SETTLE_TIME) * 1e9, p.decision_first
             else:
                 available, decision = (m - j) * STEP_TIME * 1e9 - delays[j], p.decision_ramp
             needed = overdrive_needed_mv(decision, available)

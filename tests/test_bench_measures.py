@@ -226,7 +226,7 @@ def test_startup_fails_at_a_wrong_quiescent_point(tmp_path):
 
 # TEST MODE
 
-READS = (4200e-9, 16800e-9)
+READS = (4200e-9, 17100e-9)
 
 
 def frame_bits(mode, count, data, parity_flip=False, header=(1, 0, 1, 0)):

@@ -59,31 +59,36 @@ def test_gain_term_is_margin_over_gain_and_alpha():
 
 
 def test_constant_leakage_into_x_drifts_transitions_up():
-    # 1 nA on Cs = 1 pF for one 200 ns step moves the trip point by 0.2 mV; code k waits k - 1 steps
+    # 1 nA on Cs = 1 pF for one 200 ns step moves the trip point by 0.2 mV; code k waits k - 1 steps,
+    # and every code from 2 up waits the settle interval as well
     p = column(leakage={"x_v": [-1.0, 1.0], "current_a": [1e-9, 1e-9]})
     result = model.full_ramp(p)
-    drift = (result.codes - 1) * 0.2e-3
+    settle = model.SETTLE_TIME * 1e-9 / 1e-12
+    drift = (result.codes - 1) * 0.2e-3 + np.where(result.codes > 1, settle, 0.0)
     assert result.transition_v - ramp_levels(result.codes) == pytest.approx(drift, abs=1e-8)
-    # a pure gain error: every code equally wide, so no DNL
-    assert np.max(np.abs(result.dnl_lsb)) < 1e-6
-    assert result.mean_width_v == pytest.approx(LSB + 0.2e-3)
+    # a gain error from code 2 up, every code but the first equally wide
+    widths = np.diff(result.transition_v)
+    assert widths[1:] == pytest.approx(np.full(253, LSB + 0.2e-3), abs=1e-9)
+    assert widths[0] == pytest.approx(LSB + 0.2e-3 + settle, abs=1e-8)
 
 
 def test_leakage_out_of_x_drifts_transitions_down():
     p = column(leakage={"x_v": [-1.0, 1.0], "current_a": [-1e-9, -1e-9]})
     result = model.full_ramp(p)
-    assert result.transition_v[99] - ramp_levels(100) == pytest.approx(-99 * 0.2e-3, abs=1e-8)
+    settle = model.SETTLE_TIME * 1e-9 / 1e-12
+    assert result.transition_v[99] - ramp_levels(100) == pytest.approx(-99 * 0.2e-3 - settle, abs=1e-8)
 
 
 def test_leakage_that_grows_as_x_falls_gives_known_dnl():
     # x of code k's wait starts alpha (k - 1) LSB below V_QP, so code k's width gains the charge that
-    # leaks at x = V_QP - alpha k LSB during one step; current 0.1 nA per volt below V_QP
+    # leaks at x = V_QP - alpha k LSB during one step, and one LSB's worth of the settle interval's
+    # leak at the first step; current 0.1 nA per volt below V_QP
     p = column(leakage={"x_v": [-1.0, 0.55, 1.0], "current_a": [0.155e-9, 0.0, 0.0]})
     result = model.full_ramp(p)
     widths = np.diff(result.transition_v)
     codes = result.codes[:-1]
-    gained = 0.1e-9 * 0.4 * codes * LSB * 200e-9 / 1e-12
-    assert widths - LSB == pytest.approx(gained, rel=2e-3, abs=1e-9)
+    gained = 0.1e-9 * 0.4 * LSB * (codes * 200e-9 + model.SETTLE_TIME) / 1e-12
+    assert widths[1:] - LSB == pytest.approx(gained[1:], rel=2e-3, abs=1e-9)
 
 
 def test_hold_node_below_the_leakage_sweep_fails():
@@ -94,12 +99,14 @@ def test_hold_node_below_the_leakage_sweep_fails():
 
 def test_decision_time_sets_the_overdrive_needed():
     # 100 ns mV: within the 190 ns left after a 10 ns line a ramp step needs 100/190 mV; at compare
-    # start the ramp is already on the line, so the first step has the whole 200 ns
+    # start the ramp is already on the line, so the first step has the whole 200 ns and the settle
+    # interval
     p = column(decision_ramp=slow(100.0), decision_first=slow(100.0), line_delay_ns=10.0)
     result = model.full_ramp(p)
     shifts = result.transition_v - ramp_levels(result.codes)
+    first_ns = 200 + model.SETTLE_TIME * 1e9
     assert shifts[1:] == pytest.approx(np.full(254, -100 / 190 * 1e-3), abs=1e-8)
-    assert shifts[0] == pytest.approx(-100 / 200 * 1e-3, abs=1e-8)
+    assert shifts[0] == pytest.approx(-100 / first_ns * 1e-3, abs=1e-8)
 
 
 def test_gate_delay_against_level_shifts_each_code_by_its_own_amount():
@@ -123,7 +130,8 @@ def test_slow_decision_is_captured_one_count_late():
 def test_first_step_uses_the_released_decision():
     p = column(decision_ramp=slow(400.0), decision_first=slow(40.0))
     result = model.full_ramp(p)
-    assert result.transition_v[0] - ramp_levels(1) == pytest.approx(-0.2e-3, abs=1e-8)
+    first_ns = 200 + model.SETTLE_TIME * 1e9
+    assert result.transition_v[0] - ramp_levels(1) == pytest.approx(-40 / first_ns * 1e-3, abs=1e-8)
     assert result.transition_v[1] - ramp_levels(2) == pytest.approx(-2e-3, abs=1e-8)
 
 
@@ -136,7 +144,8 @@ def test_window_transition_matches_the_full_ramp_without_leakage():
 def test_window_waits_less_than_the_full_ramp():
     p = column(leakage={"x_v": [-1.0, 1.0], "current_a": [1e-9, 1e-9]})
     window = model.transition(p, 155, 147, 16)
-    assert window - ramp_levels(155) == pytest.approx(7 * 0.2e-3, abs=1e-8)
+    settle = model.SETTLE_TIME * 1e-9 / 1e-12
+    assert window - ramp_levels(155) == pytest.approx(7 * 0.2e-3 + settle, abs=1e-8)
 
 
 def test_overdrive_needed_inverts_the_decision_time():

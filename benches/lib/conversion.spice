@@ -2,10 +2,7 @@
 * The whole channel with the controller in d_cosim, the Gray count from the bench, the staircase ramp
 * through the shared line and the input through the column's source impedance. The deck sets vin,
 * first_code (the count of the first ramp step), window (1 for 16 steps, 0 for 256) and vtest.
-* The rising clock edges fall at 25 ns + n 50 ns and rst_n is released at 60 ns, so az rises on the
-* edge at 75 ns and compare starts 18 edges later at 975 ns, where the ramp and the count begin.
-
-.param compare_start=975n
+* The timeline is in the sequence library, which the deck includes first.
 
 * SUPPLY AND BIAS
 * The controller and its bridges draw nothing from VDD. The phase buffers, the decision's logic
@@ -41,7 +38,7 @@ VINSRC vin_source 0 {vin}
 XCOLUMN vin_source vin 0 legramp_column_source
 VTESTPIN vtest 0 {vtest}
 XRAMPGEN ramp_source 0 legramp_staircase ramp_first={first_code} ramp_steps={256 - 240*window}
-+ ramp_start={compare_start}
++ ramp_start={ramp_start_time}
 XLINE ramp_source ramp 0 legramp_ramp_line
 
 * CHANNEL

@@ -3,7 +3,8 @@ VDD vdd 0 1.8
 RLOAD vdd 0 180k
 VINSRC vin_source 0 {vin}
 VAZ az 0 PWL(0 0 75n 0 76n 1.8)
-VCMP cmp 0 PWL(0 0 975n 0 976n 1.8 4.325u 1.8 4.326u 0)
+.csparam settle_time=250n
+VCMP cmp 0 PWL(0 0 975n 0 976n 1.8 4.575u 1.8 4.576u 0)
 VDONE done 0 {done}
 VOVER overrange 0 0
 VC7 code7 0 {bit7}

@@ -3,7 +3,8 @@ VDD vdd 0 1.8
 VTESTSRC vtest_source 0 {vtest}
 VTEST test 0 {test}
 VRAMP ramp 0 0.8
-VDONE done 0 PWL(0 0 16425n 0 16426n {done})
+.csparam read_shift=300n
+VDONE done 0 PWL(0 0 16675n 0 16676n {done})
 VSCAN scan_out 0 PWL({scan_pwl})
 VC7 code7 0 {bit7}
 VC6 code6 0 {bit6}
