@@ -51,17 +51,28 @@ Normal operation
 ----------------
 
 All edges are on the 20 MHz clk. Let az rise at edge e0. Auto-zero lasts 16 clocks, smp falls one
-clock after az, and cmp, ramp_en and ramp_start rise at compare start C0 = e0 + 18. A decision is
-sampled at each edge and reaches the latch two edges later. The samples at C0 and C0 + 1 are
-ignored, because out can pulse while NAND1 discharges at compare start, and the blanking also
+clock after az, and cmp and ramp_en rise at compare start C0 = e0 + 18. At C0 every column of the
+bank ties its sampled bottom plate to the shared ramp line, and a bright row kicks the line by
+hundreds of millivolts. The ramp generator holds the line at its bottom level for a settle interval
+of S clocks (the RTL parameter SettleClocks, 5), and ramp_start, which starts the ramp and the Gray
+count, rises at ramp start R = C0 + S. No decision sampled before R is taken.
+
+A decision is sampled at each edge and reaches the latch two edges later. The samples at R and
+R + 1 are ignored as well, because out can pulse while NAND1 discharges, and the blanking also
 flushes what the synchroniser held from the cycle before. The code is the Gray count present at the
-first edge from C0 + 2 to C0 + W that saw out high, where W is four clocks a ramp step (64 for the
+first edge from R + 2 to R + W that saw out high, where W is four clocks a ramp step (64 for the
 16-step window, 1024 for the full ramp). After that the latch holds, whatever out does.
 
-At the window end F = C0 + W + 2 the code moves to the code register and to the scan register, and
+At the window end F = R + W + 2 the code moves to the code register and to the scan register, and
 done rises. cmp, ramp_en and ramp_start fall at F + 1, since dropping them forces out low. If no
-edge saw out high, the code is the count at C0 + W and overrange is set. With start held high the
-next cycle begins at F + 2.
+edge saw out high, the code is the count at R + W and overrange is set. With start held high the
+next cycle begins at F + 2. A 16-step conversion takes 90 clocks from e0 to F + 1 and a full ramp
+1050.
+
+S is set by the bank's line segment at the slow corner. With 16 columns on the specified line the
+line and the far column's output are back within 0.1 LSB about 146 ns after C0 at ss, and S = 5
+keeps that under 60% of the interval, so a slower first stage still fits. The datasheet gives S
+against the columns per segment.
 
 Test modes
 ----------
@@ -82,20 +93,21 @@ on the next one. The pins must be stable for three clocks before the edge that t
      - x
      - normal
      - vin
-     - steps x 4 clocks, ramp started
+     - steps x 4 clocks from R, ramp started
    * - 1
      - 0
      - code test
      - vtest
-     - steps x 4 clocks, ramp started
+     - steps x 4 clocks from R, ramp started
    * - 1
      - 1
      - decision test
      - vtest
-     - 16 clocks, ramp not started
+     - 16 clocks from C0, ramp not started
 
-In code test mode vtest is converted as in normal operation. In decision test mode the bench holds
-the ramp line at a DC level and ramp_start stays low. The column samples out at C0 + 16, while cmp
+In code test mode vtest is converted as in normal operation, settle interval included. In decision
+test mode the bench holds the ramp line at a DC level, ramp_start stays low and there is no settle
+interval (R = C0). The column samples out at C0 + 16, while cmp
 is still high, and that sample is shifted into the scan register at F = C0 + 18. A decision is 1
 when out was high, which means the ramp level is above the sampled vtest plus the column's offset.
 The code register keeps the last conversion through decision cycles.
@@ -208,7 +220,7 @@ Ports
      - test mux select, fixed for each cycle
    * - ramp_start
      - out
-     - asks the bench to start the ramp and the Gray count; high with cmp in a conversion
+     - asks the bench to start the ramp and the Gray count; high from R to F + 1 in a conversion
    * - code[7:0], overrange
      - out
      - binary code and overrange of the last conversion
@@ -229,12 +241,13 @@ Verification
 The logic bench (``make -s -C logic bench``, the sign-off bench logic) builds the controller with
 Verilator and runs it against a reference model in C++ (``logic/legramp_model.h``). The model is
 written from the timing above, not from the RTL: it keeps each pin as sampled at every edge and
-works out each output from e0, C0 and F, the code from the first sample that saw out high, and the
+works out each output from e0, C0, R and F, the code from the first sample that saw out high, and the
 frame from the scan contract. Every output is compared at every 1 ns tick, so an output that moves
 away from a clock edge fails as well. The stimulus, from a fixed seed, covers:
 
 - directed conversions, the cases of the Icarus bench ``logic/tb_legramp_ctrl.sv`` among them:
   capture with a glitch in the blanking, out falling after capture, out high through the blanking,
+  out kicked high at compare start and back low within the settle interval or at the blanked edge,
   pulses seen only by the blanked edge or only by the first valid edge, the last step, the full
   ramp, overrange, back-to-back cycles;
 - random conversions with random windows, start codes, glitches and bounces, with the bench's Gray
@@ -249,8 +262,8 @@ The Icarus reset test (``logic/tb_legramp_reset.sv``) asserts reset with every i
 the clock in reset, then a conversion, a code test cycle, a decision test cycle and two reads, and
 counts the output bits that are ever x or z. The command prints bench_failures and
 unknown_outputs, and fails if a tool is missing, a build fails or a simulation stops early.
-``signoff sim signoff/legramp.toml logic --corner tt`` printed bench_failures = 0 over 1215 cycles
-and 212 frames, and unknown_outputs = 0.
+``signoff sim signoff/legramp.toml logic --corner tt`` printed bench_failures = 0 over 1168 cycles
+and 208 frames, and unknown_outputs = 0.
 
 The planted fault ``tests/faults/gray_chain_order.patch`` runs the column's Gray-to-binary chain
 from the LSB up. With it applied to a copy, the bench printed bench_failures = 176729.

@@ -299,17 +299,73 @@ All edges are on clk, 50 ns apart. Let az rise at edge e0.
    * - e0 + 17
      - smp falls, after x is isolated (bottom-plate sampling)
    * - C0 = e0 + 18
-     - cmp, ramp_en and ramp_start rise (compare start); samples of out at C0 and C0 + 1 are ignored
-   * - C0 + 2 to C0 + 4 steps
+     - cmp and ramp_en rise (compare start); the ramp holds its bottom level while the line settles
+   * - R = C0 + 5
+     - ramp_start rises and the ramp and Gray count start (ramp start); samples of out before R + 2
+       are ignored
+   * - R + 2 to R + 4 steps
      - the first edge that saw out high freezes the Gray count, four clocks a ramp step
-   * - F = C0 + 4 steps + 2
+   * - F = R + 4 steps + 2
      - the code moves to the code and scan registers and done rises
    * - F + 1
      - cmp, ramp_en and ramp_start fall
 
-A full conversion takes 16 + 2 + 1024 + 3 clocks, 52.3 us. In decision test mode the window is 16
-clocks with the ramp held at a DC level, out is sampled at C0 + 16 while cmp is still high, and the
-decision is shifted into the scan register at C0 + 18.
+A full conversion takes 16 + 2 + 5 + 1024 + 3 clocks, 52.5 us. In decision test mode there is no
+settle interval and the window is 16 clocks with the ramp held at a DC level, out is sampled at
+C0 + 16 while cmp is still high, and the decision is shifted into the scan register at C0 + 18.
+
+Bank
+----
+
+A bank shares one ramp line segment among its columns. At compare start every column ties its
+sampled bottom plate to the line, so the line takes about 0.59 pF times (vin - ramp bottom) from
+each column at once. With 15 columns at 1.25 V the far end of the specified line (ten sections of
+200 Ohm and 0.5 pF) rises by 481 mV at ss and 526 mV at tt, and a dark column there would decide on
+the disturbance. The ramp therefore holds its bottom level for a settle interval of S clocks after
+compare start, with decisions blanked, and the controller is built with S = 5 (SettleClocks).
+
+S must cover the later of two times at the slow corner, the line at the far column back within
+0.1 LSB (0.39 mV) of its bottom level and the far column's output back low, with the recovery
+under 60% of S x 50 ns so that a slower first stage still fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - columns per segment
+     - recovery at ss
+     - S needed
+     - full conversion
+   * - 4
+     - 71 ns
+     - 3
+     - 1048 clocks
+   * - 8
+     - 98 ns
+     - 4
+     - 1049 clocks
+   * - 16
+     - 146 ns
+     - 5
+     - 1050 clocks
+   * - 32
+     - 238 ns
+     - 8
+     - 1053 clocks
+   * - 64
+     - 419 ns
+     - 14
+     - 1059 clocks
+
+The 16-column row is the bank bench (benches/bank.sp, 16 channels with the extracted core, ss,
+2026-12-23): the line is back within 0.1 LSB 136 ns after compare start and the far column's
+output 146 ns after it. The other rows scale a stand-in of the line with N sampling networks
+(legramp_sample on its schematic, x held by a switch during auto-zero and loaded by 0.1 pF, run at
+ss on 2026-12-23), whose line settled in 57.5, 79.0, 117.6, 192.2 and 338.4 ns for 4, 8, 16, 32 and
+64 columns, by the ratio 1.24 of the bank's recovery to the stand-in's at 16 columns. The 32- and
+64-column rows sit within 1% of their limit, so a longer segment should take one clock more.
+
+The settle interval costs S clocks of every conversion (0.48% of a full ramp at S = 5), and the
+first stage draws its current through it.
 
 Scan frame
 ----------

@@ -290,3 +290,74 @@ stopped with "No such module: legramp_column", because the slang front end leave
 name to keep, and after flat synthesis only the flip-flops keep their module prefix. The flow script
 now runs the stock flow a second time on legramp_column alone and prints its power beside the whole
 controller's.
+
+Dark column in a bright row
+---------------------------
+
+At compare start every column of a bank ties its sampled bottom plate to the shared ramp line, so
+the line takes about 0.59 pF times (vin - ramp bottom) from each column at once. On the bank bench
+(benches/bank.sp, 16 channels with the extracted core spread over the ten sections of the
+specified line, the victim at the far end at the mid-step of code 3, 0.309766 V, the other 15 at
+1.25 V, a 16-step window from code 0) the controller as it was, with the ramp started at compare
+start, read code 0 instead of 3 at tt and at ss. The line at the far column, against its bottom
+level of 0.300 V, ran as follows (2026-12-23; the last two columns come from the runs with the
+ramp held, because with the ramp started at compare start the first step lands at 190 ns).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - at compare start
+     - peak
+     - 50 ns
+     - 100 ns
+     - 150 ns
+     - 200 ns
+     - 300 ns
+     - back within 0.39 mV
+   * - tt
+     - 0 mV
+     - +526.1 mV
+     - +20.74 mV
+     - +0.616 mV
+     - +0.036 mV
+     - +0.010 mV
+     - +0.003 mV
+     - 106.9 ns
+   * - ss
+     - 0 mV
+     - +480.4 mV
+     - +46.69 mV
+     - +2.856 mV
+     - +0.190 mV
+     - +0.021 mV
+     - +0.005 mV
+     - 136.4 ns
+
+The victim's output, kicked high with the line, fell back 100.8 ns after compare start at tt and
+145.7 ns at ss, after the first sample that the latch took (100 ns), so it froze the start count.
+
+Two fixes were measured on the bank bench at tt and ss, both on 2026-12-23.
+
+- Settle interval. The controller raises ramp_start S clocks after compare start, the ramp
+  generator holds the line at its bottom level meanwhile, and the latch takes nothing before the
+  same blanking after ramp start as before after compare start. With S = 2, 3, 4, 5 and 6 at ss and
+  S = 2, 3 and 4 at tt the victim read exactly code 3. The recovery does not depend on S (136.4 ns
+  for the line and 145.7 ns for the output at ss in every run).
+- Ramp capacitor and reference, on a scratch copy of the sampling network (schematic): the ramp
+  reaches x through its own 14 units (Cr = Cs), Ca drops to six units so that the ramp's
+  attenuation stays near 0.4, and the ramp gate returns bp to a 0.30 V reference through 200 Ohm
+  with 50 pF of decoupling at the bank. With the ramp started at compare start the victim read
+  code 3 at tt and ss. The reference rose by 92.1 mV at tt and 84.8 mV at ss and was back within
+  0.39 mV after 86.9 ns and 76.6 ns. The line still moved, now downwards, by 21.1 mV at tt 50 ns
+  after compare start, because each bright column's x falls by about alpha (vin - vref) and
+  couples through Cr, and it was back within 0.39 mV after 115.4 ns at tt and 91.7 ns at ss.
+
+The second fix removes the settle interval's 5 clocks (0.48% of a full conversion), but it still
+disturbs the line and the reference for about 90 to 115 ns, it adds a third capacitor and a
+reference pin with tens of picofarads of decoupling for each segment, and it makes the gain of each
+column Cs/Cr, so that capacitor mismatch becomes a gain error from column to column. It did not
+measure clearly better, and the controller now has the settle interval. S is 5, because the first
+stage is to become slower and the slow corner's recovery of 145.7 ns must stay under 60% of
+S x 50 ns (58% at S = 5). With S = 5 the bank rows hold at tt and ss, see the datasheet's "Bank"
+section for the segment length against S.

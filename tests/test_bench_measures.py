@@ -323,3 +323,33 @@ def test_testmode_fails_on_a_silent_port(tmp_path):
 def test_testmode_fails_when_the_code_cycle_never_ends(tmp_path):
     figures = run_testmode(tmp_path, [decision_frame([1, 0]), code_frame(129)], done=0.0)
     assert "frame_errors" not in figures
+
+
+# BANK
+
+
+def bank(tmp_path, code, vin=0.309766, settled=0.30, done=1.8):
+    bits = {f"bit{n}": 1.8 * ((code >> n) & 1) for n in range(8)}
+    circuit = stub("bank_stub.sp", vin=vin, settled=settled, stepped=settled + 1 / 256, done=done,
+                   **bits)
+    return run_control(tmp_path, "bank", circuit)
+
+
+def test_bank_reads_the_victim_and_the_line(tmp_path):
+    # the line falls from 1 mV at 1077 ns to 0 at 1177 ns, so it is within 0.39 mV from 1138 ns
+    figures = bank(tmp_path, code=3)
+    assert figures["code_error_lsb"] == 0
+    assert figures["line_peak_mv"] == pytest.approx(500, abs=0.1)
+    assert figures["line_settle_ns"] == pytest.approx(161.5, abs=0.5)
+    assert figures["victim_quiet_ns"] == pytest.approx(114, abs=0.5)
+
+
+def test_bank_line_still_off_at_the_first_edge_reads_the_edge(tmp_path):
+    figures = bank(tmp_path, code=0, settled=0.301)
+    assert figures["code_error_lsb"] == 3
+    assert figures["line_settle_ns"] == pytest.approx(1415 - 976.5, abs=0.5)
+
+
+def test_bank_fails_when_the_register_never_loads(tmp_path):
+    figures = bank(tmp_path, code=3, done=0.0)
+    assert "code_error_lsb" not in figures
