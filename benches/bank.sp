@@ -122,8 +122,9 @@ let line_settle_ns = (t_back - t_compare)*1e9
 print line_settle_ns
 
 * The victim's capture input, kicked high at compare start, falls back for the last time before
-* the ramp's first edge.
+* the ramp's first edge. An input that never went high keeps t_quiet at compare start.
 let kicked = v(decision)*(time lt t_edge)
+let t_quiet = t_compare
 meas tran t_quiet when kicked=half fall=last
 let victim_quiet_ns = (t_quiet - t_compare)*1e9
 print victim_quiet_ns

@@ -328,10 +328,10 @@ def test_testmode_fails_when_the_code_cycle_never_ends(tmp_path):
 # BANK
 
 
-def bank(tmp_path, code, vin=0.309766, settled=0.30, done=1.8):
+def bank(tmp_path, code, vin=0.309766, settled=0.30, kick=1.8, done=1.8):
     bits = {f"bit{n}": 1.8 * ((code >> n) & 1) for n in range(8)}
-    circuit = stub("bank_stub.sp", vin=vin, settled=settled, stepped=settled + 1 / 256, done=done,
-                   **bits)
+    circuit = stub("bank_stub.sp", vin=vin, settled=settled, stepped=settled + 1 / 256, kick=kick,
+                   done=done, **bits)
     return run_control(tmp_path, "bank", circuit)
 
 
@@ -348,6 +348,12 @@ def test_bank_line_still_off_at_the_first_edge_reads_the_edge(tmp_path):
     figures = bank(tmp_path, code=0, settled=0.301)
     assert figures["code_error_lsb"] == 3
     assert figures["line_settle_ns"] == pytest.approx(1415 - 976.5, abs=0.5)
+
+
+def test_bank_victim_never_kicked_reads_zero(tmp_path):
+    figures = bank(tmp_path, code=3, kick=0.0)
+    assert figures["victim_quiet_ns"] == 0
+    assert figures["code_error_lsb"] == 0
 
 
 def test_bank_fails_when_the_register_never_loads(tmp_path):

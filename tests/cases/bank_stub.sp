@@ -5,7 +5,7 @@ VDD vdd 0 1.8
 VVICTIM victim_source 0 {vin}
 VCMP cmp 0 PWL(0 0 976n 0 977n 1.8)
 VFAR far 0 PWL(0 0.30 977n 0.30 978n 0.80 1077n 0.301 1177n {settled} 1415n {settled} 1425n {stepped})
-VDECISION decision 0 PWL(0 0 978n 0 979n 1.8 1090n 1.8 1091n 0)
+VDECISION decision 0 PWL(0 0 978n 0 979n {kick} 1090n {kick} 1091n 0)
 VDONE done 0 {done}
 VOVER overrange 0 0
 VC7 code7 0 {bit7}

@@ -170,7 +170,7 @@ long.
 | circuits | one SPICE subcircuit a block, and legramp_core and legramp_channel above them; estimated wire loads of the routes from the core to the undrawn blocks in legramp_wires.spice |
 | layout | legramp_core.tcl, the Magic script that draws the two core cells, and plot_layout.py, which draws their PNGs |
 | logic | legramp_ctrl in four SystemVerilog modules (legramp_ctrl.f), its d_cosim top with the bench Gray counter, the Verilator bench with its reference model, and the Icarus benches |
-| benches | ngspice decks named as the sign-off rows' benches; lib holds the ramp generator, the ramp line and the column source |
+| benches | ngspice decks named as the sign-off rows' benches; lib holds the ramp generator, the ramp line, the column source, the conversion timeline and the 16-column bank |
 | signoff | the configuration, the locked limits copied byte for byte, and the pending list |
 | doc | datasheet and its plot script, design review table, design notes, model, controller, flow, trip search, the corner crossings, and the figures |
 | tests | pytest cases; tests/cases holds inputs the project writes, tests/faults the planted faults |
