@@ -419,11 +419,11 @@ Power
      - 20 MHz, OpenSTA's default activity, routed alone
      - flow
    * - shared logic (sequencer, Gray pairing, test mode, scan), once a bank
-     - about 110 uW slow, 176 uW fast
-     - the whole controller (172.3 uW slow, 276.0 uW fast) less legramp_column
+     - about 127 uW slow, 203 uW fast
+     - the whole controller (188.8 uW slow, 302.6 uW fast) less legramp_column
      - flow
 
-The logic figures come from ``signoff sim signoff/legramp.toml flow`` of 2026-12-23 (doc/flow.rst)
+The logic figures come from ``bash flow/run_flow.sh`` of 2026-12-23 (flow notes, "Results")
 and use OpenSTA's default switching activity with no activity file, so they are upper estimates.
 The column's 20 flip-flops take enables rather than a gated clock, so their clock pins toggle at
 20 MHz through the whole conversion. Gating the column's clock is the next step for a bank, since

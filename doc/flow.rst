@@ -53,8 +53,9 @@ The figures are read as follows:
 Results
 -------
 
-From ``signoff sim signoff/legramp.toml flow`` of 2026-12-23 on four CPUs (NUM_CORES=4), with the
-four files of logic/legramp_ctrl.f. Both flows took 155 s of wall time.
+From ``bash flow/run_flow.sh`` of 2026-12-23 on two CPUs (NUM_CORES=2), with the four files of
+logic/legramp_ctrl.f and the sequencer's settle interval (SettleClocks = 5). Both flows took 381 s
+of wall time on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -64,16 +65,16 @@ four files of logic/legramp_ctrl.f. Both flows took 155 s of wall time.
      - fast
      - limit
    * - worst setup slack
-     - 33.102 ns
-     - 38.079 ns
+     - 32.351 ns
+     - 37.770 ns
      - 0 ns or more
    * - worst hold slack
-     - 0.828 ns
-     - 0.088 ns
+     - 0.799 ns
+     - 0.089 ns
      - 0 ns or more
    * - power of the whole controller at 20 MHz
-     - 172.3 uW
-     - 276.0 uW
+     - 188.8 uW
+     - 302.6 uW
      - printed only
    * - power of legramp_column alone at 20 MHz
      - 61.9 uW
@@ -84,8 +85,8 @@ four files of logic/legramp_ctrl.f. Both flows took 155 s of wall time.
      -
      - 0
 
-The controller synthesised to 416 cells (4,703 um2) with 99 flip-flops, of which legramp_column
-holds 70 cells (998 um2) and 20 flip-flops. The routed controller covers 6,091 um2 at 46%
+The controller synthesised to 450 cells (4,981 um2) with 99 flip-flops, of which legramp_column
+holds 70 cells (998 um2) and 20 flip-flops. The routed controller covers 6,320 um2 at 45%
 utilisation. The tightest figure is the fast corner's hold slack, which the flow's hold repair
 leaves just under its 0.1 ns margin after routing.
 
@@ -93,4 +94,4 @@ The power figures use OpenSTA's default switching activity on every input, with 
 from a simulation. Most column inputs change a few times a conversion, so the figures are upper
 estimates. The flip-flops take enables, not a gated clock, so every clock pin still toggles at
 20 MHz and sets a floor under the column's power. The shared part (sequencer, Gray pairing, test
-mode and scan) is the difference of the two runs, about 110 uW at slow, and a bank pays it once.
+mode and scan) is the difference of the two runs, about 127 uW at slow, and a bank pays it once.
