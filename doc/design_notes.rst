@@ -361,3 +361,16 @@ measure clearly better, and the controller now has the settle interval. S is 5, 
 stage is to become slower and the slow corner's recovery of 145.7 ns must stay under 60% of
 S x 50 ns (58% at S = 5). With S = 5 the bank rows hold at tt and ss, see the datasheet's "Bank"
 section for the segment length against S.
+
+Neighbours at the slow corner
+-----------------------------
+
+On the bank bench with the victim at the mid-step of code 156 (0.907422 V), the other 15 columns at
+the mid-step of code 155 and a window from code 148, the victim read 156 at tt but 157 at ss
+(2026-12-23). It read 157 at ss with the ramp started at compare start as well, so the settle
+interval is not the cause. The same input on one column (convert bench, ss, with 10 mismatch
+samples) reads 156. On one column the transition into code 155 already lies 1.87 mV below its
+ideal level at ss, against half an LSB (1.953 mV), and the 16 columns on the line slow each ramp
+step at the far column, which moves the transition past half an LSB. The fix belongs to the first
+stage, which must decide from the rail faster at ss to keep 20% of margin with a loaded line. Until
+then the row stands open for ss.
