@@ -12,9 +12,10 @@ Transitions
 -----------
 
 A ramp step j has the level L(j) = 0.30 V + (first code + j) LSB and leaves the generator at
-j T after compare start (T = 200 ns). The code latch pairs each decision with the count that was
-present when the synchroniser sampled it, so a decision whose output settles within
-(m T, (m + 1) T] after compare start reads count m. The code reaches m only if no earlier step
+j T after ramp start (T = 200 ns), which follows compare start by the settle interval S (250 ns,
+five clocks). The code latch pairs each decision with the count that was present when the
+synchroniser sampled it, so a decision whose output settles within (m T, (m + 1) T] after ramp
+start reads count m. The code reaches m only if no earlier step
 decided by m T, which gives the transition into count m as
 
     T(m) = max over j < m of  L(j) - threshold(j) - overdrive(m T - j T - delay(L(j)))
@@ -26,8 +27,9 @@ decided by m T, which gives the transition into count m as
 - delay(L) is the line delay plus the ramp gate's delay at that level.
 - overdrive(t) is the least overdrive above the threshold that decides within t, read from the
   decision time against overdrive. A ramp step uses the two-step table (y arrives from its rail);
-  step 0, at compare start, uses the released table with the whole window, because the ramp is
-  already on bp's side of the line there.
+  step 0, from compare start, uses the released table with the whole window and the settle
+  interval, because the ramp is already on bp's side of the line there. Q(0) counts the leak over
+  the settle interval as well.
 
 DNL and INL are taken against the mean code width from code 1 to code 255, so a gain error from a
 constant leakage is no DNL. Zero-mean noise leaves the 50 % transition levels where they are; it
