@@ -359,8 +359,41 @@ reference pin with tens of picofarads of decoupling for each segment, and it mak
 column Cs/Cr, so that capacitor mismatch becomes a gain error from column to column. It did not
 measure clearly better, and the controller now has the settle interval. S is 5, because the first
 stage is to become slower and the slow corner's recovery of 145.7 ns must stay under 60% of
-S x 50 ns (58% at S = 5). With S = 5 the bank rows hold at tt and ss, see the datasheet's "Bank"
-section for the segment length against S.
+S x 50 ns (58% at S = 5). The datasheet's "Bank" section gives the segment length against S.
+
+With S = 5 the victim of bank_dark_in_bright read exactly code 3 at every corner (signoff sim of the
+bank bench, 2026-12-23). The slow corner is the slowest to recover.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - line peak
+     - line back within 0.39 mV
+     - victim's output back low
+   * - tt
+     - +526.2 mV
+     - 106.9 ns
+     - 100.8 ns
+   * - ss
+     - +480.7 mV
+     - 136.4 ns
+     - 145.7 ns
+   * - ff
+     - +533.1 mV
+     - 85.6 ns
+     - 83.3 ns
+   * - fs
+     - +493.4 mV
+     - 133.3 ns
+     - 126.4 ns
+   * - sf
+     - +515.0 mV
+     - 88.3 ns
+     - 93.2 ns
+
+A bank run (16 channels, 4.6 us of transient) took 135 to 160 s of CPU on one thread at every
+corner, on a machine shared with other simulations.
 
 Neighbours at the slow corner
 -----------------------------
