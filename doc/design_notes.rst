@@ -392,7 +392,7 @@ bank bench, 2026-12-23). The slow corner is the slowest to recover.
      - 88.3 ns
      - 93.2 ns
 
-A bank run (16 channels, 4.6 us of transient) took 135 to 160 s of CPU on one thread at every
+A bank run (16 channels, 4.6 us of transient) took 110 to 160 s of CPU on one thread at every
 corner, on a machine shared with other simulations.
 
 Neighbours at the slow corner
