@@ -128,6 +128,11 @@ on the extracted core. The dnl row runs at 85 C, the agreement at the corner's o
      - -1.241 mV
      - 0.043 mV
 
+The DNL column predates the settle interval. With it the first step has 250 ns more to decide, so
+code 1 narrows a little further: ``signoff sim signoff/legramp.toml model`` of 2026-12-23 read
+0.249 LSB (code 1) at ss and 0.242 LSB (code 1) at sf, at 85 C. The other corners were not rerun.
+The agreement at tt read the same figures as above, since its window does not start at code 0.
+
 The limits are 0.5 LSB for the DNL, 2 mV for the model's error and 1.953 mV (half an LSB) either
 way for the shift, the project's own row. Each corner's ``model`` run took 67 to 95 s and each
 ``agreement`` run 87 to 130 s of wall time, four at a time on four cores.
