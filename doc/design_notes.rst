@@ -352,10 +352,13 @@ Two fixes were measured on the bank bench at tt and ss, both on 2026-12-23.
   0.39 mV after 86.9 ns and 76.6 ns. The line still moved, now downwards, by 21.1 mV at tt 50 ns
   after compare start, because each bright column's x falls by about alpha (vin - vref) and
   couples through Cr, and it was back within 0.39 mV after 115.4 ns at tt and 91.7 ns at ss.
+  With 10 pF of decoupling instead the reference rose by 252.5 mV at ss and the victim read
+  code 4.
 
 The second fix removes the settle interval's 5 clocks (0.48% of a full conversion), but it still
-disturbs the line and the reference for about 90 to 115 ns, it adds a third capacitor and a
-reference pin with tens of picofarads of decoupling for each segment, and it makes the gain of each
+disturbs the line and the reference for about 90 to 115 ns, it needs a reference pin with tens of
+picofarads of decoupling for each segment (10 pF was not enough), it adds a third capacitor, and it
+makes the gain of each
 column Cs/Cr, so that capacitor mismatch becomes a gain error from column to column. It did not
 measure clearly better, and the controller now has the settle interval. S is 5, because the first
 stage is to become slower and the slow corner's recovery of 145.7 ns must stay under 60% of
