@@ -358,8 +358,8 @@ Two fixes were measured on the bank bench at tt and ss, both on 2026-12-23.
 The second fix removes the settle interval's 5 clocks (0.48% of a full conversion), but it still
 disturbs the line and the reference for about 90 to 115 ns, it needs a reference pin with tens of
 picofarads of decoupling for each segment (10 pF was not enough), it adds a third capacitor, and it
-makes the gain of each
-column Cs/Cr, so that capacitor mismatch becomes a gain error from column to column. It did not
+makes the gain of each column Cs/Cr, so that capacitor mismatch becomes a gain error from column to
+column. It did not
 measure clearly better, and the controller now has the settle interval. S is 5, because the first
 stage is to become slower and the slow corner's recovery of 145.7 ns must stay under 60% of
 S x 50 ns (58% at S = 5). The datasheet's "Bank" section gives the segment length against S.
