@@ -333,36 +333,50 @@ under 60% of S x 50 ns so that a slower first stage still fits.
 
    * - columns per segment
      - recovery at ss
+     - source
      - S needed
      - full conversion
    * - 4
      - 71 ns
+     - stand-in, scaled
      - 3
      - 1048 clocks
    * - 8
-     - 98 ns
+     - 111 ns
+     - bank bench, 8 columns
      - 4
      - 1049 clocks
    * - 16
      - 146 ns
+     - bank bench
      - 5
      - 1050 clocks
    * - 32
-     - 238 ns
+     - 228 ns
+     - bank bench, 32 columns
      - 8
      - 1053 clocks
    * - 64
      - 419 ns
+     - stand-in, scaled
      - 14
      - 1059 clocks
 
-The 16-column row is the bank bench (benches/bank.sp, 16 channels with the extracted core, ss,
-2026-12-23): the line is back within 0.1 LSB 136 ns after compare start and the far column's
-output 146 ns after it. The other rows scale a stand-in of the line with N sampling networks
-(legramp_sample on its schematic, x held by a switch during auto-zero and loaded by 0.1 pF, run at
-ss on 2026-12-23), whose line settled in 57.5, 79.0, 117.6, 192.2 and 338.4 ns for 4, 8, 16, 32 and
-64 columns, by the ratio 1.24 of the bank's recovery to the stand-in's at 16 columns. The 32- and
-64-column rows sit within 1% of their limit, so a longer segment should take one clock more.
+The bank rows come from the bank bench (16 channels with the extracted core, ss, 2026-12-23) and
+from copies of it with 8 and 32 channels spread over the same line (ss, 2026-12-23). At 16 columns
+the line is back within 0.1 LSB 136 ns after compare start and the far column's output 146 ns
+after it, at 8 columns 89 ns and 111 ns, at 32 columns 228 ns and 208 ns. The stand-in is the line
+with N sampling networks (legramp_sample on its schematic, x held by a switch during auto-zero and
+loaded by 0.1 pF, ss, 2026-12-23), whose line settled in 57.5, 79.0, 117.6, 192.2 and 338.4 ns for
+4, 8, 16, 32 and 64 columns. Its 4- and 64-column figures are scaled by 1.24, the bank's recovery
+over the stand-in's at 16 columns. The scaled stand-in read 98 ns for 8 columns and 238 ns for 32,
+against 111 ns and 228 ns on the bank bench.
+
+The settle interval covers the kick only. Each column on the line also slows every ramp step at the
+far end, and with 32 columns the far column's decision on a half-LSB overdrive came 213 ns after
+its step at ss, so a mid-step input (code 3) read one code high with S = 8 and with S = 12 alike.
+At 16 columns the mid-step of code 156 reads one code high at ss as well (an open row). Segments of
+more than 16 columns, and 16 at ss, need a first stage that decides faster from the rail at ss.
 
 The settle interval costs S clocks of every conversion (0.48% of a full ramp at S = 5), and the
 first stage draws its current through it.

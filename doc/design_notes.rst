@@ -410,3 +410,10 @@ ideal level at ss, against half an LSB (1.953 mV), and the 16 columns on the lin
 step at the far column, which moves the transition past half an LSB. The fix belongs to the first
 stage, which must decide from the rail faster at ss to keep 20% of margin with a loaded line. Until
 then the row stands open for ss.
+
+A copy of the bank bench with 32 channels on the same line shows the same limit at the bottom of the
+ramp (ss, 2026-12-23). With the victim at the mid-step of code 3 and the other 31 at 1.25 V it read
+code 4 with S = 8 and with S = 12, although the line was back within 0.39 mV 228 ns after compare
+start and the victim's output 208 ns after it. Its decision came 812.7 ns after ramp start, 213 ns
+after the step of code 3 began, which is past that step's count. A copy with 8 channels read code 3
+with S = 4 (line back after 89 ns, output after 111 ns).
