@@ -299,17 +299,87 @@ All edges are on clk, 50 ns apart. Let az rise at edge e0.
    * - e0 + 17
      - smp falls, after x is isolated (bottom-plate sampling)
    * - C0 = e0 + 18
-     - cmp, ramp_en and ramp_start rise (compare start); samples of out at C0 and C0 + 1 are ignored
-   * - C0 + 2 to C0 + 4 steps
+     - cmp and ramp_en rise (compare start); the ramp holds its bottom level while the line settles
+   * - R = C0 + 5
+     - ramp_start rises and the ramp and Gray count start (ramp start); samples of out before R + 2
+       are ignored
+   * - R + 2 to R + 4 steps
      - the first edge that saw out high freezes the Gray count, four clocks a ramp step
-   * - F = C0 + 4 steps + 2
+   * - F = R + 4 steps + 2
      - the code moves to the code and scan registers and done rises
    * - F + 1
      - cmp, ramp_en and ramp_start fall
 
-A full conversion takes 16 + 2 + 1024 + 3 clocks, 52.3 us. In decision test mode the window is 16
-clocks with the ramp held at a DC level, out is sampled at C0 + 16 while cmp is still high, and the
-decision is shifted into the scan register at C0 + 18.
+A full conversion takes 16 + 2 + 5 + 1024 + 3 clocks, 52.5 us. In decision test mode there is no
+settle interval and the window is 16 clocks with the ramp held at a DC level, out is sampled at
+C0 + 16 while cmp is still high, and the decision is shifted into the scan register at C0 + 18.
+
+Bank
+----
+
+A bank shares one ramp line segment among its columns. At compare start every column ties its
+sampled bottom plate to the line, so the line takes about 0.59 pF times (vin - ramp bottom) from
+each column at once. With 15 columns at 1.25 V the far end of the specified line (ten sections of
+200 Ohm and 0.5 pF) rises by 481 mV at ss and 526 mV at tt, and a dark column there would decide on
+the disturbance. The ramp therefore holds its bottom level for a settle interval of S clocks after
+compare start, with decisions blanked, and the controller is built with S = 5 (SettleClocks).
+
+S must cover the later of two times at the slow corner, the line at the far column back within
+0.1 LSB (0.39 mV) of its bottom level and the far column's output back low, with the recovery
+under 60% of S x 50 ns so that a slower first stage still fits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - columns per segment
+     - recovery at ss
+     - source
+     - S needed
+     - full conversion
+   * - 4
+     - 71 ns
+     - stand-in, scaled
+     - 3
+     - 1048 clocks
+   * - 8
+     - 111 ns
+     - bank bench, 8 columns
+     - 4
+     - 1049 clocks
+   * - 16
+     - 146 ns
+     - bank bench
+     - 5
+     - 1050 clocks
+   * - 32
+     - 228 ns
+     - bank bench, 32 columns
+     - 8
+     - 1053 clocks
+   * - 64
+     - 419 ns
+     - stand-in, scaled
+     - 14
+     - 1059 clocks
+
+The bank rows come from the bank bench (16 channels with the extracted core, ss, 2026-12-23) and
+from copies of it with 8 and 32 channels spread over the same line (ss, 2026-12-23). At 16 columns
+the line is back within 0.1 LSB 136 ns after compare start and the far column's output 146 ns
+after it, at 8 columns 89 ns and 111 ns, at 32 columns 228 ns and 208 ns. The stand-in is the line
+with N sampling networks (legramp_sample on its schematic, x held by a switch during auto-zero and
+loaded by 0.1 pF, ss, 2026-12-23), whose line settled in 57.5, 79.0, 117.6, 192.2 and 338.4 ns for
+4, 8, 16, 32 and 64 columns. Its 4- and 64-column figures are scaled by 1.24, the bank's recovery
+over the stand-in's at 16 columns. The scaled stand-in read 98 ns for 8 columns and 238 ns for 32,
+against 111 ns and 228 ns on the bank bench.
+
+The settle interval covers the kick only. Each column on the line also slows every ramp step at the
+far end, and with 32 columns the far column's decision on a half-LSB overdrive came 213 ns after
+its step at ss, so a mid-step input (code 3) read one code high with S = 8 and with S = 12 alike.
+At 16 columns the mid-step of code 156 reads one code high at ss as well (an open row). Segments of
+more than 16 columns, and 16 at ss, need a first stage that decides faster from the rail at ss.
+
+The settle interval costs S clocks of every conversion (0.48% of a full ramp at S = 5), and the
+first stage draws its current through it.
 
 Scan frame
 ----------
@@ -363,11 +433,11 @@ Power
      - 20 MHz, OpenSTA's default activity, routed alone
      - flow
    * - shared logic (sequencer, Gray pairing, test mode, scan), once a bank
-     - about 110 uW slow, 176 uW fast
-     - the whole controller (172.3 uW slow, 276.0 uW fast) less legramp_column
+     - about 127 uW slow, 203 uW fast
+     - the whole controller (188.8 uW slow, 302.6 uW fast) less legramp_column
      - flow
 
-The logic figures come from ``signoff sim signoff/legramp.toml flow`` of 2026-12-23 (doc/flow.rst)
+The logic figures come from ``bash flow/run_flow.sh`` of 2026-12-23 (flow notes, "Results")
 and use OpenSTA's default switching activity with no activity file, so they are upper estimates.
 The column's 20 flip-flops take enables rather than a gated clock, so their clock pins toggle at
 20 MHz through the whole conversion. Gating the column's clock is the next step for a bank, since

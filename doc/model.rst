@@ -12,9 +12,10 @@ Transitions
 -----------
 
 A ramp step j has the level L(j) = 0.30 V + (first code + j) LSB and leaves the generator at
-j T after compare start (T = 200 ns). The code latch pairs each decision with the count that was
-present when the synchroniser sampled it, so a decision whose output settles within
-(m T, (m + 1) T] after compare start reads count m. The code reaches m only if no earlier step
+j T after ramp start (T = 200 ns), which follows compare start by the settle interval S (250 ns,
+five clocks). The code latch pairs each decision with the count that was present when the
+synchroniser sampled it, so a decision whose output settles within (m T, (m + 1) T] after ramp
+start reads count m. The code reaches m only if no earlier step
 decided by m T, which gives the transition into count m as
 
     T(m) = max over j < m of  L(j) - threshold(j) - overdrive(m T - j T - delay(L(j)))
@@ -26,8 +27,9 @@ decided by m T, which gives the transition into count m as
 - delay(L) is the line delay plus the ramp gate's delay at that level.
 - overdrive(t) is the least overdrive above the threshold that decides within t, read from the
   decision time against overdrive. A ramp step uses the two-step table (y arrives from its rail);
-  step 0, at compare start, uses the released table with the whole window, because the ramp is
-  already on bp's side of the line there.
+  step 0, from compare start, uses the released table with the whole window and the settle
+  interval, because the ramp is already on bp's side of the line there. Q(0) counts the leak over
+  the settle interval as well.
 
 DNL and INL are taken against the mean code width from code 1 to code 255, so a gain error from a
 constant leakage is no DNL. Zero-mean noise leaves the 50 % transition levels where they are; it
@@ -125,6 +127,11 @@ on the extracted core. The dnl row runs at 85 C, the agreement at the corner's o
      - -1.198 mV
      - -1.241 mV
      - 0.043 mV
+
+The DNL column predates the settle interval. With it the first step has 250 ns more to decide, so
+code 1 narrows a little further: ``signoff sim signoff/legramp.toml model`` of 2026-12-23 read
+0.249 LSB (code 1) at ss and 0.242 LSB (code 1) at sf, at 85 C. The other corners were not rerun.
+The agreement at tt read the same figures as above, since its window does not start at code 0.
 
 The limits are 0.5 LSB for the DNL, 2 mV for the model's error and 1.953 mV (half an LSB) either
 way for the shift, the project's own row. Each corner's ``model`` run took 67 to 95 s and each

@@ -226,7 +226,7 @@ def test_startup_fails_at_a_wrong_quiescent_point(tmp_path):
 
 # TEST MODE
 
-READS = (4200e-9, 16800e-9)
+READS = (4200e-9, 17100e-9)
 
 
 def frame_bits(mode, count, data, parity_flip=False, header=(1, 0, 1, 0)):
@@ -323,3 +323,39 @@ def test_testmode_fails_on_a_silent_port(tmp_path):
 def test_testmode_fails_when_the_code_cycle_never_ends(tmp_path):
     figures = run_testmode(tmp_path, [decision_frame([1, 0]), code_frame(129)], done=0.0)
     assert "frame_errors" not in figures
+
+
+# BANK
+
+
+def bank(tmp_path, code, vin=0.309766, settled=0.30, kick=1.8, done=1.8):
+    bits = {f"bit{n}": 1.8 * ((code >> n) & 1) for n in range(8)}
+    circuit = stub("bank_stub.sp", vin=vin, settled=settled, stepped=settled + 1 / 256, kick=kick,
+                   done=done, **bits)
+    return run_control(tmp_path, "bank", circuit)
+
+
+def test_bank_reads_the_victim_and_the_line(tmp_path):
+    # the line falls from 1 mV at 1077 ns to 0 at 1177 ns, so it is within 0.39 mV from 1138 ns
+    figures = bank(tmp_path, code=3)
+    assert figures["code_error_lsb"] == 0
+    assert figures["line_peak_mv"] == pytest.approx(500, abs=0.1)
+    assert figures["line_settle_ns"] == pytest.approx(161.5, abs=0.5)
+    assert figures["victim_quiet_ns"] == pytest.approx(114, abs=0.5)
+
+
+def test_bank_line_still_off_at_the_first_edge_reads_the_edge(tmp_path):
+    figures = bank(tmp_path, code=0, settled=0.301)
+    assert figures["code_error_lsb"] == 3
+    assert figures["line_settle_ns"] == pytest.approx(1415 - 976.5, abs=0.5)
+
+
+def test_bank_victim_never_kicked_reads_zero(tmp_path):
+    figures = bank(tmp_path, code=3, kick=0.0)
+    assert figures["victim_quiet_ns"] == 0
+    assert figures["code_error_lsb"] == 0
+
+
+def test_bank_fails_when_the_register_never_loads(tmp_path):
+    figures = bank(tmp_path, code=3, done=0.0)
+    assert "code_error_lsb" not in figures
