@@ -32,8 +32,8 @@ struct LegrampOutputs {
 
 // The model keeps every pin as sampled at each edge since reset and works each output out
 // from the phase timing: compare start C0 = e0 + 18 edges after az rises at e0, ramp start
-// R = C0 + S, window end F = R + W + 2, cmp falls at F + 1. The code is the count sampled at
-// the first edge in R + 2 .. R + W that saw the decision high. A decision test cycle starts no
+// R = C0 + S, window end F = R + W + 2, cmp falls at F + 1. The code is the count sampled one
+// edge before the first edge in R + 2 .. R + W that saw the decision high. A decision test cycle starts no
 // ramp (R = C0) and keeps the sample at C0 + 16.
 class LegrampModel {
  public:
@@ -119,11 +119,11 @@ class LegrampModel {
           load_decision_frame(last_decision);
       } else {
         bool found = false;
-        uint8_t gray = sampled(ramp + window).gray;
+        uint8_t gray = sampled(ramp + window - 1).gray;
         for (long s = ramp + 2; s <= ramp + window && !found; s++) {
           if (sampled(s).decision) {
             found = true;
-            gray = sampled(s).gray;
+            gray = sampled(s - 1).gray;
           }
         }
         out.code = binary_of(gray);

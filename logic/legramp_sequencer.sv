@@ -52,6 +52,7 @@ module legramp_sequencer #(
   logic [1:0]  decision_mode_sync;
   logic        decision_cycle;   // decision test mode, fixed for the cycle
   logic [7:0]  gray_delayed;
+  logic [7:0]  gray_lead;
   logic [10:0] window_clocks;
   logic [10:0] settle;           // compare start to ramp start
   logic        comparing;
@@ -83,15 +84,19 @@ module legramp_sequencer #(
   end
 
   // GRAY PAIRING
-  // gray is delayed by the same two flops as each column's decision, so that a decision
-  // sample stays paired with the count present at the edge that took it.
+  // gray is delayed by one flop more than each column's decision, so that a decision sample is
+  // paired with the count present one clock before the edge that took it. A ramp step reaches a
+  // column through the line and the ramp gate and a first stage at its rail then needs well over a
+  // clock to decide, so the lead gives the decision one clock more in its own count.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       gray_delayed <= '0;
+      gray_lead    <= '0;
       gray_paired  <= '0;
     end else if (comparing && !decision_cycle) begin
       gray_delayed <= gray;
-      gray_paired  <= gray_delayed;
+      gray_lead    <= gray_delayed;
+      gray_paired  <= gray_lead;
     end
   end
 

@@ -57,10 +57,14 @@ module tb_legramp_ctrl;
   assign gray = gray_unknown ? 8'bx : count ^ (count >> 1);
 
   // UNKNOWN OUTPUT WATCH
+  // The outputs are watched through one wire, because Icarus 13 found an inline concatenation of
+  // them unknown at edges where each part was known.
+  logic [16:0] watched;
+  assign watched = {az, smp, cmp, ramp_en, test, ramp_start, code, overrange, done, scan_out};
   always @(posedge clk) begin
     if (rst_n) begin
       #1;
-      if ($isunknown({az, smp, cmp, ramp_en, test, ramp_start, code, overrange, done, scan_out})) begin
+      if ($isunknown(watched)) begin
         if (unknown_outputs == 0)
           $display("first unknown output at %0t: %b", $time,
                    {az, smp, cmp, ramp_en, test, ramp_start, code, overrange, done, scan_out});
@@ -209,9 +213,14 @@ module tb_legramp_ctrl;
     walk_conversion("late in step", WindowSteps);
     check_code("decision 190 ns into step 3", 8'd103, 1'b0);
 
+    // the pairing lead: a sample is paired with the count one clock before it
     add_pulse(4 * StepTime + 10ns, WindowSteps * StepTime + 140ns);
     walk_conversion("early in step", WindowSteps);
-    check_code("decision 10 ns into step 4", 8'd104, 1'b0);
+    check_code("decision 10 ns into step 4", 8'd103, 1'b0);
+
+    add_pulse(4 * StepTime + 60ns, WindowSteps * StepTime + 140ns);
+    walk_conversion("one clock into step", WindowSteps);
+    check_code("decision 60 ns into step 4", 8'd104, 1'b0);
 
     add_pulse(15 * StepTime + 190ns, WindowSteps * StepTime + 140ns);
     walk_conversion("last step", WindowSteps);

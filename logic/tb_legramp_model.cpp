@@ -411,9 +411,13 @@ void directed_conversions(Bench& bench) {
   bench.wait_idle();
   expect_code(bench, "decision 190 ns into step 3", 103, false);
 
+  // the pairing lead: a sample is paired with the count one clock before it
   bench.cycle(16, {{4 * StepTime + 10, true}, {16 * StepTime + 140, false}});
   bench.wait_idle();
-  expect_code(bench, "decision 10 ns into step 4", 104, false);
+  expect_code(bench, "decision 10 ns into step 4", 103, false);
+  bench.cycle(16, {{4 * StepTime + 60, true}, {16 * StepTime + 140, false}});
+  bench.wait_idle();
+  expect_code(bench, "decision 60 ns into step 4", 104, false);
 
   bench.cycle(16, {{15 * StepTime + 190, true}, {16 * StepTime + 140, false}});
   bench.wait_idle();

@@ -14,6 +14,7 @@ LSB = 1.0 / 256                # V
 RAMP_BOTTOM = 0.30             # V, level of step 0
 STEP_TIME = 200e-9             # s, one Gray count
 SETTLE_TIME = 5 * 50e-9        # s, compare start to ramp start, the controller's SettleClocks
+PAIRING_LEAD = 50e-9           # s, a decision is paired with the count one clock before its sample
 FULL_RAMP = 256                # steps
 
 
@@ -183,34 +184,37 @@ def held_charge(p, vin, first_code, steps):
 def transitions(p, first_code=0, steps=FULL_RAMP):
     """Input at which the code steps from c - 1 to c, for c = first_code + 1 to first_code + steps - 1.
 
-    The code latch pairs a decision with the count that was present when the synchroniser sampled it,
-    so a decision that reaches the latch within (m T, (m + 1) T] after ramp start reads count m.
-    The code therefore reaches first_code + m only if no earlier step j decided by m T:
+    The code latch pairs a decision with the count that was present one clock (the lead P) before the
+    synchroniser sampled it, so a decision that reaches the latch within (m T + P, (m + 1) T + P]
+    after ramp start reads count m. The code therefore reaches first_code + m only if no earlier step
+    j decided by m T + P:
 
-        T(m) = max over j < m of  L(j) - threshold(j) - overdrive_needed(m T - j T - delay(L(j)))
+        T(m) = max over j <= m of  L(j) - threshold(j) - overdrive_needed(m T + P - j T - delay(L(j)))
 
     where threshold(j) = offset + M/(A alpha) - Q(j)/Cs, with Q(j) the charge leaked onto x by step j.
     Step 0 begins at compare start, where y leaves the released quiescent point with the ramp already
     on bp's side of the gate, and the ramp holds it through the settle interval S, so its time is
     counted from compare start and is S longer; later steps find y at its rail and reach bp through
-    the line and the gate.
+    the line and the gate. Step m itself is in the maximum because a decision within P of its own
+    count change reads the count below, which a fast comparator does at large overdrive.
     """
     m = np.arange(1, steps)
     levels = RAMP_BOTTOM + (first_code + np.arange(steps)) * LSB
     delays = delay_ns(p, levels)
+    lead = PAIRING_LEAD * 1e9
     guess = levels[m - 1] - p.threshold_mv * 1e-3
     for _ in range(3):
         charge = held_charge(p, guess, first_code, steps)
         found = np.full(len(m), -np.inf)
-        for j in range(steps - 1):
+        for j in range(steps):
             if j == 0:
-                available, decision = (m * STEP_TIME + SETTLE_TIME) * 1e9, p.decision_first
+                available, decision = (m * STEP_TIME + SETTLE_TIME) * 1e9 + lead, p.decision_first
             else:
-                available, decision = (m - j) * STEP_TIME * 1e9 - delays[j], p.decision_ramp
+                available, decision = (m - j) * STEP_TIME * 1e9 + lead - delays[j], p.decision_ramp
             needed = overdrive_needed_mv(decision, available)
             threshold = p.threshold_mv * 1e-3 - charge[:, j] / p.cs_f
             candidate = levels[j] - threshold - needed * 1e-3
-            found = np.where(m > j, np.maximum(found, candidate), found)
+            found = np.where(m >= j, np.maximum(found, candidate), found)
         if not np.all(np.isfinite(found)):
             raise ParameterError("some code is never reached: no step decides in time")
         guess = found

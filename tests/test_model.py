@@ -35,9 +35,16 @@ def slow(scale_ns_mv):
 
 
 # KNOWN ANSWERS
+# Each term of the transition equation alone, with the pairing lead set to zero; the lead has its
+# own cases below.
 
 
-def test_ideal_column_has_transitions_on_the_ramp_levels():
+@pytest.fixture
+def without_lead(monkeypatch):
+    monkeypatch.setattr(model, "PAIRING_LEAD", 0.0)
+
+
+def test_ideal_column_has_transitions_on_the_ramp_levels(without_lead):
     result = model.full_ramp(column())
     assert list(result.codes) == list(range(1, 256))
     assert result.transition_v == pytest.approx(ramp_levels(result.codes), abs=1e-8)
@@ -45,20 +52,20 @@ def test_ideal_column_has_transitions_on_the_ramp_levels():
     assert result.worst_dnl[0] < 1e-5
 
 
-def test_offset_moves_every_transition_by_itself():
+def test_offset_moves_every_transition_by_itself(without_lead):
     base = model.full_ramp(column()).transition_v
     moved = model.full_ramp(column(offset_mv=1.5)).transition_v
     assert moved - base == pytest.approx(np.full(255, -1.5e-3), abs=1e-8)
 
 
-def test_gain_term_is_margin_over_gain_and_alpha():
+def test_gain_term_is_margin_over_gain_and_alpha(without_lead):
     p = column(gain=500.0, margin_mv=80.0, alpha=0.4)
     assert p.gain_offset_mv == pytest.approx(0.4)
     shifts = model.full_ramp(p).transition_v - model.full_ramp(column()).transition_v
     assert shifts == pytest.approx(np.full(255, -0.4e-3), abs=1e-8)
 
 
-def test_constant_leakage_into_x_drifts_transitions_up():
+def test_constant_leakage_into_x_drifts_transitions_up(without_lead):
     # 1 nA on Cs = 1 pF for one 200 ns step moves the trip point by 0.2 mV; code k waits k - 1 steps,
     # and every code from 2 up waits the settle interval as well
     p = column(leakage={"x_v": [-1.0, 1.0], "current_a": [1e-9, 1e-9]})
@@ -72,14 +79,14 @@ def test_constant_leakage_into_x_drifts_transitions_up():
     assert widths[0] == pytest.approx(LSB + 0.2e-3 + settle, abs=1e-8)
 
 
-def test_leakage_out_of_x_drifts_transitions_down():
+def test_leakage_out_of_x_drifts_transitions_down(without_lead):
     p = column(leakage={"x_v": [-1.0, 1.0], "current_a": [-1e-9, -1e-9]})
     result = model.full_ramp(p)
     settle = model.SETTLE_TIME * 1e-9 / 1e-12
     assert result.transition_v[99] - ramp_levels(100) == pytest.approx(-99 * 0.2e-3 - settle, abs=1e-8)
 
 
-def test_leakage_that_grows_as_x_falls_gives_known_dnl():
+def test_leakage_that_grows_as_x_falls_gives_known_dnl(without_lead):
     # x of code k's wait starts alpha (k - 1) LSB below V_QP, so code k's width gains the charge that
     # leaks at x = V_QP - alpha k LSB during one step, and one LSB's worth of the settle interval's
     # leak at the first step; current 0.1 nA per volt below V_QP
@@ -97,7 +104,7 @@ def test_hold_node_below_the_leakage_sweep_fails():
         model.full_ramp(p)
 
 
-def test_decision_time_sets_the_overdrive_needed():
+def test_decision_time_sets_the_overdrive_needed(without_lead):
     # 100 ns mV: within the 190 ns left after a 10 ns line a ramp step needs 100/190 mV; at compare
     # start the ramp is already on the line, so the first step has the whole 200 ns and the settle
     # interval
@@ -109,7 +116,7 @@ def test_decision_time_sets_the_overdrive_needed():
     assert shifts[0] == pytest.approx(-100 / first_ns * 1e-3, abs=1e-8)
 
 
-def test_gate_delay_against_level_shifts_each_code_by_its_own_amount():
+def test_gate_delay_against_level_shifts_each_code_by_its_own_amount(without_lead):
     p = column(decision_ramp=slow(100.0), decision_first=slow(100.0),
                gate={"level_v": [0.3, 1.3], "delay_ns": [0.0, 90.0]})
     result = model.full_ramp(p)
@@ -119,7 +126,7 @@ def test_gate_delay_against_level_shifts_each_code_by_its_own_amount():
     assert result.dnl_lsb[-1] < 0
 
 
-def test_slow_decision_is_captured_one_count_late():
+def test_slow_decision_is_captured_one_count_late(without_lead):
     # 1000 ns mV needs 5 mV, more than a step, to decide within the step; an earlier step has 400 ns
     # but lies a step lower, so the crossing step still sets the transition
     p = column(decision_ramp=slow(1000.0), decision_first=slow(1000.0))
@@ -127,7 +134,7 @@ def test_slow_decision_is_captured_one_count_late():
     assert result.transition_v[100] - ramp_levels(101) == pytest.approx(-5e-3, abs=1e-8)
 
 
-def test_first_step_uses_the_released_decision():
+def test_first_step_uses_the_released_decision(without_lead):
     p = column(decision_ramp=slow(400.0), decision_first=slow(40.0))
     result = model.full_ramp(p)
     first_ns = 200 + model.SETTLE_TIME * 1e9
@@ -135,17 +142,48 @@ def test_first_step_uses_the_released_decision():
     assert result.transition_v[1] - ramp_levels(2) == pytest.approx(-2e-3, abs=1e-8)
 
 
-def test_window_transition_matches_the_full_ramp_without_leakage():
+def test_window_transition_matches_the_full_ramp_without_leakage(without_lead):
     p = column(decision_ramp=slow(100.0), decision_first=slow(100.0), offset_mv=0.7)
     window = model.transition(p, 155, 147, 16)
     assert window == pytest.approx(model.full_ramp(p).transition_v[154], abs=1e-9)
 
 
-def test_window_waits_less_than_the_full_ramp():
+def test_window_waits_less_than_the_full_ramp(without_lead):
     p = column(leakage={"x_v": [-1.0, 1.0], "current_a": [1e-9, 1e-9]})
     window = model.transition(p, 155, 147, 16)
     settle = model.SETTLE_TIME * 1e-9 / 1e-12
     assert window - ramp_levels(155) == pytest.approx(7 * 0.2e-3 + settle, abs=1e-8)
+
+
+# PAIRING LEAD
+
+
+def test_lead_gives_every_step_one_clock_more():
+    # 400 ns mV with a 10 ns line: 190 ns of the step and the 50 ns lead; no step decides within
+    # the 40 ns left of its own lead, which would need 10 mV
+    p = column(decision_ramp=slow(400.0), decision_first=slow(400.0), line_delay_ns=10.0)
+    result = model.full_ramp(p)
+    shifts = result.transition_v - ramp_levels(result.codes)
+    first_ns = 200 + (model.SETTLE_TIME + model.PAIRING_LEAD) * 1e9
+    assert model.PAIRING_LEAD == pytest.approx(50e-9)
+    assert shifts[1:] == pytest.approx(np.full(254, -400 / 240 * 1e-3), abs=1e-8)
+    assert shifts[0] == pytest.approx(-400 / first_ns * 1e-3, abs=1e-8)
+
+
+def test_decision_within_the_lead_reads_the_count_below():
+    # an instant comparator decides inside the lead of its own step, so every code starts a step late
+    result = model.full_ramp(column())
+    assert list(result.codes) == list(range(1, 256))
+    assert result.transition_v == pytest.approx(ramp_levels(result.codes) + LSB, abs=1e-7)
+
+
+def test_fast_decision_at_large_overdrive_moves_the_transition_up():
+    # 20 ns mV: a step decides within the 40 ns left of the lead above 0.5 mV of overdrive, so the
+    # code below holds until the crossing step has only 0.5 mV, and the step before needs 20/240 mV
+    p = column(decision_ramp=slow(20.0), decision_first=slow(20.0), line_delay_ns=10.0)
+    result = model.full_ramp(p)
+    shifts = result.transition_v - ramp_levels(result.codes)
+    assert shifts[1:] == pytest.approx(np.full(254, LSB - 0.5e-3), abs=1e-8)
 
 
 def test_overdrive_needed_inverts_the_decision_time():
@@ -176,14 +214,14 @@ def test_worst_dnl_in_either_order(dnl, worst, code):
     assert result_with(dnl).worst_dnl == (pytest.approx(worst), code)
 
 
-def test_released_first_step_narrows_code_one():
+def test_released_first_step_narrows_code_one(without_lead):
     p = column(decision_ramp=slow(400.0), decision_first=slow(40.0))
     result = model.full_ramp(p)
     assert result.worst_dnl[1] == 1
     assert result.dnl_lsb[0] < 0
 
 
-def test_slower_first_step_widens_code_one():
+def test_slower_first_step_widens_code_one(without_lead):
     p = column(decision_ramp=slow(40.0), decision_first=slow(400.0))
     result = model.full_ramp(p)
     assert result.worst_dnl[1] == 1
