@@ -40,8 +40,9 @@ with enables:
 - the Gray latch loads once, at the first valid decision;
 - the code register loads once, at the window end.
 
-The window count, the phases, the two flops that delay the bank's Gray count by as much as each
-decision is delayed (the Gray pairing), the mode pins and the scan frame register are shared. The
+The window count, the phases, the three flops that delay the bank's Gray count by one clock more
+than each decision is delayed (the Gray pairing), the mode pins and the scan frame register are
+shared. The
 pairing runs only in the compare phase of a conversion. Yosys' generic synthesis of each module
 (``synth`` after ``read_slang``) counts 20 flops in legramp_column, 44 in legramp_sequencer and 35
 in legramp_scan, 99 in legramp_ctrl. The RTL writes the enables as enables, and that synthesis maps
@@ -59,9 +60,21 @@ count, rises at ramp start R = C0 + S. No decision sampled before R is taken.
 
 A decision is sampled at each edge and reaches the latch two edges later. The samples at R and
 R + 1 are ignored as well, because out can pulse while NAND1 discharges, and the blanking also
-flushes what the synchroniser held from the cycle before. The code is the Gray count present at the
-first edge from R + 2 to R + W that saw out high, where W is four clocks a ramp step (64 for the
-16-step window, 1024 for the full ramp). After that the latch holds, whatever out does.
+flushes what the synchroniser held from the cycle before. The code is the Gray count present one
+edge before the first edge from R + 2 to R + W that saw out high, where W is four clocks a ramp
+step (64 for the 16-step window, 1024 for the full ramp). After that the latch holds, whatever out
+does.
+
+The one-edge lead in the pairing is there because a step reaches a column late and a first stage
+at its rail is slow to leave it. The step crosses the line and the ramp gate (8.8 ns and up to
+6.8 ns for one column at ss, by the agreement bench's block runs, and more at the far end of a
+loaded segment), and the stage then needs well over a clock to pull y back to
+NAND1's threshold at the overdrive that half an LSB gives. Without the lead, the decision must land
+within the rest of its 200 ns count. With it, the decision has from one clock after its count
+began to one clock after the count ended. A decision that lands within the first clock of its
+count reads the count below, so the lead holds only while the fastest decision from the rail takes
+longer than one clock after the count changes. The model and the mid-step and transition-shift rows
+check that at every corner.
 
 At the window end F = R + W + 2 the code moves to the code register and to the scan register, and
 done rises. cmp, ramp_en and ramp_start fall at F + 1, since dropping them forces out low. If no

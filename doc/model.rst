@@ -13,12 +13,15 @@ Transitions
 
 A ramp step j has the level L(j) = 0.30 V + (first code + j) LSB and leaves the generator at
 j T after ramp start (T = 200 ns), which follows compare start by the settle interval S (250 ns,
-five clocks). The code latch pairs each decision with the count that was present when the
-synchroniser sampled it, so a decision whose output settles within (m T, (m + 1) T] after ramp
-start reads count m. The code reaches m only if no earlier step
-decided by m T, which gives the transition into count m as
+five clocks). The code latch pairs each decision with the count that was present one clock (the
+lead P, 50 ns) before the synchroniser sampled it, so a decision whose output settles within
+(m T + P, (m + 1) T + P] after ramp start reads count m. The code reaches m only if no step up to
+and including m decided by m T + P, which gives the transition into count m as
 
-    T(m) = max over j < m of  L(j) - threshold(j) - overdrive(m T - j T - delay(L(j)))
+    T(m) = max over j <= m of  L(j) - threshold(j) - overdrive(m T + P - j T - delay(L(j)))
+
+The term j = m is the lower edge of the window. A comparator that decides within P less the delay
+at a large overdrive reads the count below, which moves the transition up.
 
 - threshold(j) = offset + M/(A alpha) - Q(j)/Cs is the ramp above the sample at which y settles on
   NAND1's threshold. Q(j) is the charge leaked onto x by step j, integrated step by step along the
