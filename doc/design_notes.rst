@@ -417,3 +417,35 @@ code 4 with S = 8 and with S = 12, although the line was back within 0.39 mV 228
 start and the victim's output 208 ns after it. Its decision came 812.7 ns after ramp start, 213 ns
 after the step of code 3 began, which is past that step's count. A copy with 8 channels read code 3
 with S = 4 (line back after 89 ns, output after 111 ns).
+
+Decisions paired one clock early
+--------------------------------
+
+The controller first paired each decision with the count present at the edge that sampled it, so a
+decision had to land within the rest of its own 200 ns count. A ramp step reaches a column through
+the line and the ramp gate (8.8 ns and up to 6.8 ns for one column at ss, more at the far end of a
+segment), and a first stage at its rail then needs most of a step at the overdrive that a mid-step
+input gives. That is why the transition into code 155 lay 1.87 mV below its ideal level at ss, and
+why 16 columns on the line pushed the bank's neighbours case past half an LSB.
+
+The controller now pairs a decision with the count one clock before its sample (a third flop in
+the Gray pairing), so a decision lands in its own count from 50 ns to 250 ns after the count
+changed. On the extracted core with today's first stage (agreement bench, 2026-12-23), the
+transition into code 155 moved from -1.87 mV to -0.82 mV at ss. The lead has a lower edge: a
+decision within 50 ns of its count change reads the count below. The first stage at ff draws 40 uA
+and decides 3.5 mV from the rail in about 5 ns, so its transition moved from -0.79 mV to +0.97 mV.
+The model now carries the step that is its own count in the transition's maximum and predicts
++1.02 mV there (0.05 mV from the transistors). A stage bounded to 10 uA decides more slowly at ff,
+which keeps its fast decisions away from the lower edge.
+
+Decision stimulus short of the rail
+-----------------------------------
+
+With the pairing lead, the model first put the transition into code 155 at +0.34 mV at ss, where
+the transistors read -0.82 mV (agreement bench, 2026-12-23). The model's two-step stimulus held the
+ramp one step below the crossing level from compare start, and at ss (8.7 uA, gain 5127) 3.5 mV of
+overdrive left only 0.4 mV of drive below the threshold for 400 ns. y had not reached its rail when
+the crossing step came, so the table's largest overdrives decided within the lead, which a real
+ramp, with y at its rail for steps before, does not. The stimulus now holds the ramp four steps
+below from compare start and one step below for the last 200 ns. The model then reads -1.40 mV at
+ss, within 0.59 mV of the transistors, and +1.02 mV at ff.
