@@ -432,9 +432,9 @@ The controller now pairs a decision with the count one clock before its sample (
 the Gray pairing), so a decision lands in its own count from 50 ns to 250 ns after the count
 changed. On the extracted core with today's first stage (agreement bench, 2026-12-23), the
 transition into code 155 moved from -1.87 mV to -0.82 mV at ss. The lead has a lower edge: a
-decision within 50 ns of its count change reads the count below. The first stage at ff draws 40 uA
-and decides 3.5 mV from the rail in about 5 ns, so its transition moved from -0.79 mV to +0.97 mV.
-The model now carries the step that is its own count in the transition's maximum and predicts
+decision within 50 ns of its count change reads the count below. Today's first stage draws 40 uA
+at ff and decides a near-full step fast enough to land there, so its transition now lies 0.97 mV
+above its ideal level. The model now carries the step that is its own count in the transition's maximum and predicts
 +1.02 mV there (0.05 mV from the transistors). A stage bounded to 10 uA decides more slowly at ff,
 which keeps its fast decisions away from the lower edge.
 
