@@ -1,4 +1,4 @@
-* Legramp first-stage operating point: quiescent point, attenuation, gain and NAND1 margin
+* Legramp first-stage operating point: quiescent point, stage current, attenuation, gain and NAND1 margin
 .include $ROOT/circuits/legramp_wires.spice
 .include $ROOT/benches/lib/ramp_line.spice
 .include $ROOT/benches/lib/phase_driver.spice
@@ -22,9 +22,11 @@ XLINE ramp_source ramp 0 legramp_ramp_line
 VTEST test 0 0
 XTESTMUX vin vin test vs vdd 0 legramp_testmux
 XSAMPLE vs ramp x bp 0 vdd 0 az_b vdd 0 legramp_sample
-XSTAGE1 x x y 0 az_b vbn vbp vdd 0 legramp_stage1
+* the stage's own supply branch runs through VSTAGE1, so its current is read alone
+VSTAGE1 vdd vdd_stage1 0
+XSTAGE1 x x y 0 az_b vbn vbp vdd_stage1 0 legramp_stage1
 XBIAS ibias vbn vbp vdd 0 legramp_bias
-XGAIN y vdd vdd n1 out vdd 0 legramp_gain
+XGAIN y vdd vdd vbn vbp n1 out vdd 0 legramp_gain
 XTESTMUX_WIRES vs 0 legramp_testmux_wires
 XBIAS_WIRES vbn vbp 0 legramp_bias_wires
 XGAIN_WIRES y n1 out 0 legramp_gain_wires
@@ -34,14 +36,15 @@ LHOLD x y 1e12
 * NAND1 THRESHOLD
 * a second gain block on the same bias, its y input swept with cmp and ramp_en high
 VSWEEP y_sweep 0 0.5
-XGAINSWEEP y_sweep vdd vdd n1_sweep out_sweep vdd 0 legramp_gain
+XGAINSWEEP y_sweep vdd vdd vbn vbp n1_sweep out_sweep vdd 0 legramp_gain
 XLOADSWEEP out_sweep decision_sweep vdd 0 legramp_decision_load
 
 .control
 op
 let vqp_v = v(x)
 let supply = v(vdd)
-print vqp_v
+let stage_current_ua = i(vstage1)*1e6
+print vqp_v stage_current_ua
 
 ac dec 10 100 1g
 let divider = vm(x)/vm(bp)
