@@ -290,3 +290,49 @@ stopped with "No such module: legramp_column", because the slang front end leave
 name to keep, and after flat synthesis only the flip-flops keep their module prefix. The flow script
 now runs the stock flow a second time on legramp_column alone and prints its power beside the whole
 controller's.
+
+First stage bounded by its cascode bias
+---------------------------------------
+
+The first stage drew 23.9 uA at tt and 40.1 uA at ff in auto-zero, because its pfet input in strong
+inversion set the current from vdd - V_QP. The pfet cascode is now ten copies of the bias
+generator's vbp diode (0.42/3.6 each, one device a copy), and the pfet input (8/1.3 low-threshold)
+sits in triode, so the stage current is about ten times the diode's 1 uA at every corner. The nfet
+input (5.9/0.6 low-threshold, one finger) in weak inversion alone sets V_QP and gm. The nfet
+cascode narrowed to 3/1. On the schematic the first_stage bench reads (2026-12-23):
+
+======  =========  ==========  ======  =====  ======
+corner  current    V_QP        alpha   gain   M
+======  =========  ==========  ======  =====  ======
+tt      7.63 uA    0.556 V     0.389   1104   50.4 mV
+ss      6.35 uA    0.598 V     0.393   1235   36.6 mV
+ff      8.44 uA    0.508 V     0.385   855    68.8 mV
+fs      6.81 uA    0.611 V     0.392   1231   38.3 mV
+sf      7.39 uA    0.490 V     0.386   770    55.1 mV
+======  =========  ==========  ======  =====  ======
+
+A stage whose pull-up is a current source has only the nfet's gm, so the decision from the rail at
+ss set the current, not the power budget. We searched on the code 155 transition at ss (bisection
+of window conversions to 0.06 mV, the agreement bench's method, on the schematic; the present
+design read -1.549 mV that way). Three attempts were recorded:
+
+- Six diode copies (4.1 uA at ss) with a 4/1 input and a NAND1 pull-up from two series vbp copies:
+  the mid-steps of codes 154 and 155 read one code high, so the shift was beyond -1.95 mV. With the
+  pull-up's y switch between the copies and vdd, p1 swung 1.6 V through the copies' gate capacitance
+  into vbp, and the column decided 0.8 mV early at x.
+- Eight copies (5.3 uA at ss): -2.65 mV with a 5.3/1 input and -2.14 mV with 5.9/0.5. The waveforms
+  showed vbp held about 2 mV low for a microsecond after compare start and pulled down again as y
+  fell, which the copies multiply into extra pull-up current. A 0.5 pF gate capacitor from vbp to vdd
+  in the bias generator brought it to -1.82 mV.
+- NAND1's vbp copy steered rather than switched: while y is high its current leaves through a pfet
+  on vbn, so the copy's drain hardly moves. With eight copies, -1.37 mV, but M was 25 mV at ss. With
+  ten copies the shift follows NAND1's current and M: -1.69 mV (0.33 uA, M 52 mV), -1.46 mV
+  (0.5 uA), -1.14 mV (1 uA, M under 30 mV), -1.55 mV (1 uA, 2.1/0.6 y input, M 46 mV), -1.27 mV
+  (1.5/0.6, M 26 mV) and -1.41 mV with the 1.8/0.6 input that was kept (M 36.6 mV).
+
+The kept design reads -1.41 mV at ss on the schematic against -1.549 mV before, and 23.7 uW at tt
+(convert, vin 0.80 V, schematic), so the 20 uW budget is missed by 3.7 uW. The extracted core used
+to read 0.32 mV more shift than its schematic at ss, so the 1.5625 mV target for the slow corner
+is not yet shown. NAND1's steered copy draws its 1 uA at every phase, and the bias generator with
+its 2 uA input draws 4 uA, so the stage and NAND1 can spend at most about 5 uA on average within
+the budget.
