@@ -3,7 +3,8 @@
 * INVERTER
 * pfet input on x runs in triode, so the cascode copies alone set the stage current
 XMP1 pm x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ten copies of the bias generator's vbp diode, each its own device: 6.3 to 8.4 uA in auto-zero over the corners (7.6 uA at tt)
+* nine copies of one device of the bias generator's vbp diode, each its own device: 6.7 to 8.3 uA in
+* auto-zero over the corners (7.8 uA at tt)
 XMPC1 y vbp pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPC2 y vbp pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPC3 y vbp pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -13,12 +14,11 @@ XMPC6 y vbp pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1
 XMPC7 y vbp pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPC8 y vbp pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPC9 y vbp pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPC10 y vbp pm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * narrow, to keep y light
 XMNC y vbn nm vss sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* low-threshold nfet input in weak inversion sets V_QP (0.490 to 0.611 V) and gm at the copies' current;
-* one 5.9 um finger, and L = 0.6 narrows the corner spread of V_QP against 0.5
-XMN1 nm x vss vss sky130_fd_pr__nfet_01v8_lvt w=5.9 l=0.6 ad=1.711 as=1.711 pd=12.38 ps=12.38
+* low-threshold nfet input in weak inversion sets V_QP (0.495 to 0.619 V) and gm at the copies' current;
+* one 5.4 um finger, and L = 0.6 narrows the corner spread of V_QP against 0.5
+XMN1 nm x vss vss sky130_fd_pr__nfet_01v8_lvt w=5.4 l=0.6 ad=1.566 as=1.566 pd=11.38 ps=11.38
 
 * FEEDBACK SWITCH
 * xfb is joined to x one level up; it is a port only so that a bench can open the loop there
