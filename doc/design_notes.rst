@@ -295,26 +295,27 @@ First stage bounded by its cascode bias
 ---------------------------------------
 
 The first stage drew 23.9 uA at tt and 40.1 uA at ff in auto-zero, because its pfet input in strong
-inversion set the current from vdd - V_QP. The pfet cascode is now ten copies of the bias
-generator's vbp diode (0.42/3.6 each, one device a copy), and the pfet input (8/1.3 low-threshold)
-sits in triode, so the stage current is about ten times the diode's 1 uA at every corner. The nfet
-input (5.9/0.6 low-threshold, one finger) in weak inversion alone sets V_QP and gm. The nfet
-cascode narrowed to 3/1. On the schematic the first_stage bench reads (2026-12-23):
+inversion set the current from vdd - V_QP. The pfet cascode is now nine copies of one device of the
+bias generator's vbp diode (0.42/3.6 each, one device a copy), and the pfet input (8/1.3
+low-threshold) sits in triode, so the stage current is about nine times the diode device's 1 uA at
+every corner. The nfet input (5.4/0.6 low-threshold, one finger) in weak inversion alone sets V_QP
+and gm. The nfet cascode narrowed to 3/1. On the schematic the first_stage bench reads
+(2026-12-23):
 
 ======  =========  ==========  ======  =====  ======
 corner  current    V_QP        alpha   gain   M
 ======  =========  ==========  ======  =====  ======
-tt      7.63 uA    0.556 V     0.389   1104   50.4 mV
-ss      6.35 uA    0.598 V     0.393   1235   36.6 mV
-ff      8.44 uA    0.508 V     0.385   855    68.8 mV
-fs      6.81 uA    0.611 V     0.392   1231   38.3 mV
-sf      7.39 uA    0.490 V     0.386   770    55.1 mV
+tt      7.80 uA    0.562 V     0.389   1129   56.4 mV
+ss      6.66 uA    0.605 V     0.393   1223   43.6 mV
+ff      8.34 uA    0.513 V     0.386   904    72.5 mV
+fs      7.19 uA    0.619 V     0.392   1230   44.6 mV
+sf      7.31 uA    0.495 V     0.387   780    60.8 mV
 ======  =========  ==========  ======  =====  ======
 
 A stage whose pull-up is a current source has only the nfet's gm, so the decision from the rail at
 ss set the current, not the power budget. We searched on the code 155 transition at ss (bisection
-of window conversions to 0.06 mV, the agreement bench's method, on the schematic; the present
-design read -1.549 mV that way). Three attempts were recorded:
+of window conversions to 0.06 mV, the agreement bench's method, on the schematic; the earlier
+design read -1.549 mV that way). The attempts:
 
 - Six diode copies (4.1 uA at ss) with a 4/1 input and a NAND1 pull-up from two series vbp copies:
   the mid-steps of codes 154 and 155 read one code high, so the shift was beyond -1.95 mV. With the
@@ -328,11 +329,12 @@ design read -1.549 mV that way). Three attempts were recorded:
   on vbn, so the copy's drain hardly moves. With eight copies, -1.37 mV, but M was 25 mV at ss. With
   ten copies the shift follows NAND1's current and M: -1.69 mV (0.33 uA, M 52 mV), -1.46 mV
   (0.5 uA), -1.14 mV (1 uA, M under 30 mV), -1.55 mV (1 uA, 2.1/0.6 y input, M 46 mV), -1.27 mV
-  (1.5/0.6, M 26 mV) and -1.41 mV with the 1.8/0.6 input that was kept (M 36.6 mV).
+  (1.5/0.6, M 26 mV) and -1.41 mV with a 1.8/0.6 input (M 36.6 mV), at 23.7 uW at tt.
+- That last design read 371 ns of auto-zero settling at ss against the 400 ns limit, because the
+  decoupling capacitor slows vbp's recovery. A 4/4 capacitor gave 194 ns but -1.59 mV. A second diode
+  device at 1 uA (2 uA into vbp) halves vbp's impedance: 191 ns and -1.05 mV with ten copies, at
+  27.5 uW. Nine copies with the 2/0.6 y input are kept: -1.18 mV and 199 ns at ss.
 
-The kept design reads -1.41 mV at ss on the schematic against -1.549 mV before, and 23.7 uW at tt
-(convert, vin 0.80 V, schematic), so the 20 uW budget is missed by 3.7 uW. The extracted core used
-to read 0.32 mV more shift than its schematic at ss, so the 1.5625 mV target for the slow corner
-is not yet shown. NAND1's steered copy draws its 1 uA at every phase, and the bias generator with
-its 2 uA input draws 4 uA, so the stage and NAND1 can spend at most about 5 uA on average within
-the budget.
+The power budget of 20 uW at tt is missed. The bias generator now draws 5 uA with its 2 uA input,
+NAND1's steered copy 1 uA at every phase, and the stage its 7.8 uA in auto-zero and after the
+decision, so the figure is set by what the slow corner's decision needs.
