@@ -338,3 +338,12 @@ design read -1.549 mV that way). The attempts:
 The power budget of 20 uW at tt is missed. The bias generator now draws 5 uA with its 2 uA input,
 NAND1's steered copy 1 uA at every phase, and the stage its 7.8 uA in auto-zero and after the
 decision, so the figure is set by what the slow corner's decision needs.
+
+The kept sizes fail the noise rows. The noise bench reads 0.859 mV at ff 85 C and 0.828 mV at ss
+85 C on the schematic (0.314 mV sampled, 0.799 mV compare phase at ff), against 0.6 mV and the
+project's 0.54 mV. The bench refers the y noise through the stage as an integrator and averages it
+over the time y takes to move 30 mV at half an LSB, so the compare-phase term scales as the square
+root of kT over the y capacitance. The bounded stage decides fast because y is light (about 15 fF
+against about 60 fF before), and the same lightness doubles this term. Holding it under the rows
+needs roughly the old y capacitance, and the slow corner's transition shift then needs roughly the
+old gm, which in weak inversion is about 15 uA, over the 10 uA budget. This conflict is open.
