@@ -337,7 +337,14 @@ design read -1.549 mV that way). The attempts:
 
 The power budget of 20 uW at tt is missed. The bias generator now draws 5 uA with its 2 uA input,
 NAND1's steered copy 1 uA at every phase, and the stage its 7.8 uA in auto-zero and after the
-decision, so the figure is set by what the slow corner's decision needs.
+decision, so the figure is set by what the slow corner's decision needs. The convert bench reads
+26.1 uW at tt, vin 0.80 V (schematic, 2026-12-23).
+
+The doubled diode slowed the bias start-up: the startup bench reads 4.5 us at sf and 4.4 us at ss
+(schematic) against the 5 us limit, where the earlier bias read 3.4 us; the decoupling capacitor's
+size barely moves it (4.46 us with a 5/5 capacitor). The rail bench at tt (schematic) reads a column
+current of 5.95 uA with the ramp 0.5 V below the input, 13.7 uA at the trip and 13.3 uA 0.5 V above,
+and a trip shift of +1.07 mV per mV of ground step and -0.063 mV per mV of supply step.
 
 The kept sizes fail the noise rows. The noise bench reads 0.859 mV at ff 85 C and 0.828 mV at ss
 85 C on the schematic (0.314 mV sampled, 0.799 mV compare phase at ff), against 0.6 mV and the
