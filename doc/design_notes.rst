@@ -449,3 +449,67 @@ the crossing step came, so the table's largest overdrives decided within the lea
 ramp, with y at its rail for steps before, does not. The stimulus now holds the ramp four steps
 below from compare start and one step below for the last 200 ns. The model then reads -1.40 mV at
 ss, within 0.59 mV of the transistors, and +1.02 mV at ff.
+
+First stage bounded by its cascode bias
+---------------------------------------
+
+The first stage drew 23.9 uA at tt and 40.1 uA at ff in auto-zero, because its pfet input in strong
+inversion set the current from vdd - V_QP. The pfet cascode is now nine copies of one device of the
+bias generator's vbp diode (0.42/3.6 each, one device a copy), and the pfet input (8/1.3
+low-threshold) sits in triode, so the stage current is about nine times the diode device's 1 uA at
+every corner. The nfet input (5.4/0.6 low-threshold, one finger) in weak inversion alone sets V_QP
+and gm. The nfet cascode narrowed to 3/1. On the schematic the first_stage bench reads
+(2026-12-23):
+
+======  =========  ==========  ======  =====  ======
+corner  current    V_QP        alpha   gain   M
+======  =========  ==========  ======  =====  ======
+tt      7.80 uA    0.562 V     0.389   1129   56.4 mV
+ss      6.66 uA    0.605 V     0.393   1223   43.6 mV
+ff      8.34 uA    0.513 V     0.386   904    72.5 mV
+fs      7.19 uA    0.619 V     0.392   1230   44.6 mV
+sf      7.31 uA    0.495 V     0.387   780    60.8 mV
+======  =========  ==========  ======  =====  ======
+
+A stage whose pull-up is a current source has only the nfet's gm, so the decision from the rail at
+ss set the current, not the power budget. We searched on the code 155 transition at ss (bisection
+of window conversions to 0.06 mV, the agreement bench's method, on the schematic; the earlier
+design read -1.549 mV that way). The attempts:
+
+- Six diode copies (4.1 uA at ss) with a 4/1 input and a NAND1 pull-up from two series vbp copies:
+  the mid-steps of codes 154 and 155 read one code high, so the shift was beyond -1.95 mV. With the
+  pull-up's y switch between the copies and vdd, p1 swung 1.6 V through the copies' gate capacitance
+  into vbp, and the column decided 0.8 mV early at x.
+- Eight copies (5.3 uA at ss): -2.65 mV with a 5.3/1 input and -2.14 mV with 5.9/0.5. The waveforms
+  showed vbp held about 2 mV low for a microsecond after compare start and pulled down again as y
+  fell, which the copies multiply into extra pull-up current. A 0.5 pF gate capacitor from vbp to vdd
+  in the bias generator brought it to -1.82 mV.
+- NAND1's vbp copy steered rather than switched: while y is high its current leaves through a pfet
+  on vbn, so the copy's drain hardly moves. With eight copies, -1.37 mV, but M was 25 mV at ss. With
+  ten copies the shift follows NAND1's current and M: -1.69 mV (0.33 uA, M 52 mV), -1.46 mV
+  (0.5 uA), -1.14 mV (1 uA, M under 30 mV), -1.55 mV (1 uA, 2.1/0.6 y input, M 46 mV), -1.27 mV
+  (1.5/0.6, M 26 mV) and -1.41 mV with a 1.8/0.6 input (M 36.6 mV), at 23.7 uW at tt.
+- That last design read 371 ns of auto-zero settling at ss against the 400 ns limit, because the
+  decoupling capacitor slows vbp's recovery. A 4/4 capacitor gave 194 ns but -1.59 mV. A second diode
+  device at 1 uA (2 uA into vbp) halves vbp's impedance: 191 ns and -1.05 mV with ten copies, at
+  27.5 uW. Nine copies with the 2/0.6 y input are kept: -1.18 mV and 199 ns at ss.
+
+The power budget of 20 uW at tt is missed. The bias generator now draws 5 uA with its 2 uA input,
+NAND1's steered copy 1 uA at every phase, and the stage its 7.8 uA in auto-zero and after the
+decision, so the figure is set by what the slow corner's decision needs. The convert bench reads
+26.1 uW at tt, vin 0.80 V (schematic, 2026-12-23).
+
+The doubled diode slowed the bias start-up: the startup bench reads 4.5 us at sf and 4.4 us at ss
+(schematic) against the 5 us limit, where the earlier bias read 3.4 us; the decoupling capacitor's
+size barely moves it (4.46 us with a 5/5 capacitor). The rail bench at tt (schematic) reads a column
+current of 5.95 uA with the ramp 0.5 V below the input, 13.7 uA at the trip and 13.3 uA 0.5 V above,
+and a trip shift of +1.07 mV per mV of ground step and -0.063 mV per mV of supply step.
+
+The kept sizes fail the noise rows. The noise bench reads 0.859 mV at ff 85 C and 0.828 mV at ss
+85 C on the schematic (0.314 mV sampled, 0.799 mV compare phase at ff), against 0.6 mV and the
+project's 0.54 mV. The bench refers the y noise through the stage as an integrator and averages it
+over the time y takes to move 30 mV at half an LSB, so the compare-phase term scales as the square
+root of kT over the y capacitance. The bounded stage decides fast because y is light (about 15 fF
+against about 60 fF before), and the same lightness doubles this term. Holding it under the rows
+needs roughly the old y capacitance, and the slow corner's transition shift then needs roughly the
+old gm, which in weak inversion is about 15 uA, over the 10 uA budget. This conflict is open.
