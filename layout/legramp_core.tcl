@@ -426,13 +426,14 @@ proc stage1_draw {} {
     set ring {viagb 100 viagt 100}
 
     # DEVICES
-    # switch and half dummies in one orientation, gate contacts on top, switch in the middle
-    # Each dummy's gate head faces two xfb contacts where the switch's faces one, so az_b
-    # reaches xfb with 0.03 fF more than az. This lowers the extracted mean offset by about
-    # 0.2 mV; a switch split into two dummy-sized units balanced the two and measured higher.
-    stage1_device sky130_fd_pr__nfet_01v8 1.2 4.355 {w 0.42 l 0.15 guard 0 topc 1 botc 0}
-    stage1_device sky130_fd_pr__nfet_01v8 2.2 4.355 {w 0.84 l 0.15 guard 0 topc 1 botc 0}
-    stage1_device sky130_fd_pr__nfet_01v8 3.2 4.355 {w 0.42 l 0.15 guard 0 topc 1 botc 0}
+    # switch and half dummies in one orientation, gates up, switch in the middle
+    # The kit's gate contacts would sit 0.17 um above the diffusion contacts and couple the
+    # phases into xfb there, so the gates are drawn bare and contacted higher up below. The
+    # left dummy faces two xfb contacts where the switch faces one, so az_b reaches xfb with
+    # 0.007 fF more than az.
+    stage1_device sky130_fd_pr__nfet_01v8 1.2 4.2 {w 0.42 l 0.15 guard 0 topc 0 botc 0 viasrc 0 viadrn 0}
+    stage1_device sky130_fd_pr__nfet_01v8 2.2 4.2 {w 0.84 l 0.15 guard 0 topc 0 botc 0 viadrn 0}
+    stage1_device sky130_fd_pr__nfet_01v8 3.2 4.2 {w 0.42 l 0.15 guard 0 topc 0 botc 0}
 
     # Fingers of 6 um, not narrower: the input nfet's width sets V_QP through the narrow-width
     # effect (4 x 3 um reads 10 mV above the single 12 um device, 2 x 6 um 2.5 mV).
@@ -444,18 +445,39 @@ proc stage1_draw {} {
     stage1_rect nwell 3.02 9.95 11.685 17.79
 
     # FEEDBACK SWITCH WIRING
-    stage1_rect m1 0.79 4.04 1.11 4.36
-    stage1_rect m1 1.305 4.04 2.095 4.36
+    # xfb contacts on li alone, joined below the devices away from the gates; metal over
+    # them would face the gates from 0.03 um
+    stage1_rect li 0.895 3.25 1.065 3.97
+    stage1_rect li 1.335 3.25 1.505 3.97
+    stage1_rect li 1.895 3.25 2.065 3.76
+    stage1_rect li 0.15 3.25 2.065 3.42
+    stage1_rect viali 0.215 3.25 0.385 3.42
+    stage1_rect m1 0.15 3.22 0.81 3.45
+    stage1_via1 0.65 3.4
+    stage1_rect m2 0 3.2 0.81 3.6
+
     stage1_rect m1 2.305 4.04 3.095 4.36
     stage1_rect m1 3.29 4.04 3.61 4.36
-    foreach x {0.95 1.7 2.7 3.45} {stage1_via1 $x 4.2}
-    stage1_rect m2 0 4.0 1.9 4.4
+    foreach x {2.7 3.45} {stage1_via1 $x 4.2}
     stage1_rect m2 2.5 4.0 12.1 4.4
 
+    # gate contacts 0.66 um above the dummies' diffusion, and a vss strip on li between the
+    # two rows of contacts (it takes 0.011 fF off the phase coupling to xfb)
+    foreach {x top} {1.2 4.41 2.2 4.62 3.2 4.41} {
+        stage1_rect poly [expr {$x - 0.075}] $top [expr {$x + 0.075}] 5.1
+        stage1_rect poly [expr {$x - 0.165}] 5.07 [expr {$x + 0.165}] 5.40
+        stage1_rect li [expr {$x - 0.165}] 5.15 [expr {$x + 0.165}] 5.32
+        stage1_rect pc [expr {$x - 0.085}] 5.15 [expr {$x + 0.085}] 5.32
+        stage1_rect viali [expr {$x - 0.085}] 5.15 [expr {$x + 0.085}] 5.32
+        stage1_rect m1 [expr {$x - 0.145}] 5.12 [expr {$x + 0.145}] 5.35
+    }
+    stage1_rect li 0.7 4.81 4.45 4.98
+    stage1_rect viali 4.265 4.81 4.435 4.98
+
     # phase lines down to the gate contacts
-    stage1_rect m1 1.055 4.57 1.345 6.11
-    stage1_rect m1 3.055 4.57 3.345 6.11
-    stage1_rect m1 2.055 4.78 2.345 7.01
+    stage1_rect m1 1.055 5.12 1.345 6.11
+    stage1_rect m1 3.055 5.12 3.345 6.11
+    stage1_rect m1 2.055 5.12 2.345 7.01
     stage1_via1 1.2 5.95
     stage1_via1 3.2 5.95
     stage1_via1 2.2 6.85
@@ -508,23 +530,22 @@ proc stage1_draw {} {
     stage1_rect m1 6.6 10.1 7.85 10.5
     stage1_rect m1 4.235 1.0 4.465 5.2
     foreach y {1.8 3.4 5.0} {
-        stage1_rect m2 0 [expr {$y - 0.2}] 4.51 [expr {$y + 0.2}]
+        stage1_rect m2 [expr {$y == 3.4 ? 1.0 : 0}] [expr {$y - 0.2}] 4.51 [expr {$y + 0.2}]
         stage1_via1 4.35 $y
     }
     stage1_rect m2 4.4 3.2 6.6 3.6
 
     # The x riser passes the open ends of az and az_b, so a grounded wall on metal2 and
-    # metal3 stands between them (it cuts their coupling to x from 0.032 to 0.010 fF).
+    # metal3 stands between them (it cuts their coupling to x from 0.030 to 0.005 fF).
     stage1_rect m2 3.75 4.8 4.05 7.3
     stage1_via2 3.65 5.0
-    stage1_rect m3 3.45 4.7 3.85 7.6
+    stage1_rect m3 3.45 2.9 3.85 7.6
 
     # PORTS
     stage1_port vss m1 0 0 0.5 1.0
     stage1_port vss m2 0 1.6 0.5 2.0
     stage1_port x m2 0 2.4 0.5 2.8
-    stage1_port vss m2 0 3.2 0.5 3.6
-    stage1_port xfb m2 0 4.0 0.5 4.4
+    stage1_port xfb m2 0 3.2 0.5 3.6
     stage1_port vss m2 0 4.8 0.5 5.2
     stage1_port az_b m2 0 5.8 0.5 6.1
     stage1_port az m2 0 6.7 0.5 7.0
