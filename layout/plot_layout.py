@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-WIDTH_PX = 900
+SIDE_PX = 900
 
 
 def plot(gds, png, layer_properties):
@@ -21,9 +21,13 @@ def plot(gds, png, layer_properties):
     if cell is None or cell.bbox().empty():
         raise SystemExit(f"{gds}: no shapes to draw")
     box = cell.dbbox()
-    height_px = max(200, round(WIDTH_PX * box.height() / box.width()))
+
+    # longer side at SIDE_PX, so that a tall cell makes no larger a file than a wide one
+    scale = SIDE_PX / max(box.width(), box.height())
+    width_px = max(200, round(scale * box.width()))
+    height_px = max(200, round(scale * box.height()))
     view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
-    view.save_image(str(png), WIDTH_PX, height_px)
+    view.save_image(str(png), width_px, height_px)
     print(f"{png.name}: {box.width():.2f} x {box.height():.2f} um")
 
 
