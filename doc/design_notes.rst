@@ -178,6 +178,41 @@ the dummies' size. The extracted residual offset's mean rose by 0.1 to 0.2 mV, b
 units' drain area on x doubled the junction that injects onto x when az opens. The switch is back
 to the single device, with the half dummies beside it in the same orientation.
 
+Phase coupling into xfb
+-----------------------
+
+Once the coupling bench summed the phase coupling over both names of the hold node, the first stage
+read 0.0862 fF against the 0.1 fF row (az to xfb 0.023 fF, az_b to xfb 0.054 fF, az and az_b to x
+0.0096 fF). Little of it was wiring. On a copy of the cell with the phase lines and risers cut away
+above the gate contacts, az_b still reached xfb with 0.051 fF. It was in the devices' own contacts: the kit's
+metal1 over each xfb diffusion contact runs 0.03 um from the gate, and its gate contacts face the
+diffusion contacts across 0.17 um. The left half dummy has xfb on both sides, so it took twice the
+switch's share.
+
+The xfb contacts of the switch and the left dummy are now on li alone, joined by an li strap below
+the devices and taken up to metal2 at the cell edge. The three gates are drawn without the kit's
+contacts and contacted 0.66 um above the dummies' diffusion, with a vss strip on li between the
+two rows of contacts. The grounded metal3 wall beside the x riser now reaches down past the x line.
+The devices, their orientation and their order are unchanged. Each step was extracted with the
+same Magic extraction as the coupling_stage1 bench (2026-12-23), and the last one is that bench's
+figure:
+
+============================================  ==========
+Layout                                        Sum (fF)
+============================================  ==========
+kit contacts with metal1 on xfb               0.0862
+xfb contacts on li                            0.0612
+gate contacts raised                          0.0489
+vss strip on li between the contacts          0.0381
+wall extended past the x line                 0.0350
+============================================  ==========
+
+The final figure splits into az to xfb 0.0113 fF, az_b to xfb 0.0186 fF and both phases to x
+0.0051 fF. DRC (KLayout and Magic) and LVS pass on the core configuration. The half dummy's extra
+coupling had cancelled part of the switch's kick, so the residual offset's mean rose a little. The
+offset bench (extracted core, ss, 40 samples, 2026-12-23) reads 0.484 mV at 85 C and 0.529 mV at
+-20 C for mean plus 3 sigma, against 0.438 mV and 0.468 mV before, with sigma unchanged at 0.030 mV.
+
 Attenuation read through the Miller capacitance
 -----------------------------------------------
 
