@@ -9,10 +9,13 @@ logic:
 	$(MAKE) -C logic
 
 # LAYOUT
-# Magic draws legramp_sample and legramp_stage1 into build/layout
+# Magic draws legramp_sample and legramp_stage1 into build/layout. It exits cleanly after a Tcl
+# error in the script, so the old GDS is removed first and the target fails unless both are written.
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/legramp_sample.gds build/layout/legramp_stage1.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/legramp_core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	@test -f build/layout/legramp_sample.gds -a -f build/layout/legramp_stage1.gds || (tail -20 build/layout/magic.log; exit 1)
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

@@ -422,8 +422,83 @@ proc stage1_port {name layer x0 y0 x1 y1} {
     port make
 }
 
+# SIZES
+# as circuits/legramp_stage1.spice gives them, w in total; the cascode pfet is count parallel
+# devices, drawn in rows of per_row fingers
+set stage1_sizes {
+    mn1 {type nfet_01v8_lvt w 12 l 0.5 nf 2}
+    mnc {type nfet_01v8 w 12 l 1 nf 2}
+    mp1 {type pfet_01v8_lvt w 3.2 l 2 nf 1}
+    mpc {type pfet_01v8_lvt w 6 l 1 count 2 per_row 2}
+}
+
+# Ringed device with its ring's left edge at left and its diffusion (anchor diff) or ring
+# (anchor ring) starting at bottom; parked like stage1_device. Returns its ring box, the
+# centres of its source/drain strips and gates, its diffusion span and its gate pad span.
+proc stage1_mos {name left anchor bottom w l nf gate} {
+    set finger [expr {double($w) / $nf}]
+    device $name [list w $finger l $l nf $nf guard 1 viagb 100 viagt 100 \
+        topc [expr {$gate eq "up"}] botc [expr {$gate eq "down"}]]
+    lassign [lmap value [property FIXED_BBOX] {magic::i2u $value}] x0 y0 x1 y1
+    set n [string match *nfet* $name]
+    set shift [expr {($gate eq "up" ? -1 : 1) * ($n ? 0.155 : 0.18)}]
+    set x [expr {$left - $x0}]
+    if {$anchor eq "diff"} {
+        set y [expr {$bottom + $finger / 2.0 - $shift}]
+    } else {
+        set y [expr {$bottom - $y0}]
+    }
+    box values [expr {$x0 - 0.5}]um [expr {$y0 - 0.5}]um [expr {$x1 + 0.5}]um [expr {$y1 + 0.5}]um
+    select area
+    move n ${y}um
+    move e [expr {$x + 100}]um
+    select clear
+
+    set centre [expr {$y + $shift}]
+    set diff [list [expr {$centre - $finger / 2.0}] [expr {$centre + $finger / 2.0}]]
+    set pitch [expr {$l + 0.29}]
+    set strips {}
+    set gates {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$x + ($i - $nf / 2.0) * $pitch}]
+        if {$i < $nf} {lappend gates [expr {$x + ($i + 0.5 - $nf / 2.0) * $pitch}]}
+    }
+    lassign [expr {$n ? {0.16 0.39} : {0.205 0.435}}] near far
+    if {$gate eq "up"} {
+        set pad [list [expr {[lindex $diff 1] + $near}] [expr {[lindex $diff 1] + $far}]]
+    } else {
+        set pad [list [expr {[lindex $diff 0] - $far}] [expr {[lindex $diff 0] - $near}]]
+    }
+    return [dict create ring [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]] \
+        strips $strips gates $gates diff $diff pad $pad l $l]
+}
+
+# m1 strap over every gate pad of a device
+proc stage1_strap {device} {
+    set half [expr {[dict get $device l] / 2.0}]
+    lassign [dict get $device pad] y0 y1
+    stage1_rect m1 [expr {[lindex [dict get $device gates] 0] - $half}] $y0 \
+        [expr {[lindex [dict get $device gates] end] + $half}] $y1
+}
+
+# source/drain strips of one parity (0 even, 1 odd)
+proc stage1_strips {device parity} {
+    set chosen {}
+    set i 0
+    foreach x [dict get $device strips] {
+        if {$i % 2 == $parity} {lappend chosen $x}
+        incr i
+    }
+    return $chosen
+}
+
+proc stage1_mid {span} {
+    return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+}
+
 proc stage1_draw {} {
-    set ring {viagb 100 viagt 100}
+    global stage1_sizes
+    foreach name {mn1 mnc mp1 mpc} {set $name [dict get $stage1_sizes $name]}
 
     # DEVICES
     # switch and half dummies in one orientation, gates up, switch in the middle
@@ -435,14 +510,45 @@ proc stage1_draw {} {
     stage1_device sky130_fd_pr__nfet_01v8 2.2 4.2 {w 0.84 l 0.15 guard 0 topc 0 botc 0 viadrn 0}
     stage1_device sky130_fd_pr__nfet_01v8 3.2 4.2 {w 0.42 l 0.15 guard 0 topc 0 botc 0}
 
-    # Fingers of 6 um, not narrower: the input nfet's width sets V_QP through the narrow-width
-    # effect (4 x 3 um reads 10 mV above the single 12 um device, 2 x 6 um 2.5 mV).
-    stage1_device sky130_fd_pr__nfet_01v8_lvt 5.71 5.735 [dict merge $ring {w 6 l 0.5 nf 2 topc 0 botc 1}]
-    stage1_device sky130_fd_pr__nfet_01v8 9.56 5.735 [dict merge $ring {w 6 l 1 nf 2 topc 0 botc 1}]
-    stage1_device sky130_fd_pr__pfet_01v8_lvt 5.0 12.47 [dict merge $ring {w 3.2 l 2 nf 1 topc 0 botc 1}]
-    stage1_device sky130_fd_pr__pfet_01v8_lvt 9.56 13.87 [dict merge $ring {w 6 l 1 nf 2 topc 1 botc 0}]
+    # nfet row: both diffusions start at 2.89 um, so the gate pads lie on the x and vbn lines
+    # The input nfet is never folded into fingers under 6 um: its width sets V_QP through the
+    # narrow-width effect (4 x 3 um read 10 mV above a single 12 um device).
+    if {[dict get $mn1 nf] > 1 && [dict get $mn1 w] / [dict get $mn1 nf] < 6} {
+        error "input nfet fingers of [expr {[dict get $mn1 w] / [dict get $mn1 nf]}] um"
+    }
+    set input [stage1_mos sky130_fd_pr__[dict get $mn1 type] 4.35 diff 2.89 \
+        [dict get $mn1 w] [dict get $mn1 l] [dict get $mn1 nf] down]
+    set left [expr {[lindex [dict get $input ring] 2] + 0.6}]
+    set ncas [stage1_mos sky130_fd_pr__[dict get $mnc type] $left diff 2.89 \
+        [dict get $mnc w] [dict get $mnc l] [dict get $mnc nf] down]
+    set ntop [expr {max([lindex [dict get $input ring] 3], [lindex [dict get $ncas ring] 3])}]
+
+    # pfet row clear of the nfet rings; the cascode rows share their ring edges
+    set pbottom [expr {max(7.9, $ntop + 0.9)}]
+    set pin [stage1_mos sky130_fd_pr__[dict get $mp1 type] 0.3 ring $pbottom \
+        [dict get $mp1 w] [dict get $mp1 l] [dict get $mp1 nf] down]
+    set count [dict get $mpc count]
+    set per_row [dict get $mpc per_row]
+    if {$count % $per_row != 0} {
+        error "cascode pfet: $count fingers do not fill rows of $per_row"
+    }
+    set left [expr {[lindex [dict get $pin ring] 2] + 0.6}]
+    set rows {}
+    set bottom $pbottom
+    for {set r 0} {$r < $count / $per_row} {incr r} {
+        set row [stage1_mos sky130_fd_pr__[dict get $mpc type] $left ring $bottom \
+            [expr {[dict get $mpc w] * $per_row}] [dict get $mpc l] $per_row up]
+        lappend rows $row
+        set bottom [lindex [dict get $row ring] 3]
+    }
     stage1_unpark
-    stage1_rect nwell 3.02 9.95 11.685 17.79
+
+    set ptop $bottom
+    set pright [lindex [dict get [lindex $rows 0] ring] 2]
+    set nright [lindex [dict get $ncas ring] 2]
+    set width [expr {ceil(20.0 * (max($pright + 0.265, $nright + 0.115) + 0.3)) / 20.0}]
+    set height [expr {ceil(20.0 * ($ptop + 0.6)) / 20.0}]
+    stage1_rect nwell 0.035 [expr {$pbottom - 0.265}] [expr {$pright + 0.265}] [expr {$ptop + 0.265}]
 
     # FEEDBACK SWITCH WIRING
     # xfb contacts on li alone, joined below the devices away from the gates; metal over
@@ -459,7 +565,7 @@ proc stage1_draw {} {
     stage1_rect m1 2.305 4.04 3.095 4.36
     stage1_rect m1 3.29 4.04 3.61 4.36
     foreach x {2.7 3.45} {stage1_via1 $x 4.2}
-    stage1_rect m2 2.5 4.0 12.1 4.4
+    stage1_rect m2 2.5 4.0 $width 4.4
 
     # gate contacts 0.66 um above the dummies' diffusion, and a vss strip on li between the
     # two rows of contacts (it takes 0.011 fF off the phase coupling to xfb)
@@ -485,61 +591,124 @@ proc stage1_draw {} {
     stage1_rect m2 0 6.7 2.5 7.0
 
     # INVERTER WIRING
-    # gate straps
-    stage1_rect m1 5.085 2.47 6.335 2.73
-    stage1_rect m1 8.435 2.47 10.685 2.73
-    stage1_rect m1 4.02 10.585 5.98 10.845
-    stage1_rect m1 8.435 16.895 10.685 17.155
+    foreach device [list $input $ncas $pin {*}$rows] {stage1_strap $device}
 
-    # x to both input gates, on metal3 across y
-    stage1_rect m2 0 2.4 5.6 2.8
-    stage1_via1 5.4 2.6
+    set drains [stage1_strips [lindex $rows 0] 1]
+
+    # x along the bottom to the input nfet's gate, and up on metal3 past y to the pfet's
+    set gate [lindex [dict get $input gates] 0]
+    stage1_rect m2 0 2.4 [expr {$gate + 0.16}] 2.8
+    stage1_via1 $gate 2.6
     stage1_via2 4.35 2.6
-    stage1_rect m3 4.185 2.435 4.515 10.88
-    stage1_via2 4.35 10.715
-    stage1_rect m2 4.165 10.575 5.46 10.855
-    stage1_via1 5.3 10.715
+    set pad [stage1_mid [dict get $pin pad]]
+    stage1_rect m3 4.185 2.435 4.515 [expr {$pad + 0.165}]
+    stage1_via2 4.35 $pad
+    set gate [expr {min([lindex [dict get $pin gates] end], 4.35 - 0.6)}]
+    stage1_rect m2 [expr {$gate - 0.16}] [expr {$pad - 0.14}] 4.535 [expr {$pad + 0.14}]
+    stage1_via1 $gate $pad
 
-    # sources to the rings
-    stage1_rect m1 5.595 8.85 5.825 9.3
-    stage1_rect m1 6.03 14.2 6.26 14.65
-
-    # nm, pm and y
-    foreach x {4.92 6.5 9.56} {stage1_via1 $x 7.5}
-    stage1_rect m2 4.76 7.35 9.72 7.65
-    foreach x {3.855 9.56} {stage1_via1 $x 13.0}
-    stage1_rect m2 3.695 12.85 9.72 13.15
-    foreach x {8.27 10.85} {
-        stage1_via1 $x 4.2
-        stage1_via1 $x 11.2
+    # a vss line on metal3 beside the riser keeps it from the cascode pfet's drains
+    stage1_rect m3 4.835 7.335 5.165 [expr {$pad + 0.5}]
+    stage1_rect m2 4.0 7.35 5.185 7.65
+    stage1_via2 5.0 7.5
+    if {[lindex $drains 0] - 0.165 < 5.465} {
+        error "cascode pfet drain at [lindex $drains 0] um, against the x riser's shield"
     }
-    stage1_rect m2 8.11 11.05 11.01 11.35
-    stage1_rect m2 10.69 4.0 11.01 11.35
 
-    # bias inputs
-    stage1_via1 10.4 2.6
-    stage1_rect m2 10.24 2.4 12.1 2.8
-    stage1_via1 10.4 17.025
-    stage1_rect m2 10.24 16.895 10.56 18.1
+    # vbn in from the right edge
+    set gate [lindex [dict get $ncas gates] end]
+    stage1_via1 $gate 2.6
+    stage1_rect m2 [expr {$gate - 0.16}] 2.4 $width 2.8
+
+    # sources to the rings, on the side away from the gate pads
+    foreach device [list $input $pin] {
+        lassign [dict get $device ring] x0 y0 x1 y1
+        lassign [dict get $device diff] low high
+        if {[lindex [dict get $device pad] 0] > $high} {
+            set span [list [expr {$y0 - 0.115}] $low]
+        } else {
+            set span [list $high [expr {$y1 + 0.115}]]
+        }
+        foreach x [stage1_strips $device 0] {
+            stage1_rect m1 [expr {$x - 0.115}] [lindex $span 0] [expr {$x + 0.115}] [lindex $span 1]
+        }
+    }
+
+    # nm on metal2 between the two nfets
+    set level [expr {min([lindex [dict get $input diff] 1], [lindex [dict get $ncas diff] 1]) - 0.45}]
+    set ends {}
+    foreach x [concat [stage1_strips $input 1] [stage1_strips $ncas 0]] {
+        stage1_via1 $x $level
+        lappend ends $x
+    }
+    stage1_rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.16}] [expr {$level - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.16}] [expr {$level + 0.15}]
+
+    # y: cascode nfet drains on the y line; the cascode pfet drains join on metal3 in the gap
+    # between the rows and come down over the cascode nfet's outer ring edge, away from x
+    foreach x [stage1_strips $ncas 1] {stage1_via1 $x 4.2}
+    set last [lindex $rows end]
+    set gap [expr {($ntop + $pbottom) / 2.0}]
+    foreach x $drains {
+        foreach row $rows {
+            set mid [stage1_mid [dict get $row diff]]
+            stage1_via1 $x $mid
+            stage1_via2 $x $mid
+        }
+        stage1_rect m3 [expr {$x - 0.165}] [expr {$gap - 0.165}] [expr {$x + 0.165}] [expr {[stage1_mid [dict get $last diff]] + 0.165}]
+    }
+    set down $nright
+    stage1_via2 $down 4.2
+    stage1_rect m3 [expr {$down - 0.165}] 4.035 [expr {$down + 0.165}] [expr {$gap + 0.165}]
+    stage1_rect m3 [expr {min($down, [lindex $drains 0]) - 0.165}] [expr {$gap - 0.165}] \
+        [expr {max($down, [lindex $drains end]) + 0.165}] [expr {$gap + 0.165}]
+
+    # pm: pfet drains across to the cascode sources, which run up every row on metal2
+    set level [stage1_mid [dict get $pin diff]]
+    set first [lindex [dict get [lindex $rows 0] strips] 0]
+    foreach x [stage1_strips $pin 1] {stage1_via1 $x $level}
+    stage1_rect m2 [expr {[lindex [stage1_strips $pin 1] 0] - 0.16}] [expr {$level - 0.15}] [expr {$first + 0.16}] [expr {$level + 0.15}]
+    set sources [stage1_strips [lindex $rows 0] 0]
+    set low [expr {[lindex [dict get [lindex $rows 0] diff] 0] - 0.3}]
+    stage1_rect m2 [expr {[lindex $sources 0] - 0.16}] [expr {$low - 0.15}] [expr {[lindex $sources end] + 0.16}] [expr {$low + 0.15}]
+    foreach x $sources {
+        stage1_rect m2 [expr {$x - 0.16}] [expr {min($level, $low) - 0.15}] [expr {$x + 0.16}] [expr {[stage1_mid [dict get $last diff]] + 0.13}]
+        foreach row $rows {stage1_via1 $x [stage1_mid [dict get $row diff]]}
+    }
+
+    # vbp up every row's gate strap to the top edge
+    set x [lindex [dict get $last gates] end]
+    foreach row $rows {stage1_via1 $x [stage1_mid [dict get $row pad]]}
+    stage1_rect m2 [expr {$x - 0.16}] [expr {[stage1_mid [dict get [lindex $rows 0] pad]] - 0.13}] [expr {$x + 0.16}] $height
 
     # SUPPLIES AND SHIELDS
-    stage1_rect m1 0 0 12.1 1.0
-    stage1_rect m1 4.235 0 11.535 2.22
-    stage1_rect m1 0 9.0 3.6 10.0
-    stage1_rect m1 3.0 9.0 3.6 10.33
-    stage1_rect m1 6.6 10.1 7.85 10.5
+    # vss rail and the nfet rings; vdd along the pfet rings' lower edge
+    stage1_rect m1 0 0 $width 1.0
+    stage1_rect m1 4.235 0 [expr {$nright + 0.115}] [expr {[lindex [dict get $input ring] 1] + 0.115}]
+    stage1_rect m1 0 [expr {$pbottom - 0.115}] [expr {$pright + 0.115}] [expr {$pbottom + 0.115}]
     stage1_rect m1 4.235 1.0 4.465 5.2
     foreach y {1.8 3.4 5.0} {
         stage1_rect m2 [expr {$y == 3.4 ? 1.0 : 0}] [expr {$y - 0.2}] 4.51 [expr {$y + 0.2}]
         stage1_via1 4.35 $y
     }
-    stage1_rect m2 4.4 3.2 6.6 3.6
+    stage1_rect m2 4.4 3.2 [lindex [dict get $input ring] 2] 3.6
 
     # The x riser passes the open ends of az and az_b, so a grounded wall on metal2 and
     # metal3 stands between them (it cuts their coupling to x from 0.030 to 0.005 fF).
-    stage1_rect m2 3.75 4.8 4.05 7.3
+    stage1_rect m2 3.75 4.8 4.05 7.65
     stage1_via2 3.65 5.0
     stage1_rect m3 3.45 2.9 3.85 7.6
+
+    # The input pfet lies above the phase lines, so a grounded line on metal2 caps the az line
+    # and a grounded poly bar stands between the phase gates and the pfet's poly (together
+    # they take 0.033 fF off the phase coupling to x).
+    stage1_rect m2 0 7.35 4.05 7.65
+    stage1_rect poly 0.4 7.235 4.0 7.565
+    stage1_rect li 3.435 7.315 3.765 7.485
+    stage1_rect pc 3.515 7.315 3.685 7.485
+    stage1_rect viali 3.515 7.315 3.685 7.485
+    stage1_rect m1 3.455 7.27 4.06 7.63
+    stage1_via1 3.9 7.5
 
     # PORTS
     stage1_port vss m1 0 0 0.5 1.0
@@ -549,27 +718,29 @@ proc stage1_draw {} {
     stage1_port vss m2 0 4.8 0.5 5.2
     stage1_port az_b m2 0 5.8 0.5 6.1
     stage1_port az m2 0 6.7 0.5 7.0
-    stage1_port vdd m1 0 9.0 0.5 10.0
-    stage1_port vbn m2 11.6 2.4 12.1 2.8
-    stage1_port y m2 11.6 4.0 12.1 4.4
-    stage1_port vbp m2 10.24 17.6 10.56 18.1
+    stage1_port vdd m1 0 [expr {$pbottom - 0.115}] 0.5 [expr {$pbottom + 0.115}]
+    stage1_port vbn m2 [expr {$width - 0.5}] 2.4 $width 2.8
+    stage1_port y m2 [expr {$width - 0.5}] 4.0 $width 4.4
+    stage1_port vbp m2 [expr {$x - 0.16}] [expr {$height - 0.5}] [expr {$x + 0.16}] $height
+    return [list $width $height]
 }
 
 proc draw_stage1 {} {
-    if {[catch stage1_draw problem]} {
-        puts stderr "legramp_stage1: $problem"
+    if {[catch stage1_draw outline]} {
+        puts stderr "legramp_stage1: $outline"
         exit 1
     }
 
     # CHECKS
     # a device left parked or a stray shape moves the outline; Magic's own rules must pass
     select top cell
-    set outline [lmap value [box values] {format %.3f [magic::i2u $value]}]
+    set drawn [lmap value [box values] {format %.3f [magic::i2u $value]}]
+    set expected [lmap value [list 0 0 {*}$outline] {format %.3f $value}]
     drc check
     drc catchup
     set errors [drc listall count total]
-    if {$outline ne {0.000 0.000 12.100 18.100} || $errors != 0} {
-        puts stderr "legramp_stage1: outline $outline um, $errors DRC errors"
+    if {$drawn ne $expected || $errors != 0} {
+        puts stderr "legramp_stage1: outline $drawn um against $expected, $errors DRC errors"
         exit 1
     }
 }
