@@ -424,7 +424,7 @@ proc stage1_port {name layer x0 y0 x1 y1} {
 
 # SIZES
 # as circuits/legramp_stage1.spice gives them, w in total; the cascode pfet is count parallel
-# devices, drawn in rows of per_row fingers
+# devices, drawn in rows of per_row fingers with any remainder in the top row
 set stage1_sizes {
     mn1 {type nfet_01v8_lvt w 12 l 0.5 nf 2}
     mnc {type nfet_01v8 w 12 l 1 nf 2}
@@ -492,6 +492,17 @@ proc stage1_strips {device parity} {
     return $chosen
 }
 
+# the rows of the cascode pfet that have a source/drain strip at x
+proc stage1_holding {rows x} {
+    set holding {}
+    foreach row $rows {
+        foreach strip [dict get $row strips] {
+            if {abs($strip - $x) < 0.001} {lappend holding $row}
+        }
+    }
+    return $holding
+}
+
 proc stage1_mid {span} {
     return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
 }
@@ -529,15 +540,13 @@ proc stage1_draw {} {
         [dict get $mp1 w] [dict get $mp1 l] [dict get $mp1 nf] down]
     set count [dict get $mpc count]
     set per_row [dict get $mpc per_row]
-    if {$count % $per_row != 0} {
-        error "cascode pfet: $count fingers do not fill rows of $per_row"
-    }
     set left [expr {[lindex [dict get $pin ring] 2] + 0.6}]
     set rows {}
     set bottom $pbottom
-    for {set r 0} {$r < $count / $per_row} {incr r} {
+    for {set done 0} {$done < $count} {incr done $fingers} {
+        set fingers [expr {min($per_row, $count - $done)}]
         set row [stage1_mos sky130_fd_pr__[dict get $mpc type] $left ring $bottom \
-            [expr {[dict get $mpc w] * $per_row}] [dict get $mpc l] $per_row up]
+            [expr {[dict get $mpc w] * $fingers}] [dict get $mpc l] $fingers up]
         lappend rows $row
         set bottom [lindex [dict get $row ring] 3]
     }
@@ -650,12 +659,12 @@ proc stage1_draw {} {
     set last [lindex $rows end]
     set gap [expr {($ntop + $pbottom) / 2.0}]
     foreach x $drains {
-        foreach row $rows {
+        foreach row [stage1_holding $rows $x] {
             set mid [stage1_mid [dict get $row diff]]
             stage1_via1 $x $mid
             stage1_via2 $x $mid
         }
-        stage1_rect m3 [expr {$x - 0.165}] [expr {$gap - 0.165}] [expr {$x + 0.165}] [expr {[stage1_mid [dict get $last diff]] + 0.165}]
+        stage1_rect m3 [expr {$x - 0.165}] [expr {$gap - 0.165}] [expr {$x + 0.165}] [expr {$mid + 0.165}]
     }
     set down $nright
     stage1_via2 $down 4.2
@@ -672,12 +681,15 @@ proc stage1_draw {} {
     set low [expr {[lindex [dict get [lindex $rows 0] diff] 0] - 0.3}]
     stage1_rect m2 [expr {[lindex $sources 0] - 0.16}] [expr {$low - 0.15}] [expr {[lindex $sources end] + 0.16}] [expr {$low + 0.15}]
     foreach x $sources {
-        stage1_rect m2 [expr {$x - 0.16}] [expr {min($level, $low) - 0.15}] [expr {$x + 0.16}] [expr {[stage1_mid [dict get $last diff]] + 0.13}]
-        foreach row $rows {stage1_via1 $x [stage1_mid [dict get $row diff]]}
+        foreach row [stage1_holding $rows $x] {
+            set mid [stage1_mid [dict get $row diff]]
+            stage1_via1 $x $mid
+        }
+        stage1_rect m2 [expr {$x - 0.16}] [expr {min($level, $low) - 0.15}] [expr {$x + 0.16}] [expr {$mid + 0.13}]
     }
 
     # vbp up every row's gate strap to the top edge
-    set x [lindex [dict get $last gates] end]
+    set x [lindex [dict get $last gates] 0]
     foreach row $rows {stage1_via1 $x [stage1_mid [dict get $row pad]]}
     stage1_rect m2 [expr {$x - 0.16}] [expr {[stage1_mid [dict get [lindex $rows 0] pad]] - 0.13}] [expr {$x + 0.16}] $height
 
