@@ -213,6 +213,24 @@ coupling had cancelled part of the switch's kick, so the residual offset's mean 
 offset bench (extracted core, ss, 40 samples, 2026-12-23) reads 0.484 mV at 85 C and 0.529 mV at
 -20 C for mean plus 3 sigma, against 0.438 mV and 0.468 mV before, with sigma unchanged at 0.030 mV.
 
+Input pfet over the phase lines
+-------------------------------
+
+The first stage is drawn from a size table, with the nfet row to the right of the feedback switch
+and the pfet row above both. Drawn for the bounded-current sizes (ten cascode copies of the vbp
+diode, 0.42/3.6 each), the input pfet came to sit above the az and az_b lines, and the phase
+coupling to x rose from 0.005 to 0.024 fF. Magic counts poly-to-poly sidewall coupling across
+several microns, and the phase gates and the input pfet's gates faced each other across the open
+area between them. The az line also fringed up onto the pfet's poly. A grounded poly bar between
+the two, and a grounded metal2 line over the az line, bring the coupling to x back to 0.005 fF.
+
+On the earlier sizes the same drawing first ran the cascode pfet's drains down to y on metal3
+within 1.7 um of the x riser, and x to y read 0.30 fF against 0.15 fF in the hand-drawn cell. The
+drains now join in the gap between the rows and come down over the cascode nfet's outer ring edge,
+and a vss line on metal3 runs beside the riser. x to y then reads 0.22 fF on the earlier sizes and
+0.18 fF on the bounded-current sizes. Each figure is from the coupling_stage1 bench or the same
+Magic extraction of the cell (2026-12-23).
+
 Attenuation read through the Miller capacitance
 -----------------------------------------------
 

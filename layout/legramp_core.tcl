@@ -434,7 +434,8 @@ set stage1_sizes {
 
 # Ringed device with its ring's left edge at left and its diffusion (anchor diff) or ring
 # (anchor ring) starting at bottom; parked like stage1_device. Returns its ring box, the
-# centres of its source/drain strips and gates, its diffusion span and its gate pad span.
+# centres of its source/drain strips and gates, its diffusion span and its gate pad span,
+# from the kit's offsets of the diffusion and the gate pad against the device's origin.
 proc stage1_mos {name left anchor bottom w l nf gate} {
     set finger [expr {double($w) / $nf}]
     device $name [list w $finger l $l nf $nf guard 1 viagb 100 viagt 100 \
@@ -522,8 +523,9 @@ proc stage1_draw {} {
     stage1_device sky130_fd_pr__nfet_01v8 3.2 4.2 {w 0.42 l 0.15 guard 0 topc 0 botc 0}
 
     # nfet row: both diffusions start at 2.89 um, so the gate pads lie on the x and vbn lines
-    # The input nfet is never folded into fingers under 6 um: its width sets V_QP through the
-    # narrow-width effect (4 x 3 um read 10 mV above a single 12 um device).
+    # The input nfet is never folded into fingers under 6 um, because narrow fingers move V_QP
+    # after extraction (the narrow-width effect). As one finger it reads 0.2 mV under the
+    # schematic's V_QP at tt.
     if {[dict get $mn1 nf] > 1 && [dict get $mn1 w] / [dict get $mn1 nf] < 6} {
         error "input nfet fingers of [expr {[dict get $mn1 w] / [dict get $mn1 nf]}] um"
     }
@@ -616,7 +618,8 @@ proc stage1_draw {} {
     stage1_rect m2 [expr {$gate - 0.16}] [expr {$pad - 0.14}] 4.535 [expr {$pad + 0.14}]
     stage1_via1 $gate $pad
 
-    # a vss line on metal3 beside the riser keeps it from the cascode pfet's drains
+    # a vss line on metal3 beside the riser keeps it from the cascode pfet's drains (0.05 fF
+    # less from x to y)
     stage1_rect m3 4.835 7.335 5.165 [expr {$pad + 0.5}]
     stage1_rect m2 4.0 7.35 5.185 7.65
     stage1_via2 5.0 7.5
@@ -706,14 +709,14 @@ proc stage1_draw {} {
     stage1_rect m2 4.4 3.2 [lindex [dict get $input ring] 2] 3.6
 
     # The x riser passes the open ends of az and az_b, so a grounded wall on metal2 and
-    # metal3 stands between them (it cuts their coupling to x from 0.030 to 0.005 fF).
+    # metal3 stands between them (it cuts their coupling to x from 0.029 to 0.005 fF).
     stage1_rect m2 3.75 4.8 4.05 7.65
     stage1_via2 3.65 5.0
     stage1_rect m3 3.45 2.9 3.85 7.6
 
     # The input pfet lies above the phase lines, so a grounded line on metal2 caps the az line
     # and a grounded poly bar stands between the phase gates and the pfet's poly (together
-    # they take 0.033 fF off the phase coupling to x).
+    # they take 0.019 fF off the phase coupling to x).
     stage1_rect m2 0 7.35 4.05 7.65
     stage1_rect poly 0.4 7.235 4.0 7.565
     stage1_rect li 3.435 7.315 3.765 7.485
