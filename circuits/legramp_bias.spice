@@ -15,10 +15,11 @@ XMPK vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd
 XMPK2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * copy of one diode device, feeds 1 uA into the vbn stack
 XMPF vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* vbp decoupling, about 0.5 pF of gate to vdd. Without it the charge that the first stage's cascode copies
-* and NAND1's current source move at compare start and at the decision holds vbp about 2 mV off for
-* a microsecond, and the copies multiply that into a stage current that fights the decision.
-XCBP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* vbp decoupling, about 2 pF of gate to vdd. The nine cascode copies of each column mirror vbp's noise
+* into y, and the weak-inversion mirror's noise on the 9 uS diode dominated the sampled noise below a
+* few MHz with 0.5 pF (0.345 mV at ff 85 C, 0.288 mV with 2 pF). It also holds vbp against the charge
+* that the copies and NAND1's source move at compare start and at the decision.
+XCBP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * VBN STACK
 * long bottom device in strong inversion near its zero-temperature-coefficient point holds its drain at 0.25 to 0.31 V, the headroom the input nfet is given

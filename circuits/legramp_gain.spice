@@ -14,6 +14,12 @@ XN1C n1 cmp m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 * minimum pull-up that holds n1 high in reset
 XP1C n1 cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Y LOAD
+* sets the first stage's noise bandwidth: the compare-phase noise goes as one over the square root of
+* the y capacitance times M, whatever the stage current, so y keeps about the load it had before the
+* stage current was bounded
+XCY y vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
+
 * NAND2
 * minimum logic devices, light load on n1
 XP2N n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
