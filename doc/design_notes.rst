@@ -566,3 +566,23 @@ root of kT over the y capacitance. The bounded stage decides fast because y is l
 against about 60 fF before), and the same lightness doubles this term. Holding it under the rows
 needs roughly the old y capacitance, and the slow corner's transition shift then needs roughly the
 old gm, which in weak inversion is about 15 uA, over the 10 uA budget. This conflict is open.
+
+Noise of the bounded stage
+--------------------------
+
+On the extracted core the bounded stage read 0.744 to 0.804 mV of input noise at 85 C (0.349 mV
+sampled and 0.724 mV compare phase at ff), against 0.6 mV and the project's 0.54 mV (noise bench,
+2026-12-23). Two causes were found.
+
+- The compare-phase term goes as the square root of kT over the y capacitance, whatever the stage
+  current, and y had been made light so that a decision from the rail would fit its count. With the
+  pairing lead the decision has a clock more, so y now carries a 42 fF MIM load in the gain block.
+  That brought the compare-phase term to 0.504 mV at ff, but it lengthened the decision at 2 mV to
+  93.5 ns at sf.
+- The sampled term had risen from 0.245 to 0.345 mV at ff. Two thirds of its variance lay between
+  100 kHz and 10 MHz, where the nine cascode copies of each column mirror the noise that the bias
+  generator's weak-inversion nfet mirror puts on vbp through the diode's small gm. The vbp
+  decoupling grew from 0.5 pF to about 2 pF (a 16/16 pfet gate), which took the sampled term to
+  0.288 mV and the compare-phase term to 0.404 mV at ff (0.496 mV in all), and brought the decision
+  at sf back to 73.0 ns, because vbp now moves less while y falls. The bias start-up reads 4.64 us at
+  sf against 5 us, where 0.5 pF read 4.5 us.
