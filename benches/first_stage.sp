@@ -26,7 +26,7 @@ XSAMPLE vs ramp x bp 0 vdd 0 az_b vdd 0 legramp_sample
 VSTAGE1 vdd vdd_stage1 0
 XSTAGE1 x x y 0 az_b vbn vbp vdd_stage1 0 legramp_stage1
 XBIAS ibias vbn vbp vdd 0 legramp_bias
-XGAIN y vdd vdd vbn vbp n1 out vdd 0 legramp_gain
+XGAIN y vdd vdd n1 out vdd 0 legramp_gain
 XTESTMUX_WIRES vs 0 legramp_testmux_wires
 XBIAS_WIRES vbn vbp 0 legramp_bias_wires
 XGAIN_WIRES y n1 out 0 legramp_gain_wires
@@ -36,7 +36,7 @@ LHOLD x y 1e12
 * NAND1 THRESHOLD
 * a second gain block on the same bias, its y input swept with cmp and ramp_en high
 VSWEEP y_sweep 0 0.5
-XGAINSWEEP y_sweep vdd vdd vbn vbp n1_sweep out_sweep vdd 0 legramp_gain
+XGAINSWEEP y_sweep vdd vdd n1_sweep out_sweep vdd 0 legramp_gain
 XLOADSWEEP out_sweep decision_sweep vdd 0 legramp_decision_load
 
 .control

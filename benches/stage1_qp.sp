@@ -16,7 +16,7 @@ XBIAS ibias vbn vbp vdd 0 legramp_bias
 * x carries the hold capacitance of the sampling network, y the gain stages in reset
 XSTAGE1 x x y az az_b vbn vbp vdd 0 legramp_stage1
 XHOLD x 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XGAIN y 0 0 vbn vbp n1 out vdd 0 legramp_gain
+XGAIN y 0 0 n1 out vdd 0 legramp_gain
 
 .control
 op

@@ -3,7 +3,7 @@
 XTESTMUX vin vtest test vs vdd vss legramp_testmux
 XCORE vs ramp y az smp cmp vbn vbp vdd vss legramp_core
 XBIAS ibias vbn vbp vdd vss legramp_bias
-XGAIN y cmp ramp_en vbn vbp n1 out vdd vss legramp_gain
+XGAIN y cmp ramp_en n1 out vdd vss legramp_gain
 
 * WIRE LOADS
 XTESTMUX_WIRES vs vss legramp_testmux_wires

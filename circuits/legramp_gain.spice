@@ -1,24 +1,16 @@
-.subckt legramp_gain y cmp ramp_en vbn vbp n1 out vdd vss
+.subckt legramp_gain y cmp ramp_en n1 out vdd vss
 
 * NAND1
-* y input is a ratioed replica of the first stage: a copy of the vbp diode (1 uA) against a y pull-down
-* of the stage input nfet's kind and length, so the trip sits 44 to 72 mV below V_QP
-XP1S p1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The copy's current is steered, never stopped: while y is high it leaves through XP1Z, so p1 and the
-* copy's drain move little and kick no charge into the shared vbp.
-XP1Y n1 y p1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XP1Z vss vbn p1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XN1Y m1 y vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.6 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* y pull-up is the stage1 input pfet's kind and length, two in series so that NAND1 draws a fraction of the stage current
+XP1A p1 y vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XP1B n1 y p1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* y pull-down is the stage1 input nfet's kind and length; against the pfet pair it is about five times the
+* stage's strength ratio, so the trip sits 55 to 85 mV below V_QP, and its 2 um2 of gate keeps y light
+XN1Y m1 y vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * enable device sits above the y device so that the y source is at vss, as in stage1
-XN1C n1 cmp m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN1C n1 cmp m1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum pull-up that holds n1 high in reset
 XP1C n1 cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Y LOAD
-* sets the first stage's noise bandwidth: the compare-phase noise goes as one over the square root of
-* the y capacitance times M, whatever the stage current, so y keeps about the load it had before the
-* stage current was bounded
-XCY y vss sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4
 
 * NAND2
 * minimum logic devices, light load on n1

@@ -426,10 +426,10 @@ proc stage1_port {name layer x0 y0 x1 y1} {
 # as circuits/legramp_stage1.spice gives them, w in total; the cascode pfet is count parallel
 # devices, drawn in rows of per_row fingers with any remainder in the top row
 set stage1_sizes {
-    mn1 {type nfet_01v8_lvt w 5.4 l 0.6 nf 1}
-    mnc {type nfet_01v8 w 3 l 1 nf 1}
-    mp1 {type pfet_01v8_lvt w 8 l 1.3 nf 2}
-    mpc {type pfet_01v8 w 0.42 l 3.6 count 9 per_row 2}
+    mn1 {type nfet_01v8_lvt w 12 l 0.5 nf 2}
+    mnc {type nfet_01v8 w 12 l 1 nf 2}
+    mp1 {type pfet_01v8_lvt w 3.2 l 2 nf 1}
+    mpc {type pfet_01v8_lvt w 6 l 1 count 2 per_row 2}
 }
 
 # Ringed device with its ring's left edge at left and its diffusion (anchor diff) or ring
