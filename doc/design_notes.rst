@@ -231,6 +231,10 @@ and a vss line on metal3 runs beside the riser. x to y then reads 0.22 fF on the
 0.18 fF on the bounded-current sizes. Each figure is from the coupling_stage1 bench or the same
 Magic extraction of the cell (2026-12-23).
 
+The channel keeps the earlier sizes (see "Bounded stage set aside"), drawn by the same table. The
+cell is 215.7 um2, DRC and LVS pass on the core configuration, and the hold-node coupling reads
+0.0350 fF (coupling_stage1, 2026-12-23).
+
 Attenuation read through the Miller capacitance
 -----------------------------------------------
 
@@ -586,3 +590,24 @@ sampled and 0.724 mV compare phase at ff), against 0.6 mV and the project's 0.54
   0.288 mV and the compare-phase term to 0.404 mV at ff (0.496 mV in all), and brought the decision
   at sf back to 73.0 ns, because vbp now moves less while y falls. The bias start-up reads 4.64 us at
   sf against 5 us, where 0.5 pF read 4.5 us.
+
+Bounded stage set aside
+-----------------------
+
+With the 42 fF load on y and 2 pF on vbp the bounded stage met both noise rows (0.496 mV at ff 85 C)
+and the decision time (73.0 ns at sf), but every mid-step input then read one code high at every
+corner (codes 14, 157 and 245 for 13, 156 and 244), and vin 0.35 V read 14 for 13 (convert bench,
+extracted core, 2026-12-23). The transition had moved 0.5 to 0.8 LSB below its ideal level even at
+ff, because a decision from the rail at half an LSB now needs about 500 ns. The two figures pull
+against each other at a bounded current. The compare-phase noise goes as the square root of kT over
+the y capacitance, and the time a decision from the rail takes goes as that capacitance over gm,
+which in weak inversion is the stage current over n Ut. Meeting both needs about the old stage's
+gm at the slow corner (8.7 uA at ss -20 C, 15 to 40 uA at the other corners), while the plan bounds
+the current to 10 uA at every corner.
+
+After these five designs (eight, ten and nine cascode copies, then the y load, then the vbp
+decoupling), the channel keeps the stage, bias generator and gain stages that met every row, with
+the pairing lead. The rows stage1_current and supply_power_budget stay open in signoff/pending with
+the kept design's figures, and the bounded stage's best figures are given there too. What would
+close them is a stage whose y swings less between its rail and NAND1's threshold (a clamp above
+V_QP), so that a heavier y still decides from the rail within a count.
