@@ -595,14 +595,15 @@ Bounded stage set aside
 -----------------------
 
 With the 42 fF load on y and 2 pF on vbp the bounded stage met both noise rows (0.496 mV at ff 85 C)
-and the decision time (73.0 ns at sf), but every mid-step input then read one code high at every
-corner (codes 14, 157 and 245 for 13, 156 and 244), and vin 0.35 V read 14 for 13 (convert bench,
-extracted core, 2026-12-23). The transition had moved 0.5 to 0.8 LSB below its ideal level even at
-ff, because a decision from the rail at half an LSB now needs about 500 ns. The two figures pull
+and the decision time (73.0 ns at sf), but every mid-step input then read one code high at tt, ss,
+ff and fs (codes 14, 157 and 245 for 13, 156 and 244), and vin 0.35 V read 14 for 13 at every
+corner (convert bench, extracted core, 2026-12-23). The transition had moved 0.5 to 0.8 LSB below
+its ideal level even at ff, because a decision from the rail at half an LSB now needs several
+hundred nanoseconds. The two figures pull
 against each other at a bounded current. The compare-phase noise goes as the square root of kT over
 the y capacitance, and the time a decision from the rail takes goes as that capacitance over gm,
 which in weak inversion is the stage current over n Ut. Meeting both needs about the old stage's
-gm at the slow corner (8.7 uA at ss -20 C, 15 to 40 uA at the other corners), while the plan bounds
+gm at the slow corner (8.7 uA at ss -20 C, 14.9 to 40.1 uA at the other corners), while the plan bounds
 the current to 10 uA at every corner.
 
 After these five designs (eight, ten and nine cascode copies, then the y load, then the vbp
