@@ -3,11 +3,15 @@ Design review
 
 The plan was reviewed before design work by reviewers who read only the specification and the
 plan, and later by a second reading of the plan (R1 to R8, S1, S2). The first cut of the channel
-was then reviewed on its schematic (R9 to R13). Each finding below is a failing case they showed,
+was then reviewed on its schematic (R9 to R13), and the drawn core as one column of a bank (R14 to
+R18). The changed plan for a bank (a settle interval after compare start, a first stage bounded
+by its cascode bias, a 16-column bank bench) was reviewed from the specification and the plan
+alone, with hand calculations and small decks of the reviewer's own (R19 to R23). Each finding below is a failing case they showed,
 how the plan or the design answers it, and the bench or run that covers it. "Run" means the bench
 ran in the sign-off configuration, with the drawn core extracted; "open" means the item stands in
 ``signoff/pending``. The runs are ``signoff run`` of signoff/legramp.toml and
-signoff/legramp_core.toml and ``make crossings``, all of 2026-12-23.
+signoff/legramp_core.toml, all of 2026-12-23, and ``make crossings`` of the same day, which ran
+before the changes for R14 to R23 and was not repeated after them.
 
 .. list-table::
    :header-rows: 1
@@ -139,6 +143,85 @@ signoff/legramp_core.toml and ``make crossings``, all of 2026-12-23.
      - x on metal4 over the array and on shielded metal2 stubs between grounded strips; the phase
        inverters and gates sit away from the array
      - coupling benches read the extracted coupling from every phase net to x, held by the own
-       rows coupling_sample_x and coupling_stage1_x at 0.1 fF (0.0066 and 0.0096 fF, run);
+       rows coupling_sample_x and coupling_stage1_x at 0.1 fF (0.0066 fF, and 0.0350 fF summed over
+       both names of the hold node, R18, run);
        residual_offset on the extracted core (0.468 mV, run); the planted layout fault
        dummy_gate_open is caught by LVS (run)
+   * - R14
+     - every column dumps its sample onto the shared ramp line at compare start: with 16 channels of
+       the extracted core spread along the specified line, a dark victim at the far end (mid-step of
+       code 3, 0.309766 V) and 15 columns at 1.25 V, the line rises 526 mV at tt and 481 mV at ss
+       and the victim reads code 0 at tt and ss
+     - blocks any bank of more than about ten columns
+     - a settle interval of five clocks after compare start, decisions blanked and the ramp held at
+       its bottom level, chosen on the bank bench over a ramp capacitor with a DC reference (which
+       read 3 only with 50 pF of decoupling and kicked the reference by 85 to 92 mV); the datasheet
+       gives the settle clocks against the columns per segment
+     - bank bench with the own rows bank_dark_in_bright at every corner and bank_neighbours at tt
+       and ss, 0 LSB (run)
+   * - R15
+     - the drawn core cannot sit in a column: 104.5 x 45 um before the gain stages, test mux, bias
+       and logic, with 29 of 63 capacitor units dummies
+     - blocks a column-parallel bank
+     - the column drawn as a strip at most 20 um wide and a bank drawn and extracted together; not
+       built in this change
+     - open (bank_kickback in signoff/pending); the first stage is now drawn from a size table
+   * - R16
+     - the first stage draws twice its stated current and the current follows the image: 23.9 uA in
+       auto-zero at tt and 40.1 uA at ff against the plan's 2 to 10 uA
+     - degrades power; misleading comment
+     - a stage bounded by nine copies of the vbp diode drew 6.62 to 8.32 uA, but could not meet the
+       noise rows and the mid-step rows together (see R19 and the design notes); the channel keeps
+       the earlier stage, whose current the first-stage bench now prints at every corner
+     - own rows stage1_current and supply_power_budget (run, open, 8.74 to 40.1 uA and 48.3 uW)
+   * - R17
+     - the trip point moves with the column's ground: +2 mV of ground after auto-zero moves it by
+       +1.44 mV at tt, -10 mV of vdd by -2.87 mV
+     - degrades a bank's accuracy
+     - the sensitivities and the column current against the ramp are printed by the rail bench and
+       given in the datasheet as the rail budget of a bank; Ca and the stage are not yet referred to
+       a separate quiet ground
+     - rail bench at every corner, printed figures with no row: +0.72 mV/mV of ground and
+       +0.29 mV/mV of supply at tt (run)
+   * - R18
+     - the first stage's coupling row read x only, while az and az_b reach the hold node mostly
+       through its other name xfb: 0.0862 fF summed against 0.1 fF
+     - misleading figure
+     - the coupling bench sums every name of the hold node and the row judges the sum; xfb
+       contacts on li, the gate contacts raised over a grounded li strip and the x wall extended
+     - coupling_stage1_x at 0.0350 fF (run)
+   * - R19
+     - a first stage cut to about 5 uA decides from the rail in about 1 us at 2 mV, five ramp steps
+     - blocks conversion
+     - the controller pairs each decision with the count one clock before its sample, so a
+       decision has from 50 to 250 ns after its count changes; the bounded stage was made light on
+       y to decide in time, which then failed the noise rows, and a heavier y failed the mid-step
+       rows, so the channel keeps the earlier stage
+     - transition_shift at every corner, -0.60 to +0.98 mV, and conversion_midstep at every
+       corner (run); controller bench cases for the lead (run)
+   * - R20
+     - the stage current is not N times the diode's current: the copies' sources sit below vdd and
+       one device N times wider is not N copies in this kit
+     - degrades a figure
+     - N separate copies of one diode device; measured rather than assumed
+     - stage1_current (run, open)
+   * - R21
+     - with the pfet input in triode the gain falls under 1000 when hot and fast (95 to 925 on the
+       reviewer's decks)
+     - degrades a figure
+     - long copies (3.6 um); the bounded stage still read 783 to 1240 (schematic); the kept stage
+       reads 582 at ff against the plan's 1000, within the offset row
+     - residual_offset and first_stage (run)
+   * - R22
+     - NAND1's margin no longer tracks a stage whose pull-up is a bias-set current: 50 to 106 mV
+       over supply and temperature
+     - degrades offset, risks a negative margin
+     - in the bounded design NAND1's pull-up was a steered copy of the vbp diode (43 to 72 mV);
+       the kept stage keeps its ratioed replica
+     - nand1_margin, 60.6 to 82.8 mV (run)
+   * - R23
+     - the settle interval's estimate counted 7 time constants where 0.04 LSB needs 8
+     - misleading
+     - the interval was set on the bank bench at ss: the far column recovers in 146 ns, 58% of
+       the five clocks
+     - bank_dark_in_bright at every corner (run)
