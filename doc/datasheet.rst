@@ -161,7 +161,7 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - 1
      - LSB
      - extracted
-     - 1 LSB at ss, vin 0.35 V
+     - 1 LSB at vin 0.80 V, which lies on a ramp level
    * - conversion error at mid-step inputs (codes 13, 156, 244)
      - 0
      - 0
@@ -170,33 +170,33 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - extracted
      - every corner
    * - transition shift of code 155 from its ideal level
-     - -1.87
-     - -0.76
-     - -0.71
+     - -0.60
+     - +0.82
+     - +0.98
      - mV
      - extracted
-     - ss to fs
+     - ss to ff
    * - DNL over a full ramp at 85 C
-     - 0.075
-     - 0.124
-     - 0.237
+     - 0.0000
+     - 0.0002
+     - 0.136
      - LSB
      - model
      - worst at ss; limit 0.5
    * - model transition against transistors, code 155
-     - 0.004
-     - 0.041
-     - 0.043
+     - 0.026
+     - 0.026
+     - 0.628
      - mV
      - model and extracted
-     - limit 2
+     - worst at ss; limit 2
    * - residual offset, abs mean + 3 sigma, 40 seeds
-     -
-     -
-     - 0.468
+     - 
+     - 
+     - 0.481
      - mV
      - extracted
-     - ss -20 C; 0.439 at ss 85 C
+     - ss -20 C; 0.466 at ss 85 C
    * - residual offset sigma, 40 seeds
      -
      -
@@ -205,37 +205,37 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - extracted
      - ss -20 and 85 C
    * - input-referred noise at 85 C, sampled and compare phase
-     - 0.391
-     - 0.440
-     - 0.466
+     - 0.417
+     - 0.469
+     - 0.485
      - mV rms
      - extracted, .noise estimate
      - worst at ff
    * - decision time at 2 mV overdrive
-     - 16.1
-     - 23.1
-     - 42.9
+     - 16.4
+     - 23.5
+     - 42.0
      - ns
      - extracted
      - from the released point
    * - auto-zero settling to 0.5 mV
      - 84.2
-     - 119.2
-     - 186.8
+     - 119.4
+     - 186.7
      - ns
      - extracted
      - auto-zero lasts 800 ns
    * - auto-zero loop phase margin
-     - 82.6
-     - 89.7
-     - 90.9
+     - 83.4
+     - 89.9
+     - 91.0
      - deg
      - extracted
-     -
+     - 
    * - bias start-up, 1 us and 100 us supply ramps
-     - 0
+     - 0.03
      - 0.10
-     - 3.28
+     - 3.26
      - us
      - extracted
      - worst at sf
@@ -274,13 +274,34 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - kOhm
      - extracted
      - worst at ss
-   * - phase-net coupling to x, sampling network and first stage
-     -
-     -
-     - 0.0096
+   * - phase-net coupling to the hold node, first stage
+     - 
+     - 
+     - 0.0350
      - fF
      - extracted
-     - layout
+     - x and xfb summed; 0.0066 in the sampling network
+   * - first-stage current in auto-zero
+     - 8.74
+     - 23.9
+     - 40.1
+     - uA
+     - extracted
+     - ss to ff; the plan's 2 to 10 uA is open
+   * - bank of 16 columns, dark column in a bright row
+     - 0
+     - 0
+     - 0
+     - LSB
+     - extracted
+     - every corner, far-end victim
+   * - bank of 16 columns, victim one code above its neighbours
+     - 0
+     - 0
+     - 0
+     - LSB
+     - extracted
+     - tt and ss
 
 Phase timing
 ------------
@@ -304,13 +325,18 @@ All edges are on clk, 50 ns apart. Let az rise at edge e0.
      - ramp_start rises and the ramp and Gray count start (ramp start); samples of out before R + 2
        are ignored
    * - R + 2 to R + 4 steps
-     - the first edge that saw out high freezes the Gray count, four clocks a ramp step
+     - the first edge that saw out high freezes the Gray count present one edge before it, four
+       clocks a ramp step
    * - F = R + 4 steps + 2
      - the code moves to the code and scan registers and done rises
    * - F + 1
      - cmp, ramp_en and ramp_start fall
 
-A full conversion takes 16 + 2 + 5 + 1024 + 3 clocks, 52.5 us. In decision test mode there is no
+A full conversion takes 16 + 2 + 5 + 1024 + 3 clocks, 52.5 us. The one-edge lead in the pairing
+gives a decision from 50 to 250 ns after its count changed, because a step reaches the far column
+late and a first stage at its rail needs most of a step at half an LSB of overdrive. A decision
+within 50 ns of its count change reads the count below, which at ff moves the transitions up by
+about 1 mV. In decision test mode there is no
 settle interval and the window is 16 clocks with the ramp held at a DC level, out is sampled at
 C0 + 16 while cmp is still high, and the decision is shifted into the scan register at C0 + 18.
 
@@ -375,11 +401,66 @@ against 111 ns and 228 ns on the bank bench.
 The settle interval covers the kick only. Each column on the line also slows every ramp step at the
 far end, and with 32 columns the far column's decision on a half-LSB overdrive came 213 ns after
 its step at ss, so a mid-step input (code 3) read one code high with S = 8 and with S = 12 alike.
-At 16 columns the mid-step of code 156 reads one code high at ss as well (an open row). Segments of
-more than 16 columns, and 16 at ss, need a first stage that decides faster from the rail at ss.
+Those 8- and 32-column runs were made before the controller paired decisions one clock early, and
+were not repeated after it. With the lead, the 16-column bank reads the mid-step of code 156
+exactly at tt and ss with its 15 neighbours one code below, and the mid-step of code 3 exactly at
+every corner in a bright row.
 
 The settle interval costs S clocks of every conversion (0.48% of a full ramp at S = 5), and the
 first stage draws its current through it.
+
+Rail budget
+-----------
+
+A bank's columns share the supply and the ground, and each column's current depends on where the
+ramp stands against its input. The rail bench holds the ramp 0.5 V below a 0.80 V input, at it and
+0.5 V above, and reads the column's supply current in each case, with the 2 uA bias current and the
+bias generator included. It also reads the shift of the trip for a step of the column's ground or
+supply applied after auto-zero (extracted, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 0.5 V below
+     - at the trip
+     - 0.5 V above
+     - trip per mV of ground
+     - trip per mV of supply
+   * - tt
+     - 4.09 uA
+     - 29.1 uA
+     - 17.0 uA
+     - +0.72 mV
+     - +0.29 mV
+   * - ss
+     - 3.62 uA
+     - 12.3 uA
+     - 6.10 uA
+     - +0.59 mV
+     - +0.41 mV
+   * - ff
+     - 5.53 uA
+     - 47.8 uA
+     - 33.5 uA
+     - +0.80 mV
+     - +0.20 mV
+   * - fs
+     - 3.70 uA
+     - 20.0 uA
+     - 10.4 uA
+     - +0.66 mV
+     - +0.36 mV
+   * - sf
+     - 4.11 uA
+     - 19.7 uA
+     - 11.1 uA
+     - +0.67 mV
+     - +0.34 mV
+
+With 1000 columns on a shared ground, each 0.1 Ohm of return carries the image-dependent part of
+about 25 uA a column at tt, so a bright row against a dark one moves every trip by up to about
+1.8 mV. The ground return of a bank must therefore be budgeted against a fraction of an LSB.
 
 Scan frame
 ----------
@@ -425,7 +506,7 @@ Power
      - conditions
      - source
    * - analog channel, with its phase buffers and the 2 uA bias
-     - 48.6 uW
+     - 48.3 uW
      - tt 1.8 V 27 C, mean over auto-zero and one 16-step window (supply_power row)
      - extracted
    * - per-column logic (legramp_column: decision capture, Gray latch, code register)
