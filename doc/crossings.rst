@@ -388,3 +388,44 @@ Every block works at every crossing and every row is met on the extracted core. 
 - Power at 1.98 V and 85 C is 86.3 uW. The power row holds the typical corner only.
 - The hold-node floor is lowest at the sign-off corner sf 1.62 V 85 C (0.103 V in the sign-off run
   of the same day), not at a crossing.
+
+Run with the settle interval and the pairing lead
+-------------------------------------------------
+
+``make crossings`` was run again on 2026-12-23 after the controller gained its settle interval and
+its pairing lead and the first stage its xfb shield. It ended SIGNOFF PASS with all nine rows met.
+The worst figures at the crossings were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - worst
+     - where
+   * - ramp gate on-resistance
+     - 10.67 kOhm
+     - ss_passives_low
+   * - hold-node floor
+     - 0.139 V
+     - sf_cold
+   * - quiescent point
+     - 0.522 to 0.581 V
+     - ff_low_supply
+   * - attenuation
+     - 0.392
+     - fs_hot
+   * - NAND1 margin
+     - 82.8 mV
+     - ff_passives_high
+   * - auto-zero phase margin
+     - 86.2 deg
+     - ss_passives_low
+   * - bias start-up
+     - 4.14 us
+     - sf_cold
+   * - decision time at 2 mV
+     - 43.6 ns
+     - ss_passives_low
+   * - window conversion
+     - 1 LSB
+     - ff_low_supply, vin 0.80 V

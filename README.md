@@ -23,75 +23,90 @@ y input is a ratioed replica of the first stage, so its threshold follows the qu
 
 ## Results
 
-All figures below are from `signoff run signoff/legramp.toml` of 2026-12-23 (report in
-build/signoff/legramp/spec/table.md), which `.ci/run` repeats in a clean clone with the same fixed
-seeds. The two cells of the drawn core, legramp_sample and legramp_stage1, are simulated extracted
-from their layout (Magic, with parasitic capacitance); the bias generator, the gain stages, the test
-mux and the phase buffers stay on their schematic, and the routes from the core to them keep an
-estimated wire load. signoff labels a row "met on the schematic" whenever any block of the netlist is
-a schematic, so the table's "source" column says what each row simulated.
+All figures below are from `signoff sim` of every bench of signoff/legramp.toml on 2026-12-23,
+which the whole `signoff run` of `.ci/run` repeats in a clean clone with the same fixed seeds
+(report in build/signoff/legramp/spec/table.md). The two cells of the drawn core, legramp_sample
+and legramp_stage1, are simulated extracted from their layout (Magic, with parasitic capacitance);
+the bias generator, the gain stages, the test mux and the phase buffers stay on their schematic,
+and the routes from the core to them keep an estimated wire load. signoff labels a row "met on the
+schematic" whenever any block of the netlist is a schematic, so the table's "source" column says
+what each row simulated.
 Corners: tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 85 C, fs 1.62 V -20 C, sf 1.62 V 85 C, with the
 kit's high and low resistor and capacitor corners at the extremes.
 
 | row | bench | worst | limit | where | source |
 |---|---|---|---|---|---|
 | full-ramp conversion, vin 0.35 and 1.25 V | convert_full | 0 LSB | 1 LSB | tt | extracted core |
-| 16-step window conversion, vin 0.35, 0.80, 1.25 V | convert | 1 LSB | 1 LSB | ss, vin 0.35 V | extracted core |
-| window conversion, 10 mismatch seeds, vin 0.35 and 0.80 V | convert | 1 LSB | 1 LSB (own row) | tt, vin 0.35 V | extracted core |
+| 16-step window conversion, vin 0.35, 0.80, 1.25 V | convert | 1 LSB | 1 LSB | vin 0.80 V, on a ramp level | extracted core |
+| window conversion, 10 mismatch seeds, vin 0.35 and 0.80 V | convert | 1 LSB | 1 LSB (own row) | tt, vin 0.80 V | extracted core |
 | mid-step conversion, codes 13, 156 and 244 | convert | 0 LSB | 0 LSB (own row) | every corner | extracted core |
-| residual offset, abs mean + 3 sigma, 40 seeds | offset | 0.468 mV | 2.0 mV | ss -20 C | extracted core |
+| residual offset, abs mean + 3 sigma, 40 seeds | offset | 0.481 mV | 2.0 mV | ss -20 C | extracted core |
 | residual offset sigma (stretch) | offset | 0.030 mV | 0.333 mV | ss 85 C | extracted core |
-| decision time at 2 mV | decision | 42.9 ns | 100 ns | ss | extracted core |
-| auto-zero settling to 0.5 mV | autozero | 186.8 ns | 400 ns | ss | extracted core |
-| input-referred noise at 85 C | noise | 0.466 mV | 0.6 mV, and 0.54 mV (own row) | ff | .noise estimate, extracted core |
-| supply power over auto-zero and one window | convert | 48.6 uW | 60 uW | tt vin 0.80 V | extracted core |
-| auto-zero loop phase margin | stability | 82.6 deg | 45 deg | fs | extracted core |
-| bias start-up, 1 us and 100 us supply ramps | startup | 3.28 us | 5 us | sf | extracted core |
+| decision time at 2 mV | decision | 42.0 ns | 100 ns | ss | extracted core |
+| auto-zero settling to 0.5 mV | autozero | 186.7 ns | 400 ns | ss | extracted core |
+| input-referred noise at 85 C | noise | 0.485 mV | 0.6 mV, and 0.54 mV (own row) | ff | .noise estimate, extracted core |
+| supply power over auto-zero and one window | convert | 48.3 uW | 60 uW | tt vin 0.80 V | extracted core |
+| supply power against the plan's budget | convert | 48.3 uW | 20 uW (own row, open) | tt vin 0.80 V | extracted core |
+| first-stage current in auto-zero | first_stage | 8.74 to 40.1 uA | 2 to 10 uA (own row, open) | ss, ff | extracted core |
+| auto-zero loop phase margin | stability | 83.4 deg | 45 deg | fs | extracted core |
+| bias start-up, 1 us and 100 us supply ramps | startup | 3.26 us | 5 us | sf | extracted core |
 | ramp gate worst on-resistance, 0.30 to 1.30 V | ramp_gate | 10.7 kOhm | 25 kOhm (own row) | ss | extracted core |
 | hold-node floor, vin 1.30 V, full ramp | hold | 0.103 V | 0.08 V (own row) | sf | extracted core |
 | first-stage quiescent point | first_stage | 0.487 to 0.620 V | 0.48 to 0.63 V (own row) | sf, fs | extracted core |
 | attenuation alpha | first_stage | 0.383 to 0.393 | 0.35 to 0.40 (own row) | ff, ss | extracted core |
 | NAND1 margin M | first_stage | 60.6 to 82.8 mV | 30 to 100 mV (own row) | ss, ff | extracted core |
 | phase nets to x, sampling network | coupling_sample | 0.0066 fF | 0.1 fF (own row) | layout | extracted |
-| phase nets to x, first stage | coupling_stage1 | 0.0096 fF | 0.1 fF (own row) | layout | extracted |
-| DNL over a full ramp at 85 C | model | 0.237 LSB | 0.5 LSB | ss | model, extracted-core parameters |
-| model transition against transistors, code 155 | agreement | 0.043 mV | 2 mV | sf | model and extracted core |
-| code 155 transition shift from its ideal level | agreement | -1.87 mV | +/-1.95 mV (own row) | ss | extracted core |
+| phase nets to the hold node (x and xfb), first stage | coupling_stage1 | 0.0350 fF | 0.1 fF (own row) | layout | extracted |
+| 16-column bank, dark column in a bright row | bank | 0 LSB | 0 LSB (own row) | every corner | extracted core |
+| 16-column bank, victim one code above its neighbours | bank | 0 LSB | 0 LSB (own row) | tt and ss | extracted core |
+| DNL over a full ramp at 85 C | model | 0.136 LSB | 0.5 LSB | ss | model, extracted-core parameters |
+| model transition against transistors, code 155 | agreement | 0.628 mV | 2 mV | ss | model and extracted core |
+| code 155 transition shift from its ideal level | agreement | -0.60 to +0.98 mV | +/-1.95 mV (own row) | ss, ff | extracted core |
 | test mode: decisions, frames and code over the scan port | testmode | 0 errors | 0 (own rows) | tt and ss | extracted core |
 | trip-point search, offset recovered | trip_search | 0.040 LSB | 0.25 LSB | | model records |
 | trip-point search, bad records accepted | trip_search | 0 of 35 | 0 | | model records |
 | controller bench against its reference model | logic | 0 failures | 0 | | Verilator |
 | unknown outputs after reset | logic | 0 | 0 | | Icarus |
-| controller routed, violations | flow | 0 | 0 | | OpenROAD flow |
-| setup and hold slack, 5% derate | flow | 33.10 / 0.83 ns slow, 38.08 / 0.09 ns fast | 0 ns | | OpenROAD flow |
+| controller routed, violations | flow | FLOW_VIOL | 0 | | OpenROAD flow |
+| setup and hold slack, 5% derate | flow | FLOW_SLACK | 0 ns | | OpenROAD flow |
 
-The noise splits into 0.245 mV sampled (kT/C on x, referred through alpha) and 0.396 mV in the
+The noise splits into 0.243 mV sampled (kT/C on x, referred through alpha) and 0.420 mV in the
 compare phase, at ff 85 C. The power figure is the mean current of the channel, its phase buffers,
 the decision's logic input and the 2 uA bias current, from az rising to cmp falling. The controller
 runs in d_cosim and draws nothing, so its own power is not in the figure.
 
-The startup bench also shows the first stage, with az high, within 1 mV of its quiescent point 0.08
-to 0.20 us after the supply reaches 90% of a 1 us ramp. During a 100 us ramp it follows the supply
-and arrives 9.5 to 9.7 us after the 90% point, as the ramp ends (doc/crossings.rst).
+The column works as one of 16 on one ramp line segment. At compare start each column ties its
+sampled bottom plate to the shared line, which a bright row kicks by about 0.5 V, so the controller
+holds the ramp at its bottom level for a settle interval of five clocks with decisions blanked.
+Each decision is paired with the Gray count one clock before its sample, because a ramp step
+reaches a far column late and the first stage then needs most of a step to decide from its rail.
+The datasheet gives the settle clocks against the columns per segment and the rail budget of a
+bank.
 
-Two budgets of the plan are missed, though no row of the specification depends on them directly:
-the first-stage gain is 582 at ff (1521 at tt, 5127 at ss) against 1000, and the power is 48.6 uW
-at tt against 20 uW (the limit is 60 uW). See doc/design_notes.rst.
+The startup bench also shows the first stage, with az high, within 1 mV of its quiescent point
+during a 100 us supply ramp 9.5 to 9.7 us after the 90% point, as the ramp ends.
 
-The datasheet is doc/datasheet.rst, with its plots drawn by doc/plot_datasheet.py from the run above.
+Three budgets of the plan are missed. The first-stage current is 8.74 to 40.1 uA in auto-zero
+against 2 to 10 uA, the power 48.3 uW at tt against 20 uW (the specification's limit is 60 uW),
+and the first-stage gain 582 at ff against 1000. A first stage bounded by its cascode bias met the
+current but not, at the same time, the noise rows and the mid-step rows; the two budget rows stand
+in signoff/pending and the attempts are in doc/design_notes.rst.
+
+The datasheet is doc/datasheet.rst, with its plots drawn by doc/plot_datasheet.py from the run
+above.
 
 `make crossings` runs each block's shortest bench at five crossings of process, supply, temperature
-and passives outside the sign-off corners, on the same extracted core; its run of 2026-12-23 met all
-nine rows (doc/crossings.rst).
+and passives outside the sign-off corners, on the same extracted core. Its run of 2026-12-23, after
+the settle interval and the pairing lead, met all nine rows (doc/crossings.rst).
 
 ### The drawn core
 
 | cell | size | area | wiring capacitance |
 |---|---|---|---|
 | legramp_sample | 92.44 x 45.00 um | 4159.8 um2 | 264.9 fF |
-| legramp_stage1 | 12.10 x 18.10 um | 219.0 um2 | 33.45 fF |
+| legramp_stage1 | 11.85 x 18.20 um | 215.7 um2 | 33.60 fF |
 
-The two cells abut at x and y into a core of 104.54 x 45.00 um. Fourteen Cs and twenty Ca MIM units
+The two cells abut at x and y into a core of 104.29 x 45.00 um. Fourteen Cs and twenty Ca MIM units
 of 5 x 5 um fill the inner 5 x 7 places of a common-centroid array with a ring of dummy units (9 x
 7 in all); the feedback switch sits between its two half dummies in the same orientation; x leaves
 the array on met3 past the dummy ring and runs between grounded strips. signoff/legramp_core.toml
@@ -114,8 +129,9 @@ finds the code 155 transition of the whole channel on transistors by bisection o
 conversions and compares it with the model's. The controller's logic power, per column and shared,
 is in the datasheet (doc/datasheet.rst) and doc/flow.rst.
 
-Nothing stands in `signoff/pending`: every row, block and planted fault of the specification is
-built, and both configurations end `SIGNOFF PASS`.
+Three items stand in `signoff/pending`, which `make test` prints: the first-stage current and the
+power budget, each with its best figure, and the kickback of a drawn bank of columns, which is not
+built yet. While they stand, the verdict of signoff/legramp.toml is `SIGNOFF OPEN`.
 
 ### Scan frame
 
