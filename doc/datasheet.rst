@@ -23,8 +23,9 @@ Every figure below names its source: extracted (the drawn legramp_sample and leg
 their layout, with the bias generator, gain stages, test mux and phase buffers on their schematic),
 schematic, model (the Python model with parameters from block simulations of the extracted core at
 the same corner), or flow (the stock OpenROAD flow of the controller). Unless a row says otherwise
-the figures come from ``signoff run signoff/legramp.toml`` of 2026-12-23, as run by ``.ci/run``
-in a clean clone, and the plots from ``python3 doc/plot_datasheet.py`` on that run.
+the figures come from ``signoff sim`` of every bench of signoff/legramp.toml on 2026-12-23, which
+the whole ``signoff run`` of ``.ci/run`` repeats in a clean clone with the same seeds, and the
+plots from ``python3 doc/plot_datasheet.py`` on that run.
 
 Pins
 ----

@@ -158,7 +158,8 @@ ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Verilator, Yosys,
 flow scripts under `FLOW_HOME`, Magic, Netgen and KLayout (signoff's DRC, LVS and extraction use
 them), and the sky130A PDK under `PDK_ROOT`. Python packages (numpy,
 scipy, pytest, matplotlib) come from PyPI through `requirements.txt`; all are served, so none is
-replaced.
+replaced. `.ci/run` installs them into a virtual environment under build/venv, taking python3-venv
+from apt where the system's python3 lacks it, and puts that environment first on PATH.
 
 ```
 make layout             # Magic draws legramp_sample and legramp_stage1 into build/layout/*.gds
