@@ -1,8 +1,9 @@
 .subckt legramp_stage1 x xfb y az az_b vbn vbp vdd vss
 
 * INVERTER
-* pfet input sets the auto-zero current (about 11 uA at tt), in strong inversion so V_QP moves little with vdd;
-* the current buys the gm that pulls y back from the rail within a ramp step at ss
+* pfet input sets the auto-zero current from vdd - V_QP (23.9 uA at tt, 8.7 uA at ss, 40.1 uA at ff), in strong
+* inversion so V_QP moves little with vdd; the current buys the gm that pulls y back from the rail within a
+* ramp step at ss
 XMP1 pm x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98
 * wide cascodes keep pm and nm within 0.3 V of their rails at ff, where the gain is lowest
 XMPC y vbp pm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
