@@ -515,8 +515,8 @@ Power
      - 20 MHz, OpenSTA's default activity, routed alone
      - flow
    * - shared logic (sequencer, Gray pairing, test mode, scan), once a bank
-     - about 127 uW slow, 203 uW fast
-     - the whole controller (188.8 uW slow, 302.6 uW fast) less legramp_column
+     - about 171 uW slow, 275 uW fast
+     - the whole controller (233.3 uW slow, 374.5 uW fast) less legramp_column
      - flow
 
 The logic figures come from ``bash flow/run_flow.sh`` of 2026-12-23 (flow notes, "Results")

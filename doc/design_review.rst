@@ -134,7 +134,7 @@ before the changes for R14 to R23 and was not repeated after them.
      - controller split into a shared sequencer and scan port and a per-column capture of 20
        enabled flip-flops; logic power from the flow, and a power table in the datasheet
      - flow bench runs the controller and legramp_column alone (run): 61.9 uW a column and about
-       110 uW shared at slow with OpenSTA's default activity; the column's clock is not gated, so
+       171 uW shared at slow with OpenSTA's default activity (after the pairing lead); the column's clock is not gated, so
        its clock pins still toggle through the conversion
    * - R13
      - phase lines coupled onto the floating x move the trip point directly, about 0.6 mV for each

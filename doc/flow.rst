@@ -53,9 +53,10 @@ The figures are read as follows:
 Results
 -------
 
-From ``bash flow/run_flow.sh`` of 2026-12-23 on two CPUs (NUM_CORES=2), with the four files of
-logic/legramp_ctrl.f and the sequencer's settle interval (SettleClocks = 5). Both flows took 381 s
-of wall time on a shared machine.
+From the flow bench (``signoff sim signoff/legramp.toml flow``, which runs ``bash flow/run_flow.sh``)
+of 2026-12-23, with the four files of logic/legramp_ctrl.f, the sequencer's settle interval
+(SettleClocks = 5) and the one-clock pairing lead. Both flows took 447 s of wall time on a shared
+machine.
 
 .. list-table::
    :header-rows: 1
@@ -65,16 +66,16 @@ of wall time on a shared machine.
      - fast
      - limit
    * - worst setup slack
-     - 32.351 ns
-     - 37.770 ns
+     - 31.709 ns
+     - 37.473 ns
      - 0 ns or more
    * - worst hold slack
-     - 0.799 ns
+     - 0.805 ns
      - 0.089 ns
      - 0 ns or more
    * - power of the whole controller at 20 MHz
-     - 188.8 uW
-     - 302.6 uW
+     - 233.3 uW
+     - 374.5 uW
      - printed only
    * - power of legramp_column alone at 20 MHz
      - 61.9 uW
@@ -85,13 +86,12 @@ of wall time on a shared machine.
      -
      - 0
 
-The controller synthesised to 450 cells (4,981 um2) with 99 flip-flops, of which legramp_column
-holds 70 cells (998 um2) and 20 flip-flops. The routed controller covers 6,320 um2 at 45%
-utilisation. The tightest figure is the fast corner's hold slack, which the flow's hold repair
+The controller synthesised to 444 cells (5,041 um2) with 107 flip-flops, eight more than before for
+the pairing lead. The tightest figure is the fast corner's hold slack, which the flow's hold repair
 leaves just under its 0.1 ns margin after routing.
 
 The power figures use OpenSTA's default switching activity on every input, with no activity file
 from a simulation. Most column inputs change a few times a conversion, so the figures are upper
 estimates. The flip-flops take enables, not a gated clock, so every clock pin still toggles at
 20 MHz and sets a floor under the column's power. The shared part (sequencer, Gray pairing, test
-mode and scan) is the difference of the two runs, about 127 uW at slow, and a bank pays it once.
+mode and scan) is the difference of the two runs, about 171 uW at slow, and a bank pays it once.

@@ -67,8 +67,8 @@ kit's high and low resistor and capacitor corners at the extremes.
 | trip-point search, bad records accepted | trip_search | 0 of 35 | 0 | | model records |
 | controller bench against its reference model | logic | 0 failures | 0 | | Verilator |
 | unknown outputs after reset | logic | 0 | 0 | | Icarus |
-| controller routed, violations | flow | FLOW_VIOL | 0 | | OpenROAD flow |
-| setup and hold slack, 5% derate | flow | FLOW_SLACK | 0 ns | | OpenROAD flow |
+| controller routed, violations | flow | 0 | 0 | | OpenROAD flow |
+| setup and hold slack, 5% derate | flow | 31.71 / 0.80 ns slow, 37.47 / 0.09 ns fast | 0 ns | | OpenROAD flow |
 
 The noise splits into 0.243 mV sampled (kT/C on x, referred through alpha) and 0.420 mV in the
 compare phase, at ff 85 C. The power figure is the mean current of the channel, its phase buffers,
