@@ -466,7 +466,9 @@ samples) reads 156. On one column the transition into code 155 already lies 1.87
 ideal level at ss, against half an LSB (1.953 mV), and the 16 columns on the line slow each ramp
 step at the far column, which moves the transition past half an LSB. The fix belongs to the first
 stage, which must decide from the rail faster at ss to keep 20% of margin with a loaded line. Until
-then the row stands open for ss.
+then the row stood open for ss. Once the controller paired each decision with the count one clock
+before its sample (see "Decisions paired one clock early"), the victim read 156 at tt and ss (bank
+bench, extracted core, 2026-12-23), and the row holds.
 
 A copy of the bank bench with 32 channels on the same line shows the same limit at the bottom of the
 ramp (ss, 2026-12-23). With the victim at the mid-step of code 3 and the other 31 at 1.25 V it read
