@@ -41,9 +41,11 @@ XMID vin vin ramp_mid ibias_mid az smp cmp ramp_en test out_mid vdd_mid 0 legram
 XHIGH vin vin ramp_high ibias_high az smp cmp ramp_en test out_high vdd_high 0 legramp_channel
 
 * TRIP AGAINST RAIL STEPS
-* The ramp rises slowly through the input, 1 mV a microsecond from 3 mV below it, after compare start.
-* One column is the reference; one has its ground, and one its supply, stepped at 1.0 us, after auto-zero.
-VRSLOW ramp_source_slow 0 PWL(0 {vin - 3m} 1.5u {vin - 3m} 7.5u {vin + 3m})
+* The ramp rises slowly through the input, 2 mV a microsecond from 8 mV below it to 4 mV above, after
+* compare start. One column is the reference; one has its ground, and one its supply, stepped at 1.0 us,
+* after auto-zero. A -10 mV supply step moves the trip by several millivolts at the slow corner, so a
+* ramp that starts only 3 mV below the input finds that column already decided.
+VRSLOW ramp_source_slow 0 PWL(0 {vin - 8m} 1.5u {vin - 8m} 7.5u {vin + 4m})
 XLINESLOW ramp_source_slow ramp_slow 0 legramp_ramp_line
 VGNDSTEP column_ground 0 PWL(0 0 1.0u 0 1.01u {ground_step})
 VVDDSTEP vdd_stepped 0 PWL(0 {vdd} 1.0u {vdd} 1.01u {vdd + supply_step})
@@ -74,6 +76,11 @@ print below_ua trip_ua above_ua
 meas tran t_ref when v(out_ref)=half rise=last
 meas tran t_ground when v(out_ground)=half rise=last
 meas tran t_supply when v(out_supply)=half rise=last
+* a trip found before the ramp moves is no trip: the column had decided already
+if t_ref < 1.6u or t_ground < 1.6u or t_supply < 1.6u
+  echo "rail: a column decided before the slow ramp moved, so its trip is below the ramp's start"
+  quit 1
+end
 meas tran trip_ref find v(ramp_slow) at=t_ref
 meas tran trip_ground find v(ramp_slow) at=t_ground
 meas tran trip_supply find v(ramp_slow) at=t_supply

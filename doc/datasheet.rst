@@ -439,7 +439,7 @@ supply applied after auto-zero (extracted, 2026-12-23).
      - 12.3 uA
      - 6.10 uA
      - +0.59 mV
-     - +0.41 mV
+     - +0.42 mV
    * - ff
      - 5.53 uA
      - 47.8 uA
@@ -451,7 +451,7 @@ supply applied after auto-zero (extracted, 2026-12-23).
      - 20.0 uA
      - 10.4 uA
      - +0.66 mV
-     - +0.36 mV
+     - +0.35 mV
    * - sf
      - 4.11 uA
      - 19.7 uA

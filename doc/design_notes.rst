@@ -614,3 +614,12 @@ the pairing lead. The rows stage1_current and supply_power_budget stay open in s
 the kept design's figures, and the bounded stage's best figures are given there too. What would
 close them is a stage whose y swings less between its rail and NAND1's threshold (a clamp above
 V_QP), so that a heavier y still decides from the rail within a count.
+
+Supply step past the rail bench's ramp
+--------------------------------------
+
+The rail bench first ran its slow ramp from 3 mV below the input. At ss, fs and sf a -10 mV supply
+step after auto-zero moves the trip about 4 mV down, so that column had decided before the ramp
+moved, and the bench read the ramp's starting level as its trip (a floor of 0.405 mV per mV at ss
+where the trip gives 0.416). The ramp now starts 8 mV below the input, and a trip found before the
+ramp moves stops the run (rail bench, extracted core, 2026-12-23).

@@ -359,3 +359,40 @@ def test_bank_victim_never_kicked_reads_zero(tmp_path):
 def test_bank_fails_when_the_register_never_loads(tmp_path):
     figures = bank(tmp_path, code=3, done=0.0)
     assert "code_error_lsb" not in figures
+
+
+# RAIL BUDGET
+
+
+def rail(tmp_path, t_ref, t_ground, t_supply):
+    circuit = stub("rail_stub.sp", i_low=4e-6, i_mid=30e-6, i_high=17e-6,
+                   t_ref=t_ref, t_ref_end=t_ref + 1e-9, t_ground=t_ground, t_ground_end=t_ground + 1e-9,
+                   t_supply=t_supply, t_supply_end=t_supply + 1e-9)
+    return run_control(tmp_path, "rail", circuit)
+
+
+def test_rail_reads_the_column_currents(tmp_path):
+    figures = rail(tmp_path, t_ref=5e-6, t_ground=5.5e-6, t_supply=4e-6)
+    assert figures["below_ua"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["trip_ua"] == pytest.approx(30.0, rel=1e-3)
+    assert figures["above_ua"] == pytest.approx(17.0, rel=1e-3)
+
+
+def test_rail_refers_each_trip_shift_to_its_own_step(tmp_path):
+    # the ramp climbs 2 mV a microsecond: the ground trip 1 mV above the reference for a 2 mV step,
+    # the supply trip 2 mV below it for a -10 mV step
+    figures = rail(tmp_path, t_ref=5e-6, t_ground=5.5e-6, t_supply=4e-6)
+    assert figures["ground_shift_mv_per_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["supply_shift_mv_per_mv"] == pytest.approx(0.2, abs=0.01)
+
+
+def test_rail_signs_follow_the_trips(tmp_path):
+    figures = rail(tmp_path, t_ref=5e-6, t_ground=4.5e-6, t_supply=6e-6)
+    assert figures["ground_shift_mv_per_mv"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["supply_shift_mv_per_mv"] == pytest.approx(-0.2, abs=0.01)
+
+
+def test_rail_fails_when_a_column_decided_before_the_ramp_moved(tmp_path):
+    figures = rail(tmp_path, t_ref=5e-6, t_ground=5.5e-6, t_supply=1.3e-6)
+    assert "supply_shift_mv_per_mv" not in figures
+    assert "ground_shift_mv_per_mv" not in figures
