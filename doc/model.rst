@@ -89,7 +89,8 @@ Results
 -------
 
 Runs of ``signoff sim signoff/legramp.toml model`` and ``agreement`` at each corner, 2026-12-23,
-on the extracted core. The dnl row runs at 85 C, the agreement at the corner's own temperature.
+on the extracted core, with the settle interval and the pairing lead. The dnl row runs at 85 C, the
+agreement at the corner's own temperature.
 
 .. list-table::
    :header-rows: 1
@@ -101,50 +102,53 @@ on the extracted core. The dnl row runs at 85 C, the agreement at the corner's o
      - model shift
      - model error
    * - tt
-     - 0.124 LSB (1)
-     - 0.124 LSB
-     - -0.755 mV
-     - -0.796 mV
-     - 0.041 mV
+     - 0.0002 LSB (254)
+     - 0.005 LSB
+     - +0.816 mV
+     - +0.790 mV
+     - 0.026 mV
    * - ss
-     - 0.237 LSB (1)
-     - 0.237 LSB
-     - -1.869 mV
-     - -1.837 mV
-     - 0.033 mV
+     - 0.136 LSB (1)
+     - 0.136 LSB
+     - -0.603 mV
+     - -1.231 mV
+     - 0.628 mV
    * - ff
-     - 0.080 LSB (1)
-     - 0.080 LSB
-     - -0.816 mV
-     - -0.786 mV
-     - 0.030 mV
+     - 0.0000 LSB (231)
+     - 0.001 LSB
+     - +0.984 mV
+     - +1.056 mV
+     - 0.072 mV
    * - fs
-     - 0.075 LSB (1)
-     - 0.075 LSB
-     - -0.710 mV
-     - -0.705 mV
-     - 0.004 mV
+     - 0.0004 LSB (128)
+     - 0.020 LSB
+     - +0.679 mV
+     - +0.727 mV
+     - 0.048 mV
    * - sf
-     - 0.224 LSB (1)
-     - 0.224 LSB
-     - -1.198 mV
-     - -1.241 mV
-     - 0.043 mV
+     - 0.0002 LSB (254)
+     - 0.010 LSB
+     - +0.221 mV
+     - +0.142 mV
+     - 0.079 mV
 
-The DNL column predates the settle interval. With it the first step has 250 ns more to decide, so
-code 1 narrows a little further: ``signoff sim signoff/legramp.toml model`` of 2026-12-23 read
-0.249 LSB (code 1) at ss and 0.242 LSB (code 1) at sf, at 85 C. The other corners were not rerun.
-The agreement at tt read the same figures as above, since its window does not start at code 0.
+Where the shift is positive (tt, ff, fs, sf), the transitions are set by the lower edge of the
+pairing window: a decision within one clock of its own count change reads the count below, and that
+edge is the same for every code, code 1 included, so the DNL all but vanishes. At ss the upper edge
+sets them, and code 1, which decides from the released quiescent point with the settle interval
+added, is the widest. The model's error is largest at ss, where its two-step table decides a little
+more slowly than the conversions do.
 
 The limits are 0.5 LSB for the DNL, 2 mV for the model's error and 1.953 mV (half an LSB) either
-way for the shift, the project's own row. Each corner's ``model`` run took 67 to 95 s and each
-``agreement`` run 87 to 130 s of wall time, four at a time on four cores.
+way for the shift, the project's own row. Before the settle interval and the lead, each corner's
+``model`` run took 67 to 95 s and each ``agreement`` run 87 to 130 s of wall time, four at a time on
+four cores.
 
-The worst code at every corner is code 1. The first step decides from the released quiescent
+Before the pairing lead, the worst code at every corner was code 1. The first step decides from the released quiescent
 point, where y has only M to travel, while every later step finds y at its rail, so code 1 is
 narrower by the difference of the two overdrives needed. The two transitions were also found on
 transistors once, outside the benches, at ss -20 C with the window starting at code 0 (the
 bisection of ``agreement`` by hand, against the parameters of the ss ``agreement`` run): code 1 at
 -0.404 mV from its ideal level against -0.400 mV from the model, and code 2 at -1.732 mV against
 -1.767 mV. Code 1 is then 0.34 LSB narrow at ss -20 C, a temperature at which no row holds the
-DNL.
+DNL. That check was made before the settle interval and the lead and was not repeated.
