@@ -25,7 +25,8 @@ y input is a ratioed replica of the first stage, so its threshold follows the qu
 
 All figures below are from `signoff sim` of every bench of signoff/legramp.toml on 2026-12-23,
 which the whole `signoff run` of `.ci/run` repeats in a clean clone with the same fixed seeds
-(report in build/signoff/legramp/spec/table.md). The two cells of the drawn core, legramp_sample
+(report in build/signoff/legramp/spec/table.md); the clean-clone run of 2026-12-23 gave the same
+values, row for row. The two cells of the drawn core, legramp_sample
 and legramp_stage1, are simulated extracted from their layout (Magic, with parasitic capacitance);
 the bias generator, the gain stages, the test mux and the phase buffers stay on their schematic,
 and the routes from the core to them keep an estimated wire load. signoff labels a row "met on the
@@ -175,10 +176,10 @@ the extracted core and the planted faults). Only a last line of `SIGNOFF PASS` f
 signed off. While items stand in `signoff/pending` the verdict of signoff/legramp.toml is
 `SIGNOFF OPEN`.
 
-On 8 cores `signoff run signoff/legramp.toml` took 601 s of wall time on 2026-12-23 (spec 377 s,
-the three planted faults 223 s). The CI wall time is printed at the end of `.ci/run`; in a clean
-clone with an empty HOME it was 564 s on 2026-12-23. On 2 cores expect about four times as
-long.
+On 8 cores the whole `signoff run signoff/legramp.toml` of `.ci/run` took 836 s for the rows and
+477 s for the three planted faults on 2026-12-23, and the CI wall time, printed at the end of
+`.ci/run`, was 1360 s in a clean clone with an empty HOME. The 16-column bank runs make up much of
+the rows' time. On 2 cores expect about four times as long, which is past the plan's 60 minutes.
 
 ## Layout of the repository
 
