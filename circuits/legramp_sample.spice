@@ -24,7 +24,7 @@ XRP ramp cmp_b bp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 
 * SAMPLING CAPACITOR
 * fourteen 50 fF units, top plate on x so the metal3 plate's substrate load sits on the driven node;
-* 1.7 pF with Ca keeps the sampled kT/C term near 0.23 mV at ff 85 C, so noise keeps 10% margin to 0.54 mV
+* 1.7 pF with Ca keeps the sampled kT/C term near 0.24 mV at ff 85 C, so noise keeps 10% margin to 0.54 mV
 XCS1 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS3 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5

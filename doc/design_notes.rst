@@ -623,3 +623,12 @@ step after auto-zero moves the trip about 4 mV down, so that column had decided 
 moved, and the bench read the ramp's starting level as its trip (a floor of 0.405 mV per mV at ss
 where the trip gives 0.416). The ramp now starts 8 mV below the input, and a trip found before the
 ramp moves stops the run (rail bench, extracted core, 2026-12-23).
+
+Unknown-output watch in Icarus
+------------------------------
+
+Once the Gray pairing gained its third flop, the controller's Icarus bench counted unknown outputs
+after reset, though each output printed known at those edges. Icarus 13 found the inline
+concatenation of the outputs unknown where every part of it was known. The watch now reads one wire
+assigned from that concatenation, as the reset test already did, and the bench passes (31 checks,
+``make -C logic test``, 2026-12-23).
