@@ -1,5 +1,6 @@
 * Legramp bank: one column of sixteen on a ramp line segment, 16-step window
 .include $ROOT/circuits/legramp_core.spice
+.include $ROOT/circuits/legramp_strip.spice
 .include $ROOT/circuits/legramp_channel.spice
 .include $ROOT/circuits/legramp_wires.spice
 .include $ROOT/logic/legramp_cosim.spice

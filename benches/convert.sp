@@ -1,5 +1,6 @@
 * Legramp conversion in a 16-step window starting 8 codes below the input
 .include $ROOT/circuits/legramp_core.spice
+.include $ROOT/circuits/legramp_strip.spice
 .include $ROOT/circuits/legramp_channel.spice
 .include $ROOT/circuits/legramp_wires.spice
 .include $ROOT/logic/legramp_cosim.spice

@@ -21,7 +21,8 @@ VRAMP ramp_source 0 DC {vin} AC 1
 XLINE ramp_source ramp 0 legramp_ramp_line
 VTEST test 0 0
 XTESTMUX vin vin test vs vdd 0 legramp_testmux
-XSAMPLE vs ramp x bp 0 vdd 0 az_b vdd 0 legramp_sample
+XPHASES 0 vdd 0 smp_b cmp_b az_b vdd 0 legramp_phases
+XSAMPLE vs ramp x bp 0 smp_b vdd cmp_b 0 az_b vdd 0 legramp_sample
 * the stage's own supply branch runs through VSTAGE1, so its current is read alone
 VSTAGE1 vdd vdd_stage1 0
 XSTAGE1 x x y 0 az_b vbn vbp vdd_stage1 0 legramp_stage1

@@ -1,5 +1,6 @@
 * Legramp hold node over a full-ramp compare phase with the ramp held at its start
 .include $ROOT/circuits/legramp_core.spice
+.include $ROOT/circuits/legramp_strip.spice
 .include $ROOT/circuits/legramp_channel.spice
 .include $ROOT/circuits/legramp_wires.spice
 .include $ROOT/benches/lib/ramp_line.spice

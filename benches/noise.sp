@@ -11,7 +11,8 @@ VDD vdd 0 {vdd}
 * The core's wiring is repeated so that x can be held by a noiseless path once the switch is open.
 .subckt noise_channel vin ramp az smp cmp ramp_en x y bp ibias vdd vss
 XTESTMUX vin vin test vs vdd vss legramp_testmux
-XSAMPLE vs ramp x bp smp cmp az az_b vdd vss legramp_sample
+XPHASES smp cmp az smp_b cmp_b az_b vdd vss legramp_phases
+XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd vss legramp_sample
 XSTAGE1 x x y az az_b vbn vbp vdd vss legramp_stage1
 XBIAS ibias vbn vbp vdd vss legramp_bias
 XGAIN y cmp ramp_en n1 out vdd vss legramp_gain

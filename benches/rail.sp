@@ -1,5 +1,6 @@
 * Legramp rail budget: column supply current against the ramp, and trip shift per mV of ground and supply steps
 .include $ROOT/circuits/legramp_core.spice
+.include $ROOT/circuits/legramp_strip.spice
 .include $ROOT/circuits/legramp_channel.spice
 .include $ROOT/circuits/legramp_wires.spice
 .include $ROOT/benches/lib/ramp_line.spice

@@ -20,7 +20,8 @@ VX x 0 {vqp}
 VVS vs 0 {vs_level}
 VRAMP ramp 0 0.8
 BBP bp 0 V = v(ramp) - 1m
-XSAMPLE vs ramp x bp smp cmp az az_b vdd 0 legramp_sample
+XPHASES smp cmp az smp_b cmp_b az_b vdd 0 legramp_phases
+XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd 0 legramp_sample
 
 .control
 dc vramp 0.30 1.30 5m

@@ -21,7 +21,8 @@ XLINE ramp_source ramp 0 legramp_ramp_line
 * CHANNEL WITH THE LOOP OPEN
 * The core's wiring is repeated here so that the probe can sit between the switch and the stage input.
 XTESTMUX vin vin test vs vdd 0 legramp_testmux
-XSAMPLE vs ramp x bp smp cmp az az_b vdd 0 legramp_sample
+XPHASES smp cmp az smp_b cmp_b az_b vdd 0 legramp_phases
+XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd 0 legramp_sample
 XSTAGE1 x xfb y az az_b vbn vbp vdd 0 legramp_stage1
 XBIAS ibias vbn vbp vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain

@@ -1,5 +1,6 @@
 * Legramp test modes: two decision cycles and one code conversion of vtest, read over the scan port
 .include $ROOT/circuits/legramp_core.spice
+.include $ROOT/circuits/legramp_strip.spice
 .include $ROOT/circuits/legramp_channel.spice
 .include $ROOT/circuits/legramp_wires.spice
 .include $ROOT/logic/legramp_cosim.spice

@@ -1,13 +1,9 @@
 .subckt legramp_channel vin vtest ramp ibias az smp cmp ramp_en test out vdd vss
 
-XTESTMUX vin vtest test vs vdd vss legramp_testmux
-XCORE vs ramp y az smp cmp vbn vbp vdd vss legramp_core
+XSTRIP vin vtest ramp vbn vbp az smp cmp ramp_en test out vdd vss legramp_strip
 XBIAS ibias vbn vbp vdd vss legramp_bias
-XGAIN y cmp ramp_en n1 out vdd vss legramp_gain
 
 * WIRE LOADS
-XTESTMUX_WIRES vs vss legramp_testmux_wires
 XBIAS_WIRES vbn vbp vss legramp_bias_wires
-XGAIN_WIRES y n1 out vss legramp_gain_wires
 
 .ends

@@ -27,7 +27,8 @@ XLINE ramp_source ramp 0 legramp_ramp_line
 VVS vs 0 {vs_level}
 VHOLD x_hold 0 {x_held}
 LHOLD x x_hold 1e12
-XSAMPLE vs ramp x bp smp cmp az az_b vdd 0 legramp_sample
+XPHASES smp cmp az smp_b cmp_b az_b vdd 0 legramp_phases
+XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd 0 legramp_sample
 XSTAGE1 x x y az az_b vbn vbp vdd 0 legramp_stage1
 XBIAS ibias vbn vbp vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain

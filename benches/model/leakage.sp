@@ -25,7 +25,8 @@ VSWEEP sweep 0 DC 1
 BX x 0 V = {x_low} + ({x_high} - {x_low})*v(sweep)
 VVS vs 0 {vs_level}
 VRAMP ramp 0 DC {ramp_level} AC 1
-XSAMPLE vs ramp x bp smp cmp az az_b vdd 0 legramp_sample
+XPHASES smp cmp az smp_b cmp_b az_b vdd 0 legramp_phases
+XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd 0 legramp_sample
 XSTAGE1 x x y az az_b vbn vbp vdd 0 legramp_stage1
 XBIAS ibias vbn vbp vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain

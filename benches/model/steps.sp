@@ -1,5 +1,6 @@
 * Legramp decision time against overdrive, from one ramp step below the input or from the released point
 .include $ROOT/circuits/legramp_core.spice
+.include $ROOT/circuits/legramp_strip.spice
 .include $ROOT/circuits/legramp_channel.spice
 .include $ROOT/circuits/legramp_wires.spice
 .include $ROOT/benches/lib/ramp_line.spice
