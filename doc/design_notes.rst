@@ -632,3 +632,22 @@ after reset, though each output printed known at those edges. Icarus 13 found th
 concatenation of the outputs unknown where every part of it was known. The watch now reads one wire
 assigned from that concatenation, as the reset test already did, and the bench passes (31 checks,
 ``make -C logic test``, 2026-12-23).
+
+Shared bias lines in a bank
+---------------------------
+
+The first bank of strips shared one bias generator, so the sixteen first stages' cascode gates hung
+on two bank-wide lines (vbn and vbp) fed by the generator's 1 uA branches. With every column at the
+victim's input (the kickback bench's same-step case) the far-end victim never decided in its own
+step. At compare start the sixteen y nodes swing together and kick vbn up by 89 mV and vbp by
+122 mV through the cascodes' gate overlap, and the lines take microseconds to recover through the
+generator's high impedance. As the ramp then nears the columns' inputs, their currents rise together
+and pull vbp 56 mV down, which shifts every trip in the bank with the image (kickback bench,
+schematic, tt, 2026-12-23). An 8 pF decoupling capacitor on each line was tried as well, but at
+1 uA it stretches the generator's start-up far past the bench's 3 us, so that run showed no settled
+state and the approach was not pursued.
+
+Each column therefore keeps its own bias generator, fed by its own 2 uA, and vbn and vbp stay inside
+the column. A bank distributes the bias as one current per column, and a column's current input
+sees only its own diode. With per-column bias the same case moves the victim's transition by
+0.036 mV (kickback bench, schematic, tt, 2026-12-23).
