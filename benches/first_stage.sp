@@ -26,7 +26,7 @@ XSAMPLE vs ramp x bp 0 smp_b vdd cmp_b 0 az_b vdd 0 legramp_sample
 * the stage's own supply branch runs through VSTAGE1, so its current is read alone
 VSTAGE1 vdd vdd_stage1 0
 XSTAGE1 x x y 0 az_b vbn vbp vdd_stage1 0 legramp_stage1
-XBIAS ibias vbn vbp vdd 0 legramp_bias
+XBIAS ibias vbn vbp y vdd 0 legramp_bias
 XGAIN y vdd vdd n1 out vdd 0 legramp_gain
 XTESTMUX_WIRES vs 0 legramp_testmux_wires
 XBIAS_WIRES vbn vbp 0 legramp_bias_wires

@@ -1,7 +1,7 @@
 * Legramp bank kickback: the far-end victim's flip time in its own step, one run of three
 .include $ROOT/circuits/legramp_core.spice
 .include $ROOT/circuits/legramp_strip.spice
-.include $ROOT/circuits/legramp_channel.spice
+.include $ROOT/circuits/legramp_bank.spice
 .include $ROOT/circuits/legramp_wires.spice
 .include $ROOT/logic/legramp_cosim.spice
 .include $ROOT/benches/lib/ramp_line.spice
@@ -55,7 +55,7 @@ VTESTPIN vtest 0 {vtest}
 XRAMPGEN ramp_source 0 legramp_staircase ramp_first={first_code} ramp_steps=16 ramp_start={ramp_start_time}
 
 * BANK
-XBANK ramp_source victim_source other_source vtest az smp cmp ramp_en test far decision vdd 0 legramp_bank
+XBANK ramp_source victim_source other_source vtest az smp cmp ramp_en test far decision vdd 0 legramp_bank_bench
 
 .control
 save v(vdd) v(decision) v(victim_source) v(other_source)

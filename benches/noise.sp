@@ -14,7 +14,7 @@ XTESTMUX vin vin test vs vdd vss legramp_testmux
 XPHASES smp cmp az smp_b cmp_b az_b vdd vss legramp_phases
 XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd vss legramp_sample
 XSTAGE1 x x y az az_b vbn vbp vdd vss legramp_stage1
-XBIAS ibias vbn vbp vdd vss legramp_bias
+XBIAS ibias vbn vbp y vdd vss legramp_bias
 XGAIN y cmp ramp_en n1 out vdd vss legramp_gain
 XTESTMUX_WIRES vs vss legramp_testmux_wires
 XBIAS_WIRES vbn vbp vss legramp_bias_wires

@@ -24,7 +24,7 @@ XTESTMUX vin vin test vs vdd 0 legramp_testmux
 XPHASES smp cmp az smp_b cmp_b az_b vdd 0 legramp_phases
 XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd 0 legramp_sample
 XSTAGE1 x xfb y az az_b vbn vbp vdd 0 legramp_stage1
-XBIAS ibias vbn vbp vdd 0 legramp_bias
+XBIAS ibias vbn vbp y vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain
 XTESTMUX_WIRES vs 0 legramp_testmux_wires
 XBIAS_WIRES vbn vbp 0 legramp_bias_wires

@@ -10,7 +10,7 @@ IBIAS vdd ibias 2u
 VAZ az_in 0 {vdd}
 XDAZ az_in az vdd 0 legramp_phase_driver
 XINV az 0 0 vdd vdd az_b sky130_fd_sc_hd__inv_1
-XBIAS ibias vbn vbp vdd 0 legramp_bias
+XBIAS ibias vbn vbp y vdd 0 legramp_bias
 
 * STAGE WITH ITS LOOP CLOSED
 * x carries the hold capacitance of the sampling network, y the gain stages in reset

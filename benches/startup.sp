@@ -18,8 +18,8 @@ XPR2 dref2 dref2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 p
 XPO2 ibias2 dref2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIAS UNDER TEST
-Xbias1 ibias1 vbn1 vbp1 vdd1 0 legramp_bias
-Xbias2 ibias2 vbn2 vbp2 vdd2 0 legramp_bias
+Xbias1 ibias1 vbn1 vbp1 y1 vdd1 0 legramp_bias
+Xbias2 ibias2 vbn2 vbp2 y2 vdd2 0 legramp_bias
 
 * LOAD
 * one first stage in auto-zero per copy, plus wire

@@ -1,26 +1,25 @@
 .subckt legramp_bank line1 line2 line3 line4 line5 line6 line7 line8 line9 far
 + vin0 vin1 vin2 vin3 vin4 vin5 vin6 vin7 vin8 vin9 vin10 vin11 vin12 vin13 vin14 vin15
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 out12 out13 out14 out15
-+ vbn0 vbn1 vbn2 vbn3 vbn4 vbn5 vbn6 vbn7 vbn8 vbn9 vbn10 vbn11 vbn12 vbn13 vbn14 vbn15
-+ vbp0 vbp1 vbp2 vbp3 vbp4 vbp5 vbp6 vbp7 vbp8 vbp9 vbp10 vbp11 vbp12 vbp13 vbp14 vbp15
++ ibias0 ibias1 ibias2 ibias3 ibias4 ibias5 ibias6 ibias7 ibias8 ibias9 ibias10 ibias11 ibias12 ibias13 ibias14 ibias15
 + vtest test smp cmp az ramp_en vdd vss
 
 * column k at the 20 um pitch; the line's section nodes each take one or two columns
-XSTRIP0 vin0 vtest line1 vbn0 vbp0 az smp cmp ramp_en test out0 vdd vss legramp_strip
-XSTRIP1 vin1 vtest line2 vbn1 vbp1 az smp cmp ramp_en test out1 vdd vss legramp_strip
-XSTRIP2 vin2 vtest line2 vbn2 vbp2 az smp cmp ramp_en test out2 vdd vss legramp_strip
-XSTRIP3 vin3 vtest line3 vbn3 vbp3 az smp cmp ramp_en test out3 vdd vss legramp_strip
-XSTRIP4 vin4 vtest line4 vbn4 vbp4 az smp cmp ramp_en test out4 vdd vss legramp_strip
-XSTRIP5 vin5 vtest line4 vbn5 vbp5 az smp cmp ramp_en test out5 vdd vss legramp_strip
-XSTRIP6 vin6 vtest line5 vbn6 vbp6 az smp cmp ramp_en test out6 vdd vss legramp_strip
-XSTRIP7 vin7 vtest line5 vbn7 vbp7 az smp cmp ramp_en test out7 vdd vss legramp_strip
-XSTRIP8 vin8 vtest line6 vbn8 vbp8 az smp cmp ramp_en test out8 vdd vss legramp_strip
-XSTRIP9 vin9 vtest line7 vbn9 vbp9 az smp cmp ramp_en test out9 vdd vss legramp_strip
-XSTRIP10 vin10 vtest line7 vbn10 vbp10 az smp cmp ramp_en test out10 vdd vss legramp_strip
-XSTRIP11 vin11 vtest line8 vbn11 vbp11 az smp cmp ramp_en test out11 vdd vss legramp_strip
-XSTRIP12 vin12 vtest line9 vbn12 vbp12 az smp cmp ramp_en test out12 vdd vss legramp_strip
-XSTRIP13 vin13 vtest line9 vbn13 vbp13 az smp cmp ramp_en test out13 vdd vss legramp_strip
-XSTRIP14 vin14 vtest far vbn14 vbp14 az smp cmp ramp_en test out14 vdd vss legramp_strip
-XSTRIP15 vin15 vtest far vbn15 vbp15 az smp cmp ramp_en test out15 vdd vss legramp_strip
+XSTRIP0 vin0 vtest line1 ibias0 az smp cmp ramp_en test out0 vdd vss legramp_strip
+XSTRIP1 vin1 vtest line2 ibias1 az smp cmp ramp_en test out1 vdd vss legramp_strip
+XSTRIP2 vin2 vtest line2 ibias2 az smp cmp ramp_en test out2 vdd vss legramp_strip
+XSTRIP3 vin3 vtest line3 ibias3 az smp cmp ramp_en test out3 vdd vss legramp_strip
+XSTRIP4 vin4 vtest line4 ibias4 az smp cmp ramp_en test out4 vdd vss legramp_strip
+XSTRIP5 vin5 vtest line4 ibias5 az smp cmp ramp_en test out5 vdd vss legramp_strip
+XSTRIP6 vin6 vtest line5 ibias6 az smp cmp ramp_en test out6 vdd vss legramp_strip
+XSTRIP7 vin7 vtest line5 ibias7 az smp cmp ramp_en test out7 vdd vss legramp_strip
+XSTRIP8 vin8 vtest line6 ibias8 az smp cmp ramp_en test out8 vdd vss legramp_strip
+XSTRIP9 vin9 vtest line7 ibias9 az smp cmp ramp_en test out9 vdd vss legramp_strip
+XSTRIP10 vin10 vtest line7 ibias10 az smp cmp ramp_en test out10 vdd vss legramp_strip
+XSTRIP11 vin11 vtest line8 ibias11 az smp cmp ramp_en test out11 vdd vss legramp_strip
+XSTRIP12 vin12 vtest line9 ibias12 az smp cmp ramp_en test out12 vdd vss legramp_strip
+XSTRIP13 vin13 vtest line9 ibias13 az smp cmp ramp_en test out13 vdd vss legramp_strip
+XSTRIP14 vin14 vtest far ibias14 az smp cmp ramp_en test out14 vdd vss legramp_strip
+XSTRIP15 vin15 vtest far ibias15 az smp cmp ramp_en test out15 vdd vss legramp_strip
 
 .ends

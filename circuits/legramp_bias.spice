@@ -1,4 +1,6 @@
-.subckt legramp_bias ibias vbn vbp vdd vss
+.subckt legramp_bias ibias vbn vbp y vdd vss
+
+* y only passes through, from the first stage above to the gain stage below
 
 * INPUT MIRROR
 * wide and long so the 2 uA bench current sits in weak inversion and the 1 uA copy stays saturated with vbp down to 0.15 V

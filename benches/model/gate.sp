@@ -30,7 +30,7 @@ LHOLD x x_hold 1e12
 XPHASES smp cmp az smp_b cmp_b az_b vdd 0 legramp_phases
 XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd 0 legramp_sample
 XSTAGE1 x x y az az_b vbn vbp vdd 0 legramp_stage1
-XBIAS ibias vbn vbp vdd 0 legramp_bias
+XBIAS ibias vbn vbp y vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain
 XBIAS_WIRES vbn vbp 0 legramp_bias_wires
 XGAIN_WIRES y n1 out 0 legramp_gain_wires
