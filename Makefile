@@ -9,13 +9,16 @@ logic:
 	$(MAKE) -C logic
 
 # LAYOUT
-# Magic draws legramp_sample and legramp_stage1 into build/layout. It exits cleanly after a Tcl
-# error in the script, so the old GDS is removed first and the target fails unless both are written.
+# Magic draws every leaf of the column strip, the strip and the bank into build/layout. It exits
+# cleanly after a Tcl error in the script, so the old GDS is removed first and the target fails
+# unless every cell is written.
+LAYOUT_CELLS := legramp_testmux legramp_phases legramp_sample legramp_stage1 legramp_gain
+
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/legramp_sample.gds build/layout/legramp_stage1.gds
+	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/legramp_core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
-	@test -f build/layout/legramp_sample.gds -a -f build/layout/legramp_stage1.gds || (tail -20 build/layout/magic.log; exit 1)
+	@for cell in $(LAYOUT_CELLS); do test -f build/layout/$$cell.gds || { tail -20 build/layout/magic.log; exit 1; }; done
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt

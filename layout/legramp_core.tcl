@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/legramp_core.tcl
-# writes build/layout/legramp_sample.gds and build/layout/legramp_stage1.gds
+# writes the GDS of every leaf of the column strip, the strip and the bank into build/layout
 
 set out build/layout
 file mkdir $out
@@ -760,8 +760,432 @@ proc draw_stage1 {} {
     }
 }
 
+# STRIP LEAVES
+# The test mux, the phase inverters and the gain stage are 20 um wide leaves of the column strip.
+# Each carries the vss and vdd straps on metal2 at its sides, its own buses on metal3 from edge to
+# edge, and every other shape at least 0.5 um in from the side edges.
+set leaf_width 20.0
+
+proc leaf_rect {layer x0 y0 x1 y1} {
+    box values ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+proc leaf_square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    leaf_rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via stack between metal levels 1 to 3
+proc leaf_stack {x y from to} {
+    set pads {0 0.32 0.40 0.40}
+    set cuts {0 {via1 0.26} {via2 0.28}}
+    for {set level $from} {$level <= $to} {incr level} {
+        leaf_square m$level $x $y [lindex $pads $level]
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        lassign [lindex $cuts $level] cut size
+        leaf_square $cut $x $y $size
+    }
+}
+
+proc leaf_port {name layer x0 y0 x1 y1} {
+    leaf_rect $layer $x0 $y0 $x1 $y1
+    label $name center $layer
+    port make
+}
+
+# Ringed transistor; an nfet has its gate contact up and its ring's lower edge at edge, a pfet its
+# gate contact down and its ring's upper edge at edge. The kit draws at the origin, so the device
+# is parked 100 um to the right until leaf_unpark. Returns its centre, ring box, diffusion span,
+# gate pad span, the inner and outer edges of its source/drain strips and the x offset of its ears.
+proc leaf_mos {name x edge w l} {
+    set n [string match *nfet* $name]
+    device $name [list w $w l $l topc $n botc [expr {!$n}]]
+    lassign [lmap value [property FIXED_BBOX] {magic::i2u $value}] x0 y0 x1 y1
+    set y [expr {$n ? $edge - $y0 : $edge - $y1}]
+    box values [expr {$x0 - 0.5}]um [expr {$y0 - 0.5}]um [expr {$x1 + 0.5}]um [expr {$y1 + 0.5}]um
+    select area
+    move [expr {$y > 0 ? "n" : "s"}] [expr {abs($y)}]um
+    move e [expr {$x + 100}]um
+    select clear
+
+    if {$n} {
+        set diff [list [expr {$edge + 0.475}] [expr {$edge + 0.475 + $w}]]
+        set pad [list [expr {[lindex $diff 1] + 0.16}] [expr {[lindex $diff 1] + 0.39}]]
+    } else {
+        set diff [list [expr {$edge - 0.475 - $w}] [expr {$edge - 0.475}]]
+        set pad [list [expr {[lindex $diff 0] - 0.435}] [expr {[lindex $diff 0] - 0.205}]]
+    }
+    return [dict create x $x n $n ring [list [expr {$x + $x0}] [expr {$y + $y0}] [expr {$x + $x1}] [expr {$y + $y1}]] \
+        diff $diff pad $pad inner [expr {$l / 2.0 + 0.03}] outer [expr {$l / 2.0 + 0.26}] ear [expr {$l / 2.0 + 0.525}]]
+}
+
+# Each guard ring leaves its outline as the cell's fixed bounding box, which would be written as
+# a stray boundary shape, so the property is cleared once the devices are home.
+proc leaf_unpark {} {
+    box values 90um -10um 130um 40um
+    select area
+    move w 100um
+    select clear
+    property FIXED_BBOX {}
+}
+
+proc leaf_mid {span} {
+    return [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]
+}
+
+# ring contacts under the rail, on the ring's lower edge for an nfet and its upper edge for a pfet
+proc leaf_ring_tap {device} {
+    lassign [dict get $device ring] x0 y0 x1 y1
+    set y [expr {[dict get $device n] ? $y0 : $y1}]
+    leaf_rect viali [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+}
+
+# source/drain strip on side (-1 left, 1 right) to the rail
+proc leaf_tie {device side} {
+    set x [dict get $device x]
+    set a [expr {$x + $side * [dict get $device inner]}]
+    set b [expr {$x + $side * [dict get $device outer]}]
+    lassign [dict get $device ring] x0 y0 x1 y1
+    lassign [dict get $device diff] low high
+    if {[dict get $device n]} {
+        leaf_rect m1 [expr {min($a, $b)}] $y0 [expr {max($a, $b)}] $low
+    } else {
+        leaf_rect m1 [expr {min($a, $b)}] $high [expr {max($a, $b)}] $y1
+    }
+}
+
+# source/drain strip on side out to a via at the diffusion's middle; returns the via's place
+proc leaf_ear {device side} {
+    set x [dict get $device x]
+    set y [leaf_mid [dict get $device diff]]
+    set inner [expr {$x + $side * [dict get $device inner]}]
+    set via [expr {$x + $side * [dict get $device ear]}]
+    set tip [expr {$via + $side * 0.165}]
+    leaf_rect m1 [expr {min($inner, $tip)}] [expr {$y - 0.16}] [expr {max($inner, $tip)}] [expr {$y + 0.16}]
+    leaf_stack $via $y 1 2
+    return [list $via $y]
+}
+
+# strips facing each other on two devices of one row, joined on metal1 across their rings
+proc leaf_bridge {left right} {
+    lassign [dict get $left diff] a0 a1
+    lassign [dict get $right diff] b0 b1
+    set low [expr {max($a0, $b0)}]
+    set high [expr {min($a1, $b1)}]
+    set y [expr {($low + $high) / 2.0}]
+    set h [expr {min(0.16, ($high - $low) / 2.0)}]
+    leaf_rect m1 [expr {[dict get $left x] + [dict get $left inner]}] [expr {$y - $h}] \
+        [expr {[dict get $right x] - [dict get $right inner]}] [expr {$y + $h}]
+}
+
+# gate line on metal1 from the gate pad to y
+proc leaf_gate {device y} {
+    set x [dict get $device x]
+    lassign [dict get $device pad] p0 p1
+    leaf_rect m1 [expr {$x - 0.145}] [expr {min($p0, $y - 0.16)}] [expr {$x + 0.145}] [expr {max($p1, $y + 0.16)}]
+}
+
+# gate lines of an nfet and the pfet above it joined
+proc leaf_pair_gate {nfet pfet} {
+    set x [dict get $nfet x]
+    leaf_rect m1 [expr {$x - 0.145}] [lindex [dict get $nfet pad] 0] [expr {$x + 0.145}] [lindex [dict get $pfet pad] 1]
+}
+
+# lines as wide as a via's pad on metal1 and 0.3 um on the upper levels
+proc leaf_vline {layer x y0 y1} {
+    set h [expr {$layer eq "m1" ? 0.16 : 0.15}]
+    leaf_rect $layer [expr {$x - $h}] [expr {min($y0, $y1)}] [expr {$x + $h}] [expr {max($y0, $y1)}]
+}
+
+proc leaf_hline {layer y x0 x1} {
+    set h [expr {$layer eq "m1" ? 0.16 : 0.15}]
+    leaf_rect $layer [expr {min($x0, $x1) - $h}] [expr {$y - $h}] [expr {max($x0, $x1) + $h}] [expr {$y + $h}]
+}
+
+# rails under the ring edges, the straps, and one nwell over the pfet row
+proc leaf_supplies {height nfets pfets} {
+    global leaf_width
+    set low [lindex [dict get [lindex $nfets 0] ring] 1]
+    set high [lindex [dict get [lindex $pfets 0] ring] 3]
+    leaf_rect m1 0.5 [expr {$low - 0.3}] [expr {$leaf_width - 0.5}] [expr {$low + 0.3}]
+    leaf_rect m1 0.5 [expr {$high - 0.3}] [expr {$leaf_width - 0.5}] [expr {$high + 0.3}]
+    foreach device [concat $nfets $pfets] {leaf_ring_tap $device}
+    leaf_stack 1.0 $low 1 2
+    leaf_stack [expr {$leaf_width - 1.0}] $high 1 2
+    leaf_port vss m2 0.6 0 1.4 $height
+    leaf_port vdd m2 [expr {$leaf_width - 1.4}] 0 [expr {$leaf_width - 0.6}] $height
+
+    set left 100
+    set right 0
+    set bottom 100
+    foreach device $pfets {
+        lassign [dict get $device ring] x0 y0 x1 y1
+        set left [expr {min($left, $x0)}]
+        set right [expr {max($right, $x1)}]
+        set bottom [expr {min($bottom, $y0)}]
+    }
+    leaf_rect nwell [expr {$left - 0.265}] [expr {$bottom - 0.265}] [expr {$right + 0.265}] [expr {$high + 0.265}]
+}
+
+proc leaf_bus {name y} {
+    global leaf_width
+    leaf_rect m3 0 [expr {$y - 0.2}] $leaf_width [expr {$y + 0.2}]
+    box values 0um [expr {$y - 0.2}]um 0.5um [expr {$y + 0.2}]um
+    label $name center m3
+    port make
+}
+
+# a failed draw, a stray shape or a DRC error stops the run before the cell's GDS is written
+proc leaf_check {height} {
+    global leaf_width
+    select top cell
+    set drawn [lmap value [box values] {format %.3f [magic::i2u $value]}]
+    set expected [lmap value [list 0 0 $leaf_width $height] {format %.3f $value}]
+    drc check
+    drc catchup
+    set errors [drc listall count total]
+    if {$drawn ne $expected || $errors != 0} {
+        error "outline $drawn um against $expected, $errors DRC errors: [drc listall why]"
+    }
+}
+
+proc leaf_run {cell} {
+    if {[catch ${cell}_layout message]} {
+        puts stderr "legramp_$cell: $message"
+        exit 1
+    }
+}
+
+# TEST MUX
+proc testmux_layout {} {
+    # DEVICES
+    # select inverter, signal gate (vin on its left strips), test gate (vtest on its right strips)
+    set nfets [list \
+        [leaf_mos sky130_fd_pr__nfet_01v8 3.3 1.5 0.42 0.15] \
+        [leaf_mos sky130_fd_pr__nfet_01v8_lvt 5.6 1.5 1 0.15] \
+        [leaf_mos sky130_fd_pr__nfet_01v8_lvt 7.95 1.5 1 0.15]]
+    set pfets [list \
+        [leaf_mos sky130_fd_pr__pfet_01v8 3.3 7.0 0.84 0.15] \
+        [leaf_mos sky130_fd_pr__pfet_01v8_lvt 5.6 7.0 1 0.35] \
+        [leaf_mos sky130_fd_pr__pfet_01v8_lvt 7.95 7.0 1 0.35]]
+    leaf_unpark
+    lassign $nfets xin xvn xtn
+    lassign $pfets xip xvp xtp
+    set height 9.4
+    leaf_supplies $height $nfets $pfets
+    set test 8.0
+    set vtest 8.8
+
+    # SELECT INVERTER
+    leaf_tie $xin -1
+    leaf_tie $xip -1
+    lassign [leaf_ear $xin 1] x low
+    lassign [leaf_ear $xip 1] x high
+    leaf_vline m2 $x $low $high
+    set test_b $x
+    leaf_pair_gate $xin $xip
+    leaf_stack 3.3 4.2 1 3
+    leaf_vline m3 3.3 4.2 $test
+
+    # SIGNAL AND TEST GATES
+    # vin up to the top edge; vs on both rows' facing strips, down to the bottom edge
+    lassign [leaf_ear $xvn -1] x low
+    lassign [leaf_ear $xvp -1] x high
+    leaf_vline m2 $x $low $height
+    leaf_bridge $xvn $xtn
+    leaf_bridge $xvp $xtp
+    lassign [leaf_ear $xvn 1] x low
+    lassign [leaf_ear $xvp 1] x high
+    leaf_vline m2 $x $high 0.55
+    leaf_hline m2 0.55 5.0 $x
+    leaf_vline m2 5.0 0 0.55
+    lassign [leaf_ear $xtn 1] x low
+    lassign [leaf_ear $xtp 1] x high
+    leaf_vline m2 $x $low $vtest
+    leaf_stack $x $vtest 2 3
+
+    # test_b on metal1 between the rows to the signal nfet and the test pfet; test on metal3 up
+    # from the signal pfet and the test nfet
+    leaf_hline m1 4.2 [expr {$test_b - 0.1}] 7.95
+    leaf_stack $test_b 4.2 1 2
+    leaf_gate $xvn 4.2
+    leaf_gate $xtp 4.2
+    set y [leaf_mid [dict get $xvp pad]]
+    leaf_gate $xvp $y
+    leaf_stack 5.6 $y 1 3
+    leaf_vline m3 5.6 $y $test
+    set y [expr {[lindex [dict get $xtn pad] 0] + 0.18}]
+    leaf_gate $xtn $y
+    leaf_stack 7.95 $y 1 3
+    leaf_vline m3 7.95 $y $test
+
+    # BUSES AND PINS
+    leaf_bus test $test
+    leaf_bus vtest $vtest
+    leaf_port vin m2 4.8 [expr {$height - 0.5}] 5.2 $height
+    leaf_port vs m2 4.8 0 5.2 0.5
+    leaf_check $height
+}
+
+proc draw_testmux {} {
+    leaf_run testmux
+}
+
+# PHASE INVERTERS
+# Each inverter sits over its input and output pins at the lower edge; the input pin runs up to its
+# bus, the output pin up the inverter's drain side.
+proc phases_layout {} {
+    # DEVICES
+    # smp and az drain to the right, cmp to the left
+    set slots {9.4 1 12.6 -1 15.4 1}
+    set nfets {}
+    set pfets {}
+    foreach {x side} $slots {
+        lappend nfets [leaf_mos sky130_fd_pr__nfet_01v8 $x 1.0 0.42 0.15]
+        lappend pfets [leaf_mos sky130_fd_pr__pfet_01v8 $x 5.8 0.84 0.15]
+    }
+    leaf_unpark
+    set height 9.0
+    leaf_supplies $height $nfets $pfets
+
+    # INVERTERS
+    set buses {smp 6.8 cmp 7.6 az 8.4}
+    set pins {smp 9.0 cmp 11.0 az 15.0}
+    foreach {x side} $slots nfet $nfets pfet $pfets {name y} $buses {
+        leaf_tie $nfet [expr {-$side}]
+        leaf_tie $pfet [expr {-$side}]
+        lassign [leaf_ear $nfet $side] drain low
+        lassign [leaf_ear $pfet $side] drain high
+        leaf_vline m2 $drain 0 $high
+        leaf_port ${name}_b m2 [expr {$drain - 0.2}] 0 [expr {$drain + 0.2}] 0.5
+        leaf_pair_gate $nfet $pfet
+        set pin [dict get $pins $name]
+        leaf_hline m1 3.1 $pin $x
+        leaf_stack $pin 3.1 1 2
+        leaf_vline m2 $pin 0 $y
+        leaf_stack $pin $y 2 3
+        leaf_bus $name $y
+    }
+
+    # vs passes through from the test mux to the sampling network
+    leaf_rect m2 4.8 0 5.2 $height
+    leaf_check $height
+}
+
+proc draw_phases {} {
+    leaf_run phases
+}
+
+# GAIN STAGE
+# Slots from the left: output inverter, the y pair of NAND1 (n device and its pull-up), the second
+# y pull-up alone, the cmp pair, and NAND2's n1 and ramp_en pairs. Between the rows, y runs on
+# metal2 at level upper, n1 there too, n2 at level lower on metal3 back to the output inverter.
+proc gain_layout {} {
+    set xe 2.925
+    set xa 6.0
+    set xs 10.0
+    set xb 13.075
+    set xc 15.225
+    set xd 17.375
+    set nrail 2.2
+    set prail 11.6
+
+    # DEVICES
+    set xn3 [leaf_mos sky130_fd_pr__nfet_01v8 $xe $nrail 0.42 0.15]
+    set xn1y [leaf_mos sky130_fd_pr__nfet_01v8_lvt $xa $nrail 4 0.5]
+    set xn1c [leaf_mos sky130_fd_pr__nfet_01v8 $xb $nrail 1 0.15]
+    set xn2n [leaf_mos sky130_fd_pr__nfet_01v8 $xc $nrail 0.42 0.15]
+    set xn2e [leaf_mos sky130_fd_pr__nfet_01v8 $xd $nrail 0.42 0.15]
+    set xp3 [leaf_mos sky130_fd_pr__pfet_01v8 $xe $prail 0.84 0.15]
+    set xp1a [leaf_mos sky130_fd_pr__pfet_01v8_lvt $xa $prail 0.42 2]
+    set xp1b [leaf_mos sky130_fd_pr__pfet_01v8_lvt $xs $prail 0.42 2]
+    set xp1c [leaf_mos sky130_fd_pr__pfet_01v8 $xb $prail 0.42 0.15]
+    set xp2n [leaf_mos sky130_fd_pr__pfet_01v8 $xc $prail 0.42 0.15]
+    set xp2e [leaf_mos sky130_fd_pr__pfet_01v8 $xd $prail 0.42 0.15]
+    leaf_unpark
+    set height 13.2
+    leaf_supplies $height [list $xn3 $xn1y $xn1c $xn2n $xn2e] [list $xp3 $xp1a $xp1b $xp1c $xp2n $xp2e]
+    set lower 7.9
+    set upper 8.6
+    set top 9.3
+    set cmp 12.6
+    set ramp_en 0.6
+
+    # NAND1
+    # y from the top edge to both pull-ups and the n device
+    leaf_tie $xn1y -1
+    leaf_tie $xp1a -1
+    leaf_bridge $xp1a $xp1b
+    leaf_bridge $xn1y $xn1c
+    leaf_pair_gate $xn1y $xp1a
+    leaf_gate $xp1b $upper
+    leaf_stack $xs $upper 1 2
+    leaf_stack $xa $upper 1 2
+    leaf_hline m2 $upper $xa $xs
+    leaf_vline m2 $xs $upper $height
+
+    # n1 from the second pull-up and the cmp pair to NAND2's first gate
+    leaf_tie $xp1c 1
+    leaf_bridge $xp1b $xp1c
+    lassign [leaf_ear $xp1c -1] x high
+    leaf_vline m2 $x $high $upper
+    lassign [leaf_ear $xn1c 1] x low
+    leaf_vline m2 $x $low $upper
+    leaf_pair_gate $xn1c $xp1c
+    leaf_hline m2 $upper [expr {$xb - 0.6}] $xc
+    leaf_stack $xc $upper 1 2
+    box values [expr {$xb + 1.0}]um [expr {$upper - 0.15}]um [expr {$xb + 1.3}]um [expr {$upper + 0.15}]um
+    label n1 center m2
+    port make
+    leaf_stack $xb $top 1 3
+    leaf_vline m3 $xb $top $cmp
+
+    # NAND2
+    leaf_tie $xp2n -1
+    leaf_tie $xp2e 1
+    leaf_tie $xn2e 1
+    leaf_bridge $xp2n $xp2e
+    leaf_bridge $xn2n $xn2e
+    leaf_pair_gate $xn2n $xp2n
+    leaf_pair_gate $xn2e $xp2e
+    lassign [leaf_ear $xn2n -1] left low
+    lassign [leaf_ear $xp2n 1] right high
+    leaf_vline m2 $left $low $lower
+    leaf_vline m2 $right $high $lower
+    leaf_hline m2 $lower $left $right
+    leaf_stack $left $lower 2 3
+    leaf_stack $xd $lower 1 3
+    leaf_vline m3 $xd $lower $ramp_en
+
+    # OUTPUT INVERTER
+    # n2 back on metal3; out down the drain side and along the bottom to the pin
+    leaf_tie $xn3 -1
+    leaf_tie $xp3 -1
+    leaf_pair_gate $xn3 $xp3
+    leaf_stack $xe $lower 1 3
+    leaf_hline m3 $lower $xe $left
+    lassign [leaf_ear $xn3 1] x low
+    lassign [leaf_ear $xp3 1] x high
+    leaf_vline m2 $x 1.3 $high
+    leaf_hline m2 1.3 $x 10.0
+    leaf_vline m2 10.0 0 1.3
+
+    # BUSES AND PINS
+    leaf_bus cmp $cmp
+    leaf_bus ramp_en $ramp_en
+    leaf_port y m2 9.8 [expr {$height - 0.5}] 10.2 $height
+    leaf_port out m2 9.8 0 10.2 0.5
+    leaf_check $height
+}
+
+proc draw_gain {} {
+    leaf_run gain
+}
+
 # CELLS
-foreach cell {legramp_sample legramp_stage1} {
+foreach cell {legramp_testmux legramp_phases legramp_sample legramp_stage1 legramp_gain} {
     load $cell -silent
     draw_[string range $cell 8 end]
     select top cell
