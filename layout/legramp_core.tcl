@@ -36,13 +36,13 @@ proc sample_shift {x1 y1 x2 y2 dx dy} {
 proc sample_draw_queue {} {
     global sample_queue
     set away 1000
-    sample_shift -20 -20 200 100 $away 0
+    sample_shift -20 -20 60 180 $away 0
     foreach entry $sample_queue {
         lassign $entry name x y params
         device $name $params
         sample_shift -9 -9 9 9 [expr {$x + $away}] $y
     }
-    sample_shift [expr {$away - 20}] -20 [expr {$away + 200}] 100 [expr {-$away}] 0
+    sample_shift [expr {$away - 20}] -20 [expr {$away + 60}] 180 [expr {-$away}] 0
     set sample_queue {}
 
     # each draw leaves its own outline as the cell's fixed bounding box
@@ -109,70 +109,57 @@ proc sample_ear {x device side top} {
     return $mid
 }
 
-# source strip to a rail edge at y
-proc sample_strap {x device side y} {
-    set a [expr {$x + $side * [dict get $device inner]}]
-    set b [expr {$x + $side * [dict get $device outer]}]
-    lassign [dict get $device sd] lo hi
-    if {$y < $lo} {
-        sample_paint m1 [expr {min($a, $b)}] [expr {$y - 0.1}] [expr {max($a, $b)}] $lo
-    } else {
-        sample_paint m1 [expr {min($a, $b)}] $hi [expr {max($a, $b)}] [expr {$y + 0.1}]
-    }
-}
-
 # guard-ring contacts under a rail strip
 proc sample_tap {x y1 y2} {
     sample_paint viali [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
 }
 
-# phase inverter in the device row; the drain side is 1 (right) or -1 (left)
-proc sample_inverter {x side} {
-    set n [sample_mos sky130_fd_pr__nfet_01v8 $x 1.61 0.42 0.15 up]
-    set p [sample_mos sky130_fd_pr__pfet_01v8 $x 8.155 0.84 0.15 down]
-    sample_tap $x 0.685 0.855
-    sample_tap $x 9.145 9.315
-    sample_strap $x $n [expr {-$side}] 1.0
-    sample_strap $x $p [expr {-$side}] 9.0
-    set low [sample_ear $x $n $side 2]
-    set high [sample_ear $x $p $side 2]
-    sample_paint m2 [expr {$x + $side * 0.6 - 0.2}] [expr {$low - 0.2}] [expr {$x + $side * 0.6 + 0.2}] [expr {$high + 0.2}]
-    sample_paint m1 [expr {$x - 0.145}] [lindex [dict get $n pad] 0] [expr {$x + 0.145}] [lindex [dict get $p pad] 1]
-}
-
-# transmission gate; outer terminal on the left strips, bp on the right, both on metal3
-proc sample_gate {x w} {
-    set n [sample_mos sky130_fd_pr__nfet_01v8_lvt $x [expr {$w / 2.0 + 1.4}] $w 0.15 up]
-    set p [sample_mos sky130_fd_pr__pfet_01v8_lvt $x [expr {8.575 - $w / 2.0}] $w 0.35 down]
-    sample_tap $x 0.685 0.855
-    sample_tap $x 9.145 9.315
+# transmission gate in the device row starting at base; the outer terminal on the left strips,
+# bp on the right, both on metal3, the bp line reaching down to the bp line of the row;
+# returns the n and p gate pad spans
+proc sample_gate {x base w} {
+    set n [sample_mos sky130_fd_pr__nfet_01v8_lvt $x [expr {$base + $w / 2.0 + 1.4}] $w 0.15 up]
+    set p [sample_mos sky130_fd_pr__pfet_01v8_lvt $x [expr {$base + 8.575 - $w / 2.0}] $w 0.35 down]
+    sample_tap $x [expr {$base + 0.685}] [expr {$base + 0.855}]
+    sample_tap $x [expr {$base + 9.145}] [expr {$base + 9.315}]
     set low [sample_ear $x $n -1 3]
     set high [sample_ear $x $p -1 3]
-    sample_paint m3 [expr {$x - 0.77}] 0 [expr {$x - 0.43}] [expr {$high + 0.2}]
+    sample_paint m3 [expr {$x - 0.77}] [expr {$low - 0.2}] [expr {$x - 0.43}] [expr {$high + 0.2}]
     sample_ear $x $n 1 3
     sample_ear $x $p 1 3
-    sample_paint m3 [expr {$x + 0.43}] [expr {$low - 0.2}] [expr {$x + 0.77}] 11.2
-    # p gate pad grown downward to take the complement phase on metal2
+    sample_paint m3 [expr {$x + 0.43}] [expr {$base + 0.3}] [expr {$x + 0.77}] [expr {$high + 0.2}]
+    sample_stack [expr {$x + 0.6}] [expr {$base + 0.5}] 2 3
+
+    # p gate pad grown downward, so that its metal1 meets the minimum area
     set top [lindex [dict get $p pad] 1]
     sample_paint m1 [expr {$x - 0.16}] [expr {$top - 0.32}] [expr {$x + 0.16}] $top
-    sample_square via1 $x [expr {$top - 0.16}] 0.26
-    return [list [dict get $n pad] $top]
+    return [list [dict get $n pad] [dict get $p pad]]
 }
 
-# capacitor map, top row first: s is a Cs unit (x to bp), a a Ca unit (x to vss), d the centre dummy
+# phase from a top-edge pin at pin down on metal2 to a gate pad at x, across on metal1
+proc sample_phase {name pin x pad top} {
+    lassign $pad y1 y2
+    set mid [expr {($y1 + $y2) / 2.0}]
+    sample_stack $pin $mid 1 2
+    sample_paint m1 [expr {min($pin, $x) - 0.16}] $y1 [expr {max($pin, $x) + 0.16}] $y2
+    sample_paint m2 [expr {$pin - 0.2}] [expr {$mid - 0.2}] [expr {$pin + 0.2}] $top
+    sample_port $name m2 [expr {$pin - 0.2}] [expr {$top - 0.5}] [expr {$pin + 0.2}] $top
+}
+
+# capacitor map, top row first, one column of the strip each: s is a Cs unit (x to bp), a a Ca unit
+# (x to vss); a dummy unit closes each column at both ends
 set sample_map {
-    {a s a s a a s}
-    {s a s a a s a}
-    {a a s d s a a}
-    {a s a a s a s}
-    {s a a s a s a}
+    {a a} {s s} {a a} {s s} {a a} {a a} {s s} {a a} {s s}
+    {a a} {s s} {a a} {a a} {s s} {a a} {s s} {a a}
 }
 
-# both capacitors must share the array's centroid, so the map must be point-symmetric about the dummy
+# both capacitors must share one centroid, which a map that is point-symmetric about its centre
+# gives; the centroids are also compared directly, in units of the pitch
 proc sample_check_map {map} {
     set rows [llength $map]
     set columns [llength [lindex $map 0]]
-    set count [dict create s 0 a 0 d 0]
+    set count [dict create s 0 a 0]
+    set sum [dict create s {0 0} a {0 0}]
     for {set r 0} {$r < $rows} {incr r} {
         if {[llength [lindex $map $r]] != $columns} {
             error "capacitor map row $r has [llength [lindex $map $r]] units, not $columns"
@@ -180,16 +167,25 @@ proc sample_check_map {map} {
         for {set c 0} {$c < $columns} {incr c} {
             set kind [lindex $map $r $c]
             if {![dict exists $count $kind]} {
-                error "capacitor map unit ($r, $c) is '$kind', not s, a or d"
+                error "capacitor map unit ($r, $c) is '$kind', not s or a"
             }
             if {$kind ne [lindex $map [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]} {
                 error "capacitor map unit ($r, $c) has no point-symmetric partner"
             }
             dict incr count $kind
+            lassign [dict get $sum $kind] sr sc
+            dict set sum $kind [list [expr {$sr + $r}] [expr {$sc + $c}]]
         }
     }
-    if {[dict get $count s] != 14 || [dict get $count a] != 20 || [dict get $count d] != 1} {
-        error "capacitor map holds [dict get $count s] Cs, [dict get $count a] Ca and [dict get $count d] dummies"
+    if {[dict get $count s] != 14 || [dict get $count a] != 20} {
+        error "capacitor map holds [dict get $count s] Cs and [dict get $count a] Ca"
+    }
+    foreach axis {0 1} {
+        set s [expr {[lindex [dict get $sum s] $axis] / 14.0}]
+        set a [expr {[lindex [dict get $sum a] $axis] / 20.0}]
+        if {abs($s - $a) > 1e-9} {
+            error "capacitor centroids differ along axis $axis: Cs $s, Ca $a"
+        }
     }
 }
 
@@ -197,168 +193,125 @@ proc sample_layout {} {
     global sample_queue sample_map
     set sample_queue {}
     sample_check_map $sample_map
-    set rows [expr {[llength $sample_map] + 2}]
-    set columns [expr {[llength [lindex $sample_map 0]] + 2}]
-    set pitch_x 8.06
-    set pitch_y 6.6
-    set left 17.0
-    set trunk 15.5
-    set cx0 [expr {$left + 3.43}]
-    set cy0 2.7
-    set cx_last [expr {$cx0 + ($columns - 2) * $pitch_x}]
-    set cx_ring [expr {$cx0 + ($columns - 1) * $pitch_x}]
-    set cy_ring [expr {$cy0 + ($rows - 1) * $pitch_y}]
-    set plate_edge [expr {$cx_ring + 3.43}]
-    set column [expr {$plate_edge + 2.6}]
-    set width [expr {$column + 1.5}]
+    set active [llength $sample_map]
+    set rows [expr {$active + 2}]
+    set columns {3.93 11.99}
+    set pitch 6.6
+    set cy0 4.7
+    set cy_top [expr {$cy0 + ($rows - 1) * $pitch}]
+    set base 127.6
+    set height 138.0
+    set channel {15.85 17.75}
 
-    # RAILS
-    sample_paint m1 0 0 $width 1
-    sample_paint m1 0 9 $width 10
-
-    # DEVICE ROW
-    # smp inverter, input gate, ramp gate, cmp inverter; both gates built the same way
-    sample_paint nwell 0.845 5.655 15.655 9.495
-    sample_inverter 2.0 1
-    lassign [sample_gate 6.0 1] input_pad input_top
-    lassign [sample_gate 10.5 2] ramp_pad ramp_top
-    sample_inverter 14.5 -1
-
-    # smp in, smp to the input gate n pad, smp_b to its p pad
-    sample_port smp m1 0 4.5 2.0 4.8
-    sample_paint m1 1.855 [lindex $input_pad 0] 6.145 [lindex $input_pad 1]
-    sample_paint m2 2.4 [expr {$input_top - 0.32}] 6.2 $input_top
-
-    # cmp in from the bottom edge, cmp to the ramp gate n pad, cmp_b to its p pad
-    sample_paint m1 14.355 4.44 15.265 4.76
-    sample_stack 15.1 4.6 1 3
-    sample_port cmp m3 14.93 0 15.27 4.8
-    sample_paint m1 10.355 [lindex $ramp_pad 0] 14.645 [lindex $ramp_pad 1]
-    sample_paint m2 10.3 [expr {$ramp_top - 0.32}] 14.1 $ramp_top
-
-    # vs, ramp and bp
-    sample_port vs m3 5.23 0 5.57 0.5
-    sample_port ramp m3 9.73 0 10.07 0.5
-    sample_paint m3 6.43 10.8 [expr {$trunk + 0.2}] 11.2
-    sample_port bp m3 [expr {$trunk - 0.2}] 10.3 [expr {$trunk + 0.2}] [expr {$cy_ring + 2.7}]
-
-    # CAPACITOR ARRAY
-    # the map inside a ring of dummies; a Cs plate lands on the bp line above the unit's centre, every
-    # other plate in an active row on the vss line below it, and a dummy's top plate is tied to its own
-    # bottom plate
+    # CAPACITOR COLUMNS
+    # a Cs plate lands on its column's bp line, every other plate on the vss line beside it; both
+    # lines run under the plates' contact margin, and a dummy's top plate is tied to its bottom plate
+    set lowest_s $cy_top
     for {set r 0} {$r < $rows} {incr r} {
-        for {set c 0} {$c < $columns} {incr c} {
-            set cx [expr {$cx0 + $c * $pitch_x}]
-            set cy [expr {$cy0 + $r * $pitch_y}]
+        set cy [expr {$cy0 + $r * $pitch}]
+        for {set c 0} {$c < 2} {incr c} {
+            set cx [lindex $columns $c]
             sample_device sky130_fd_pr__cap_mim_m3_1 $cx $cy {w 5 l 5}
-            set active_row [expr {$r > 0 && $r < $rows - 1}]
-            if {$active_row && $c > 0 && $c < $columns - 1} {
-                set kind [lindex $sample_map [expr {$rows - 2 - $r}] [expr {$c - 1}]]
+            if {$r == 0 || $r == $rows - 1} {
+                set kind d
             } else {
-                set kind ring
+                set kind [lindex $sample_map [expr {$rows - 2 - $r}] $c]
             }
             if {$kind eq "s"} {
-                sample_stack [expr {$cx + 2.24}] [expr {$cy + 1.2}] 2 3
-            } elseif {$active_row} {
-                sample_stack [expr {$cx + 2.24}] [expr {$cy - 1.2}] 2 3
-            }
-            if {$kind in {s a}} {
-                sample_paint m4 [expr {$cx - 0.93}] [expr {$cy + 2.305}] [expr {$cx - 0.53}] [expr {$cy + 3.5}]
+                sample_stack [expr {$cx + 2.05}] $cy 2 3
+                set lowest_s [expr {min($lowest_s, $cy)}]
             } else {
+                sample_stack [expr {$cx + 2.6}] $cy 2 3
+            }
+            if {$kind eq "d"} {
                 sample_paint m4 [expr {$cx + 1.575}] [expr {$cy - 1.0}] [expr {$cx + 2.93}] [expr {$cy + 1.0}]
             }
         }
     }
-
-    # dummy ring bottom plates joined on metal3; each joint is as wide as the plates, because a notch
-    # near a MIM edge breaks capm.11
-    for {set c 0} {$c < $columns - 1} {incr c} {
-        set x1 [expr {$cx0 + $c * $pitch_x + 3.43}]
-        set x2 [expr {$x1 + $pitch_x - 6.86}]
-        sample_paint m3 $x1 0 $x2 5.4
-        sample_paint m3 $x1 [expr {$cy_ring - 2.7}] $x2 [expr {$cy_ring + 2.7}]
-    }
-    for {set r 0} {$r < $rows - 1} {incr r} {
-        set y1 [expr {$cy0 + $r * $pitch_y + 2.7}]
-        foreach cx [list $cx0 $cx_ring] {
-            sample_paint m3 [expr {$cx - 3.43}] $y1 [expr {$cx + 3.43}] [expr {$y1 + 1.2}]
-        }
-    }
-    for {set c 0} {$c < $columns} {incr c} {
-        sample_stack [expr {$cx0 + $c * $pitch_x + 2.24}] 0.5 1 3
+    foreach cx $columns {
+        sample_paint m2 [expr {$cx + 1.85}] [expr {$lowest_s - 0.2}] [expr {$cx + 2.25}] [expr {$base + 0.7}]
+        sample_paint m2 [expr {$cx + 2.4}] 0.4 [expr {$cx + 2.8}] [expr {$cy_top + 0.2}]
+        sample_stack [expr {$cx + 2.6}] 0.6 1 2
     }
 
-    # bottom plate lines under the active rows: bp above the centre, vss below
-    for {set r 1} {$r < $rows - 1} {incr r} {
-        set cy [expr {$cy0 + $r * $pitch_y}]
-        sample_paint m2 [expr {$trunk - 0.2}] [expr {$cy + 1.0}] [expr {$cx_last + 2.44}] [expr {$cy + 1.4}]
-        sample_stack $trunk [expr {$cy + 1.2}] 2 3
-        sample_paint m2 [expr {$cx0 + 2.04}] [expr {$cy - 1.4}] [expr {$cx_ring + 2.44}] [expr {$cy - 1.0}]
+    # x on metal4: a spine over the top plates of each column, joined in the gap above the bottom
+    # dummies, which also takes x to the right of the channel and down to the first stage
+    set gap [expr {$cy0 + $pitch / 2.0}]
+    foreach cx $columns {
+        sample_paint m4 [expr {$cx - 0.93}] [expr {$gap - 0.2}] [expr {$cx - 0.53}] [expr {$cy_top - $pitch + 2.305}]
+    }
+    sample_paint m4 [expr {[lindex $columns 0] - 0.93}] [expr {$gap - 0.2}] 18.4 [expr {$gap + 0.2}]
+    sample_paint m4 18.1 0.4 18.4 [expr {$gap + 0.2}]
+    sample_stack 18.25 0.6 2 4
+    sample_paint m3 18.05 0.2 18.45 1.0
+    sample_port x m2 17.55 0 18.4 0.8
+
+    # AZ CHANNEL
+    # az and az_b run down the strip right of the capacitor columns, under a vss lid on metal3 that
+    # keeps the top plates and the x route above it off them; a vss line on metal2 stands between
+    # az_b and x where they meet the first stage
+    lassign $channel lid_left lid_right
+    sample_paint m3 $lid_left 0 $lid_right [expr {$base + 0.8}]
+    sample_paint m2 17.0 0 17.3 1.7
+    sample_stack 17.15 1.45 2 3
+    sample_stack 17.15 0.6 1 2
+    sample_paint m2 14.8 [expr {$base + 1.25}] 16.2 [expr {$base + 1.55}]
+    sample_paint m2 15.9 0 16.2 [expr {$base + 1.55}]
+    sample_port az m2 14.8 [expr {$base + 1.25}] 15.2 $height
+    sample_paint m2 15.8 [expr {$base + 2.05}] 16.75 [expr {$base + 2.35}]
+    sample_paint m2 16.45 0 16.75 [expr {$base + 2.35}]
+    sample_port az_b m2 15.8 [expr {$base + 2.05}] 16.2 $height
+    foreach {name x} {az 16.05 az_b 16.6} {
+        box values [expr {$x - 0.15}]um 0um [expr {$x + 0.15}]um 0.5um
+        label $name center m2
+        port make
     }
 
-    # x on metal4: a strip in the gap above each active row, joined by a spine beside the last inner
-    # column, then out through the gap under the first active row and down beside the array to the two
-    # metal2 stubs; its metal3 landing stays outside the array, because capm.11 keeps other metal3
-    # 1.34 um from a MIM; a vss patch on metal2 covers the vdd rail where the spine crosses it
-    set spine [expr {$cx_last + 4.03}]
-    set descent [expr {$plate_edge + 0.6}]
-    for {set r 1} {$r < $rows - 1} {incr r} {
-        set cy [expr {$cy0 + $r * $pitch_y}]
-        sample_paint m4 [expr {$cx0 + $pitch_x - 0.93}] [expr {$cy + 3.1}] [expr {$spine + 0.2}] [expr {$cy + 3.5}]
-    }
-    sample_paint m4 [expr {$spine - 0.2}] 5.8 [expr {$spine + 0.2}] [expr {$cy_ring - $pitch_y + 3.5}]
-    sample_paint m2 [expr {$spine - 0.6}] [expr {$cy0 + $pitch_y - 1.4}] [expr {$spine + 0.6}] 10.1
-    sample_paint m4 [expr {$spine - 0.2}] 5.8 [expr {$descent + 0.2}] 6.2
-    sample_paint m4 [expr {$descent - 0.2}] 2.4 [expr {$descent + 0.2}] 6.2
-    sample_paint m3 [expr {$descent - 0.2}] 2.4 [expr {$descent + 0.2}] 4.4
-    sample_square via3 $descent 3.4 0.32
-    foreach y {2.6 4.2} {
-        sample_square via2 $descent $y 0.28
-        sample_paint m2 [expr {$descent - 0.2}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
-        sample_port x m2 [expr {$width - 0.6}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
-    }
+    # DEVICE ROW
+    # input gate under the vs pin, ramp gate right of the phase pins
+    sample_paint m1 0.6 $base 19.4 [expr {$base + 1.0}]
+    sample_paint m1 0.6 [expr {$base + 9.0}] 19.4 [expr {$base + 10.0}]
+    sample_paint nwell 4.3 [expr {$base + 5.655}] 15.0 [expr {$base + 9.495}]
+    lassign [sample_gate 5.6 $base 1] input_n input_p
+    lassign [sample_gate 13.6 $base 2] ramp_n ramp_p
+    sample_phase smp 9.0 5.6 $input_n $height
+    sample_phase smp_b 10.0 5.6 $input_p $height
+    sample_phase cmp 11.0 13.6 $ramp_n $height
+    sample_phase cmp_b 12.0 13.6 $ramp_p $height
 
-    # vss shields beside the x stubs, tied up to the corner plate, and a vss lid and wall over them
-    set lid [expr {$plate_edge + 1.1}]
-    foreach y {1.8 3.4 5.0} {
-        sample_paint m2 [expr {$cx_ring + 1.9}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
-        sample_stack [expr {$cx_ring + 2.24}] $y 2 3
-        sample_stack [expr {$lid + 0.2}] $y 2 3
-        sample_port vss m2 [expr {$width - 0.6}] [expr {$y - 0.2}] $width [expr {$y + 0.2}]
-    }
-    sample_paint m3 $lid 0 [expr {$width - 0.2}] 5.4
-    sample_paint m3 $lid 0 [expr {$lid + 0.4}] 7.5
+    # vs straight down onto the input gate's upper left stack
+    sample_paint m2 4.8 [expr {$base + 8.0}] 5.2 $height
+    sample_port vs m2 4.8 [expr {$height - 0.5}] 5.2 $height
 
-    # AZ INVERTER
-    # beside the array, above the x stubs, so az and az_b reach the shared edge without crossing x
-    set n [sample_mos sky130_fd_pr__nfet_01v8 $column 13.525 0.42 0.15 down]
-    set p [sample_mos sky130_fd_pr__pfet_01v8 $column 10.845 0.84 0.15 up]
-    sample_tap $column 9.685 9.855
-    sample_tap $column 14.28 14.45
-    sample_paint m1 [expr {$cx_ring + 1.9}] 14.1 [expr {$column + 0.9}] 15.1
-    sample_stack [expr {$cx_ring + 2.24}] 14.6 1 3
-    sample_strap $column $n 1 15.0
-    sample_strap $column $p 1 10.0
-    set high [sample_ear $column $n -1 2]
-    sample_ear $column $p -1 2
-    sample_paint m2 [expr {$column - 0.8}] 5.8 [expr {$column - 0.4}] [expr {$high + 0.2}]
-    sample_paint m1 [expr {$column - 0.145}] [lindex [dict get $p pad] 0] [expr {$column + 0.145}] [lindex [dict get $n pad] 1]
-    sample_stack $column 12.3 1 2
-    sample_paint m2 [expr {$column - 0.2}] 6.7 [expr {$column + 0.2}] 12.5
-    sample_paint m2 [expr {$column - 0.2}] 6.7 $width 7.0
-    sample_paint m2 [expr {$column - 0.8}] 5.8 $width 6.1
-    sample_port az m2 [expr {$width - 0.6}] 6.7 $width 7.0
-    sample_port az_b m2 [expr {$width - 0.6}] 5.8 $width 6.1
+    # bp across the row to both columns' bp lines
+    sample_port bp m2 [expr {[lindex $columns 0] + 1.85}] [expr {$base + 0.3}] \
+        [expr {[lindex $columns 1] + 2.25}] [expr {$base + 0.7}]
 
-    # SUPPLY PORTS
-    sample_port vss m1 [expr {$width - 0.6}] 0 $width 1
-    sample_port vdd m1 [expr {$width - 0.6}] 9 $width 10
+    # RAMP
+    # the bar spans the strip short of its sides; the bank bridges the bars of one line section
+    set ramp_bar [list [expr {$base + 4.4}] [expr {$base + 5.6}]]
+    sample_stack 13.0 [expr {$base + 5.0}] 3 4
+    sample_port ramp m4 1.0 [lindex $ramp_bar 0] 19.0 [lindex $ramp_bar 1]
+
+    # SUPPLIES
+    # vss rail under the columns to the vss lines and the channel's line, both rails of the row
+    # onto the straps
+    sample_paint m1 0.6 0.3 17.35 0.9
+    sample_stack 1.0 0.6 1 2
+    sample_stack 1.0 [expr {$base + 0.5}] 1 2
+    sample_stack 19.0 [expr {$base + 9.5}] 1 2
+    sample_port vss m2 0.6 0 1.4 $height
+    sample_port vdd m2 18.6 0 19.4 $height
 
     # DEVICES
     sample_draw_queue
 
     # CHECK
     select top cell
+    lassign [lmap value [box values] {magic::i2u $value}] x1 y1 x2 y2
+    if {$x1 < 0.5 - 1e-6 || $x2 > 19.5 + 1e-6 || abs($y1) > 1e-6 || abs($y2 - $height) > 1e-6} {
+        error "drawn from ($x1, $y1) to ($x2, $y2) um, outside the strip's 0.5 um side margins or its height of $height um"
+    }
     drc check
     drc catchup
     set errors [drc list count total]
