@@ -27,7 +27,6 @@ XSTAGE1 x xfb y az az_b vbn vbp vdd 0 legramp_stage1
 XBIAS ibias vbn vbp y vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain
 XTESTMUX_WIRES vs 0 legramp_testmux_wires
-XBIAS_WIRES vbn vbp 0 legramp_bias_wires
 XGAIN_WIRES y n1 out 0 legramp_gain_wires
 
 * PROBE

@@ -9,12 +9,6 @@
 CVS vs vss 20f
 .ends
 
-.subckt legramp_bias_wires vbn vbp vss
-* bias lines run along the column to the core's edge
-CVBN vbn vss 10f
-CVBP vbp vss 10f
-.ends
-
 .subckt legramp_gain_wires y n1 out vss
 * y runs from the core's edge to NAND1
 CY y vss 3f

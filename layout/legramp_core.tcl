@@ -1137,8 +1137,94 @@ proc draw_gain {} {
     leaf_run gain
 }
 
+# BIAS GENERATOR
+# Each column keeps its own generator, because bank-wide vbn and vbp lines were kicked by about
+# 100 mV when the columns' first stages swung together. Rows from the bottom: the input mirror and
+# the vbn cascode replica, the long vbn bottom device, the two long pfets. y passes through on
+# metal2 at x = 10 from the first stage above to the gain stage below; ibias comes in on metal4.
+proc bias_layout {} {
+    set nrail 1.5
+    set mrail 12.0
+    set prail 18.4
+    set height 19.0
+
+    # DEVICES
+    set xmn0 [leaf_mos sky130_fd_pr__nfet_01v8 2.6 $nrail 8 2]
+    set xmn1 [leaf_mos sky130_fd_pr__nfet_01v8 6.9 $nrail 4 2]
+    set xmc [leaf_mos sky130_fd_pr__nfet_01v8 15.0 $nrail 2 1]
+    set xmb [leaf_mos sky130_fd_pr__nfet_01v8 10.0 $mrail 0.5 8]
+    set xmpk [leaf_mos sky130_fd_pr__pfet_01v8 5.0 $prail 0.42 3.6]
+    set xmpf [leaf_mos sky130_fd_pr__pfet_01v8 14.5 $prail 0.42 3.6]
+    leaf_unpark
+    leaf_supplies $height [list $xmn0 $xmn1 $xmc $xmb] [list $xmpk $xmpf]
+    leaf_rect m1 0.5 [expr {$mrail - 0.3}] 19.5 [expr {$mrail + 0.3}]
+    # the lower vss rail runs edge to edge and joins the neighbouring columns' rails
+    leaf_rect m1 0 [expr {$nrail - 0.3}] 20 [expr {$nrail + 0.3}]
+    leaf_stack 1.0 $mrail 1 2
+
+    # INPUT MIRROR
+    # ibias on the diode's drain and both gates
+    leaf_tie $xmn0 -1
+    leaf_tie $xmn1 -1
+    lassign [leaf_ear $xmn0 1] xi yi
+    leaf_gate $xmn0 10.25
+    leaf_stack 2.6 10.25 1 2
+    leaf_hline m2 10.25 2.6 $xi
+    leaf_vline m2 $xi $yi 10.25
+    leaf_stack 6.9 6.25 1 2
+    leaf_hline m2 6.25 $xi 6.9
+    sample_stack $xi 8.2 2 4
+    leaf_rect m3 [expr {$xi - 0.2}] 7.85 [expr {$xi + 0.2}] 8.55
+    leaf_port ibias m4 [expr {$xi - 0.5}] 7.7 [expr {$xi + 0.5}] 8.7
+
+    # VBP
+    # mirror drain up to the diode pfet and across on metal3 to the copy's gate, clear of y
+    lassign [leaf_ear $xmn1 1] xp yp
+    leaf_vline m2 $xp $yp $height
+    leaf_tie $xmpk -1
+    lassign [leaf_ear $xmpk 1] xk yk
+    leaf_stack 5.0 17.185 1 2
+    leaf_hline m2 17.185 5.0 $xp
+    leaf_vline m2 $xk $yk 17.185
+    leaf_stack $xp 17.185 2 3
+    leaf_stack 14.5 17.185 1 3
+    leaf_hline m3 17.185 $xp 14.5
+    leaf_port vbp m2 [expr {$xp - 0.2}] [expr {$height - 0.5}] [expr {$xp + 0.2}] $height
+
+    # VBN
+    # copy pfet's drain down to the replica's drain and gate and to the bottom device's gate
+    leaf_tie $xmpf 1
+    lassign [leaf_ear $xmpf -1] xn yn
+    leaf_vline m2 $xn 4.25 $height
+    leaf_gate $xmb 13.25
+    leaf_stack $xn 13.25 1 2
+    leaf_hline m1 13.25 10.0 $xn
+    lassign [leaf_ear $xmc 1] xd yd
+    leaf_stack 15.0 4.25 1 2
+    leaf_hline m2 4.25 $xn $xd
+    leaf_vline m2 $xd $yd 4.25
+    leaf_port vbn m2 [expr {$xn - 0.2}] [expr {$height - 0.5}] [expr {$xn + 0.2}] $height
+
+    # CASCODE TAIL
+    # nb from the replica's source up to the bottom device's drain on metal3
+    leaf_tie $xmb -1
+    lassign [leaf_ear $xmc -1] xs ys
+    lassign [leaf_ear $xmb 1] xb yb
+    leaf_stack $xs $ys 2 3
+    leaf_stack $xb $yb 2 3
+    leaf_rect m3 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
+
+    # Y
+    leaf_port y m2 9.8 0 10.2 $height
+    leaf_check $height
+}
+
+proc draw_bias {} {
+    leaf_run bias
+}
+
 # CELLS
-foreach cell {legramp_testmux legramp_phases legramp_sample legramp_stage1 legramp_gain} {
+foreach cell {legramp_testmux legramp_phases legramp_sample legramp_stage1 legramp_bias legramp_gain} {
     load $cell -silent
     draw_[string range $cell 8 end]
     select top cell

@@ -32,7 +32,6 @@ XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd 0 legramp_sample
 XSTAGE1 x x y az az_b vbn vbp vdd 0 legramp_stage1
 XBIAS ibias vbn vbp y vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain
-XBIAS_WIRES vbn vbp 0 legramp_bias_wires
 XGAIN_WIRES y n1 out 0 legramp_gain_wires
 XLOAD out decision vdd 0 legramp_decision_load
 
