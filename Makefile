@@ -12,7 +12,7 @@ logic:
 # Magic draws every leaf of the column strip, the strip and the bank into build/layout. It exits
 # cleanly after a Tcl error in the script, so the old GDS is removed first and the target fails
 # unless every cell is written.
-LAYOUT_CELLS := legramp_testmux legramp_phases legramp_sample legramp_stage1 legramp_gain
+LAYOUT_CELLS := legramp_testmux legramp_phases legramp_sample legramp_stage1 legramp_gain legramp_strip legramp_bank
 
 layout:
 	mkdir -p build/layout

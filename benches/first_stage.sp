@@ -28,9 +28,7 @@ VSTAGE1 vdd vdd_stage1 0
 XSTAGE1 x x y 0 az_b vbn vbp vdd_stage1 0 legramp_stage1
 XBIAS ibias vbn vbp vdd 0 legramp_bias
 XGAIN y vdd vdd n1 out vdd 0 legramp_gain
-XTESTMUX_WIRES vs 0 legramp_testmux_wires
 XBIAS_WIRES vbn vbp 0 legramp_bias_wires
-XGAIN_WIRES y n1 out 0 legramp_gain_wires
 XLOAD out decision vdd 0 legramp_decision_load
 LHOLD x y 1e12
 

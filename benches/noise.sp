@@ -16,9 +16,7 @@ XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd vss legramp_sample
 XSTAGE1 x x y az az_b vbn vbp vdd vss legramp_stage1
 XBIAS ibias vbn vbp vdd vss legramp_bias
 XGAIN y cmp ramp_en n1 out vdd vss legramp_gain
-XTESTMUX_WIRES vs vss legramp_testmux_wires
 XBIAS_WIRES vbn vbp vss legramp_bias_wires
-XGAIN_WIRES y n1 out vss legramp_gain_wires
 VTEST test vss 0
 XLOAD out decision vdd vss legramp_decision_load_noise
 .ends

@@ -26,9 +26,7 @@ XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd 0 legramp_sample
 XSTAGE1 x xfb y az az_b vbn vbp vdd 0 legramp_stage1
 XBIAS ibias vbn vbp vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain
-XTESTMUX_WIRES vs 0 legramp_testmux_wires
 XBIAS_WIRES vbn vbp 0 legramp_bias_wires
-XGAIN_WIRES y n1 out 0 legramp_gain_wires
 
 * PROBE
 * Voltage and current injection at the break, combined as the general feedback theorem gives,

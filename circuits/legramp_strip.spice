@@ -4,8 +4,4 @@ XTESTMUX vin vtest test vs vdd vss legramp_testmux
 XCORE vs ramp y az smp cmp vbn vbp vdd vss legramp_core
 XGAIN y cmp ramp_en n1 out vdd vss legramp_gain
 
-* WIRE LOADS
-XTESTMUX_WIRES vs vss legramp_testmux_wires
-XGAIN_WIRES y n1 out vss legramp_gain_wires
-
 .ends

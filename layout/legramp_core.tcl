@@ -1184,10 +1184,218 @@ proc draw_gain {} {
     leaf_run gain
 }
 
+# STRIP
+# The five leaves stacked from the logic side up at the heights they are drawn with; they abut,
+# so the strip holds nothing of its own.
+set strip_leaves {legramp_gain legramp_stage1 legramp_sample legramp_phases legramp_testmux}
+
+# the labels of a leaf as {text layer x0 y0 x1 y1}, read back from its saved .mag
+proc strip_labels {cell} {
+    global out
+    load $cell -silent
+    # saved under its own name, because a save to another path renames the cell
+    set here [pwd]
+    cd $out
+    save $cell
+    cd $here
+    set file [open $out/$cell.mag]
+    set scale 0.01
+    set labels {}
+    foreach line [split [read $file] \n] {
+        if {[string match "magscale *" $line]} {
+            set scale [expr {0.01 * [lindex $line 1] / double([lindex $line 2])}]
+        } elseif {[regexp {^[rf]label } $line]} {
+            set layer [lindex $line 1]
+            set fields [lrange $line 2 end]
+            if {[lindex $fields 0] eq "s"} {set fields [lrange $fields 1 end]}
+            lassign $fields x0 y0 x1 y1
+            lappend labels [list [lindex $line end] $layer \
+                {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value * $scale}}]]
+        }
+    }
+    close $file
+    return $labels
+}
+
+proc strip_layout {} {
+    global strip_leaves strip_places strip_labels leaf_width
+    set strip_places {}
+    set y 0
+    foreach cell $strip_leaves {
+        load $cell -silent
+        select top cell
+        lassign [lmap value [box values] {magic::i2u $value}] x0 y0 x1 y1
+        if {$x0 < -0.001 || $x1 > $leaf_width + 0.001} {
+            error "$cell spans x $x0 to $x1 um, outside the strip's $leaf_width um"
+        }
+        dict set strip_places $cell [expr {$y - $y0}]
+        dict set strip_labels $cell [strip_labels $cell]
+        set y [expr {$y + $y1 - $y0}]
+    }
+
+    load legramp_strip -silent
+    dict for {cell offset} $strip_places {
+        box values 0 ${offset}um 0 ${offset}um
+        getcell $cell child 0 0 parent 0 ${offset}um
+    }
+    select top cell
+    return [list $leaf_width $y]
+}
+
+# a label of a leaf, moved into the cell above by dx and dy
+proc strip_label {cell text dx dy {name ""}} {
+    global strip_labels
+    foreach label [dict get $strip_labels $cell] {
+        lassign $label found layer x0 y0 x1 y1
+        if {$found ne $text} continue
+        if {$name eq ""} {set name $text}
+        leaf_port $name $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+        return [list $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    }
+    error "$cell has no label $text"
+}
+
+proc draw_strip {} {
+    if {[catch strip_layout message]} {
+        puts stderr "legramp_strip: $message"
+        exit 1
+    }
+}
+
+# BANK
+# Sixteen strips at the 20 um pitch on one ramp line segment. Columns on one section node of the
+# line have their ramp bars bridged on metal4 and the node labelled on the first of them; a gap
+# is left between nodes, because the line's resistors and capacitors are the bench's.
+set bank_columns 16
+set bank_nodes {line1 line2 line2 line3 line4 line4 line5 line5 line6 line7 line7 line8 line9 line9 far far}
+
+# y span of the sampling network's metal4 ramp bar at its ramp label, in the leaf's coordinates;
+# the bar must hold metal4 at both ends of the plan's x range, 1.5 and 18.5 um
+proc bank_ramp_bar {} {
+    global strip_labels leaf_width
+    foreach label [dict get $strip_labels legramp_sample] {
+        lassign $label text layer x0 y0 x1 y1
+        if {$text ne "ramp"} continue
+        load legramp_sample -silent
+        set y [expr {($y0 + $y1) / 2.0}]
+        set low -1e9
+        set high 1e9
+        foreach x [list 1.5 [expr {$leaf_width - 1.5}]] {
+            box values ${x}um ${y}um ${x}um ${y}um
+            select clear
+            select chunk m4
+            lassign [lmap value [select bbox] {magic::i2u $value}] bx0 by0 bx1 by1
+            select clear
+            if {$bx0 > $x || $bx1 < $x || $by0 > $y || $by1 < $y} {
+                error "legramp_sample has no metal4 ramp bar at x $x um beside its ramp label"
+            }
+            set low [expr {max($low, $by0)}]
+            set high [expr {min($high, $by1)}]
+        }
+        if {$high - $low < 0.999} {
+            error "legramp_sample's ramp bar is [expr {$high - $low}] um tall"
+        }
+        return [list $low $high]
+    }
+    error "legramp_sample has no ramp label"
+}
+
+proc bank_layout {} {
+    global bank_columns bank_nodes strip_places leaf_width
+    set pitch $leaf_width
+    lassign [bank_ramp_bar] bar_y0 bar_y1
+    set ramp [dict get $strip_places legramp_sample]
+    set bar_y0 [expr {$bar_y0 + $ramp}]
+    set bar_y1 [expr {$bar_y1 + $ramp}]
+    load legramp_strip -silent
+    select top cell
+    set height [magic::i2u [lindex [box values] 3]]
+
+    load legramp_bank -silent
+    for {set column 0} {$column < $bank_columns} {incr column} {
+        set x [expr {$column * $pitch}]
+        box values ${x}um 0 ${x}um 0
+        getcell legramp_strip child 0 0 parent ${x}um 0
+    }
+    set right [expr {$bank_columns * $pitch}]
+
+    # RAMP LINE
+    set previous ""
+    for {set column 0} {$column < $bank_columns} {incr column} {
+        set node [lindex $bank_nodes $column]
+        set x [expr {$column * $pitch}]
+        if {$node eq $previous} {
+            leaf_rect m4 [expr {$x - 1.5}] $bar_y0 [expr {$x + 1.5}] $bar_y1
+        } else {
+            leaf_port $node m4 [expr {$x + 1.0}] $bar_y0 [expr {$x + 2.0}] $bar_y1
+        }
+        set previous $node
+    }
+
+    # SUPPLY BARS
+    # The straps of every column meet on metal3 bars beyond both ends of the strips, vss nearer
+    # the strips; the column pins run through them to the bank's edges.
+    set bottom -4.0
+    set top [expr {$height + 4.0}]
+    foreach {edge side} [list 0 -1 $height 1] {
+        set near [expr {$edge + $side * 1.4}]
+        set far [expr {$edge + $side * 3.0}]
+        foreach {net y strap} [list vss $near 1.0 vdd $far [expr {$pitch - 1.0}]] {
+            leaf_rect m3 0 [expr {$y - 0.5}] $right [expr {$y + 0.5}]
+            for {set column 0} {$column < $bank_columns} {incr column} {
+                set x [expr {$column * $pitch + $strap}]
+                leaf_rect m2 [expr {$x - 0.4}] [expr {min($edge, $y)}] [expr {$x + 0.4}] [expr {max($edge, $y)}]
+                leaf_rect m2 [expr {$x - 0.4}] [expr {$y - 0.5}] [expr {$x + 0.4}] [expr {$y + 0.5}]
+                leaf_rect via2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+            }
+        }
+    }
+    leaf_port vss m3 0 -1.9 0.5 -0.9
+    leaf_port vdd m3 0 -3.5 0.5 -2.5
+
+    # COLUMN PINS
+    set testmux [dict get $strip_places legramp_testmux]
+    set gain [dict get $strip_places legramp_gain]
+    for {set column 0} {$column < $bank_columns} {incr column} {
+        set dx [expr {$column * $pitch}]
+        lassign [strip_label legramp_testmux vin $dx $testmux vin$column] layer x0 y0 x1 y1
+        leaf_rect $layer $x0 $y0 $x1 $top
+        lassign [strip_label legramp_gain out $dx $gain out$column] layer x0 y0 x1 y1
+        leaf_rect $layer $x0 $bottom $x1 $y1
+    }
+
+    # SHARED LINES
+    # every bus is labelled at column 0; cmp lies in two leaves, joined beyond both ends on metal3
+    foreach {cell name} {legramp_testmux vtest legramp_testmux test legramp_phases smp legramp_phases az
+            legramp_gain ramp_en legramp_stage1 vbn legramp_stage1 vbp} {
+        strip_label $cell $name 0 [dict get $strip_places $cell]
+    }
+    set ends {}
+    foreach cell {legramp_phases legramp_gain} {
+        lappend ends [strip_label $cell cmp 0 [dict get $strip_places $cell]]
+    }
+    lassign [lindex $ends 0] layer x0 a0 x1 a1
+    lassign [lindex $ends 1] layer x0 b0 x1 b1
+    foreach {x0 x1 post} [list -2.0 0 -2.0 $right [expr {$right + 2.0}] [expr {$right + 1.2}]] {
+        leaf_rect m3 $x0 $a0 $x1 $a1
+        leaf_rect m3 $x0 $b0 $x1 $b1
+        leaf_rect m3 $post [expr {min($a0, $b0)}] [expr {$post + 0.8}] [expr {max($a1, $b1)}]
+    }
+    select top cell
+}
+
+proc draw_bank {} {
+    if {[catch bank_layout message]} {
+        puts stderr "legramp_bank: $message"
+        exit 1
+    }
+}
+
 # CELLS
-foreach cell {legramp_testmux legramp_phases legramp_sample legramp_stage1 legramp_gain} {
+foreach cell {legramp_testmux legramp_phases legramp_sample legramp_stage1 legramp_gain legramp_strip legramp_bank} {
     load $cell -silent
     draw_[string range $cell 8 end]
+    load $cell
     select top cell
     gds write $out/$cell.gds
 }

@@ -33,7 +33,6 @@ XSTAGE1 x x y az az_b vbn vbp vdd 0 legramp_stage1
 XBIAS ibias vbn vbp vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain
 XBIAS_WIRES vbn vbp 0 legramp_bias_wires
-XGAIN_WIRES y n1 out 0 legramp_gain_wires
 XLOAD out decision vdd 0 legramp_decision_load
 
 .control
