@@ -632,3 +632,26 @@ after reset, though each output printed known at those edges. Icarus 13 found th
 concatenation of the outputs unknown where every part of it was known. The watch now reads one wire
 assigned from that concatenation, as the reset test already did, and the bench passes (31 checks,
 ``make -C logic test``, 2026-12-23).
+
+Strip leaves and the bank
+-------------------------
+
+The test mux, the phase inverters and the gain stage are drawn as 20 um leaves of the column strip
+(9.4, 9.0 and 13.2 um tall), each device in its own guard ring with the n row on the vss rail and
+the p row under the vdd rail. Three faults were met on the way.
+
+- The test mux first failed LVS with 8 nets against 7. The signal and test pfets were joined to
+  each other on metal1 but not to the nfets, so vs had a second piece on the pfet row. vs now runs
+  on metal2 from the pfet row down to the nfet row and on to its pin.
+- A via stack placed on an nfet's gate pad overhung the pad by 0.045 um and came within 0.115 um of
+  the device's drain strips (met1.2). The stack now starts 0.02 um above the pad's lower edge.
+  A metal1 line 0.3 um wide beside a 0.32 um via pad left a notch under 0.14 um, so metal1 lines
+  are drawn as wide as the pads.
+- The bank found no ramp bar in the sampling network, because Magic renames a cell that is saved
+  to another folder, and a later load by the old name then opens an empty cell. The strip now
+  saves each leaf under its own name inside build/layout before it reads the leaf's labels.
+
+With the sampling network drawn as a strip leaf and the first stage not yet adapted, the 16-column
+bank (324 x 195.8 um) passed DRC in 16.5 s and extraction in 8.4 s, and its LVS ran in 8.3 s
+(legramp_bank configuration, --only drc,lvs,pex, 2026-12-23). LVS failed only on the nets that the
+first stage must carry across the strip (vbn, vbp, az, az_b and the vdd and vss straps).
