@@ -1,5 +1,4 @@
 * Legramp ramp line and ramp gate delay against the ramp level
-.include $ROOT/circuits/legramp_wires.spice
 .include $ROOT/benches/lib/ramp_line.spice
 .include $ROOT/benches/lib/phase_driver.spice
 
@@ -32,7 +31,6 @@ XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd 0 legramp_sample
 XSTAGE1 x x y az az_b vbn vbp vdd 0 legramp_stage1
 XBIAS ibias vbn vbp y vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain
-XGAIN_WIRES y n1 out 0 legramp_gain_wires
 XLOAD out decision vdd 0 legramp_decision_load
 
 .control

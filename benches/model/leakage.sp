@@ -1,5 +1,4 @@
 * Legramp hold-node leakage against x in the compare phase, and the capacitance from x to bp
-.include $ROOT/circuits/legramp_wires.spice
 .include $ROOT/benches/lib/phase_driver.spice
 
 .param x_low=0.0 x_high=0.55 ramp_level=0.80 vs_level=0.80
@@ -30,7 +29,6 @@ XSAMPLE vs ramp x bp smp smp_b cmp cmp_b az az_b vdd 0 legramp_sample
 XSTAGE1 x x y az az_b vbn vbp vdd 0 legramp_stage1
 XBIAS ibias vbn vbp y vdd 0 legramp_bias
 XGAIN y cmp ramp_en n1 out vdd 0 legramp_gain
-XGAIN_WIRES y n1 out 0 legramp_gain_wires
 XLOAD out decision vdd 0 legramp_decision_load
 
 .control

@@ -2,7 +2,6 @@
 .include $ROOT/circuits/legramp_core.spice
 .include $ROOT/circuits/legramp_strip.spice
 .include $ROOT/circuits/legramp_channel.spice
-.include $ROOT/circuits/legramp_wires.spice
 .include $ROOT/benches/lib/ramp_line.spice
 .include $ROOT/benches/lib/phase_driver.spice
 
