@@ -329,9 +329,33 @@ proc draw_sample {} {
 }
 
 # FIRST STAGE
+# The stage is drawn in its own frame, with the feedback switch on the left, and placed in the
+# strip mirrored, so that the switch and the hold node sit on the strip's right beside the
+# sampling network's az channel: x in the strip is mirror - x, y is y + lift. Every device is
+# flipped at the origin before it is moved, so the drawing is an exact mirror image.
+set stage1_mirror 15.75
+set stage1_lift 0.4
+
 proc stage1_rect {layer x0 y0 x1 y1} {
+    global stage1_mirror stage1_lift
+    box values [expr {$stage1_mirror - $x1}]um [expr {$y0 + $stage1_lift}]um \
+        [expr {$stage1_mirror - $x0}]um [expr {$y1 + $stage1_lift}]um
+    paint $layer
+}
+
+# shapes in the strip's own coordinates
+proc stage1_strip_rect {layer x0 y0 x1 y1} {
     box values ${x0}um ${y0}um ${x1}um ${y1}um
     paint $layer
+}
+
+# flips a device drawn at the origin and moves it to x, y of the stage's frame
+proc stage1_place {x y} {
+    global stage1_mirror stage1_lift
+    sideways
+    move n [expr {$y + $stage1_lift}]um
+    move e [expr {$stage1_mirror - $x + 100}]um
+    select clear
 }
 
 # The kit's draw procedures paint at the origin whatever the box, so each device is parked
@@ -342,9 +366,7 @@ proc stage1_device {name x y params} {
     device $name $params
     box values -8um -8um 8um 8um
     select area
-    move n ${y}um
-    move e [expr {$x + 100}]um
-    select clear
+    stage1_place $x $y
 }
 
 # The guard-ring procedure also sets the cell's FIXED_BBOX to its last ring, which would be
@@ -404,9 +426,7 @@ proc stage1_mos {name left anchor bottom w l nf gate} {
     }
     box values [expr {$x0 - 0.5}]um [expr {$y0 - 0.5}]um [expr {$x1 + 0.5}]um [expr {$y1 + 0.5}]um
     select area
-    move n ${y}um
-    move e [expr {$x + 100}]um
-    select clear
+    stage1_place $x $y
 
     set centre [expr {$y + $shift}]
     set diff [list [expr {$centre - $finger / 2.0}] [expr {$centre + $finger / 2.0}]]
@@ -462,7 +482,7 @@ proc stage1_mid {span} {
 }
 
 proc stage1_draw {} {
-    global stage1_sizes
+    global stage1_sizes stage1_mirror stage1_lift
     foreach name {mn1 mnc mp1 mpc} {set $name [dict get $stage1_sizes $name]}
 
     # DEVICES
@@ -529,7 +549,7 @@ proc stage1_draw {} {
     stage1_rect m1 2.305 4.04 3.095 4.36
     stage1_rect m1 3.29 4.04 3.61 4.36
     foreach x {2.7 3.45} {stage1_via1 $x 4.2}
-    stage1_rect m2 2.5 4.0 $width 4.4
+    stage1_rect m2 2.5 4.0 [expr {$nright + 0.185}] 4.4
 
     # gate contacts 0.66 um above the dummies' diffusion, and a vss strip on li between the
     # two rows of contacts (it takes 0.011 fF off the phase coupling to xfb)
@@ -580,10 +600,15 @@ proc stage1_draw {} {
         error "cascode pfet drain at [lindex $drains 0] um, against the x riser's shield"
     }
 
-    # vbn in from the right edge
+    # vbn out beyond the cascode nfet and up to its bus
+    if {$stage1_mirror - $width - 1.1 < 1.65} {
+        error "stage of [format %.2f $width] um leaves no room for the vbn riser beside the vss strap"
+    }
     set gate [lindex [dict get $ncas gates] end]
     stage1_via1 $gate 2.6
-    stage1_rect m2 [expr {$gate - 0.16}] 2.4 $width 2.8
+    stage1_rect m2 [expr {$gate - 0.16}] 2.4 [expr {$width + 1.1}] 2.8
+    stage1_rect m2 [expr {$width + 0.7}] 2.4 [expr {$width + 1.1}] [expr {$height - 1.36}]
+    stage1_via2 [expr {$width + 0.9}] [expr {$height - 1.5}]
 
     # sources to the rings, on the side away from the gate pads
     foreach device [list $input $pin] {
@@ -644,14 +669,23 @@ proc stage1_draw {} {
         stage1_rect m2 [expr {$x - 0.16}] [expr {min($level, $low) - 0.15}] [expr {$x + 0.16}] [expr {$mid + 0.13}]
     }
 
-    # vbp up every row's gate strap to the top edge
+    # vbp up every row's gate strap to its bus
     set x [lindex [dict get $last gates] 0]
     foreach row $rows {stage1_via1 $x [stage1_mid [dict get $row pad]]}
-    stage1_rect m2 [expr {$x - 0.16}] [expr {[stage1_mid [dict get [lindex $rows 0] pad]] - 0.13}] [expr {$x + 0.16}] $height
+    stage1_rect m2 [expr {$x - 0.16}] [expr {[stage1_mid [dict get [lindex $rows 0] pad]] - 0.13}] \
+        [expr {$x + 0.16}] [expr {$height - 0.51}]
+    stage1_via2 $x [expr {$height - 0.65}]
+
+    # y down the cascode nfet's outer ring edge and along the bottom to its pin
+    stage1_rect m3 [expr {$nright - 0.165}] 0.435 [expr {$nright + 0.165}] 4.2
+    stage1_via2 $nright 0.6
+    set pin [expr {$stage1_mirror - 10.0}]
+    stage1_rect m2 [expr {$pin - 0.2}] 0.4 [expr {$nright + 0.185}] 0.8
+    stage1_rect m2 [expr {$pin - 0.2}] [expr {-$stage1_lift}] [expr {$pin + 0.2}] 0.8
 
     # SUPPLIES AND SHIELDS
     # vss rail and the nfet rings; vdd along the pfet rings' lower edge
-    stage1_rect m1 0 0 $width 1.0
+    stage1_rect m1 0 0 [expr {$stage1_mirror - 0.6}] 1.0
     stage1_rect m1 4.235 0 [expr {$nright + 0.115}] [expr {[lindex [dict get $input ring] 1] + 0.115}]
     stage1_rect m1 0 [expr {$pbottom - 0.115}] [expr {$pright + 0.115}] [expr {$pbottom + 0.115}]
     stage1_rect m1 4.235 1.0 4.465 5.2
@@ -678,19 +712,41 @@ proc stage1_draw {} {
     stage1_rect m1 3.455 7.27 4.06 7.63
     stage1_via1 3.9 7.5
 
-    # PORTS
-    stage1_port vss m1 0 0 0.5 1.0
-    stage1_port vss m2 0 1.6 0.5 2.0
-    stage1_port x m2 0 2.4 0.5 2.8
-    stage1_port xfb m2 0 3.2 0.5 3.6
-    stage1_port vss m2 0 4.8 0.5 5.2
-    stage1_port az_b m2 0 5.8 0.5 6.1
-    stage1_port az m2 0 6.7 0.5 7.0
-    stage1_port vdd m1 0 [expr {$pbottom - 0.115}] 0.5 [expr {$pbottom + 0.115}]
-    stage1_port vbn m2 [expr {$width - 0.5}] 2.4 $width 2.8
-    stage1_port y m2 [expr {$width - 0.5}] 4.0 $width 4.4
-    stage1_port vbp m2 [expr {$x - 0.16}] [expr {$height - 0.5}] [expr {$x + 0.16}] $height
-    return [list $width $height]
+    # STRIP
+    # x, xfb, az and az_b leave on risers at the strip's right, each stub run out to its own
+    # riser in the stubs' order so that none crosses another; a vss riser stands between xfb
+    # and az_b
+    set top [expr {$height + $stage1_lift}]
+    foreach {name y centre} {x 2.4 18.25 xfb 3.2 17.7 vss 4.8 17.15 az_b 5.8 16.6 az 6.7 16.05} {
+        set y0 [expr {$y + $stage1_lift}]
+        set y1 [expr {$y0 + ($name in {az az_b} ? 0.3 : 0.4)}]
+        stage1_strip_rect m2 $stage1_mirror $y0 [expr {$centre + 0.15}] $y1
+        stage1_strip_rect m2 [expr {$centre - 0.15}] $y0 [expr {$centre + 0.15}] $top
+        if {$name ne "vss"} {
+            stage1_port $name m2 [expr {$centre - 0.15}] [expr {$top - 0.5}] [expr {$centre + 0.15}] $top
+        }
+    }
+
+    # The az riser passes the input pfet over its whole height, so a vss wall on metal2, off
+    # the grounded line that caps the az line, stands between them (it cuts az to x from
+    # 0.059 to 0.004 fF).
+    stage1_strip_rect m2 15.45 [expr {7.35 + $stage1_lift}] $stage1_mirror [expr {$top - 0.3}]
+
+    # buses and straps
+    foreach {name level} {vbn 1.5 vbp 0.65} {
+        set y [expr {$top - $level}]
+        stage1_strip_rect m3 0 [expr {$y - 0.2}] 20 [expr {$y + 0.2}]
+        stage1_port $name m3 0 [expr {$y - 0.2}] 20 [expr {$y + 0.2}]
+    }
+    stage1_via1 [expr {$stage1_mirror - 1.0}] 0.5
+    stage1_rect m1 [expr {$stage1_mirror - 19.4}] [expr {$pbottom - 0.115}] 0 [expr {$pbottom + 0.115}]
+    stage1_via1 [expr {$stage1_mirror - 19.0}] $pbottom
+    stage1_strip_rect m2 0.6 0 1.4 $top
+    stage1_strip_rect m2 18.6 0 19.4 $top
+    stage1_port vss m2 0.6 0 1.4 $top
+    stage1_port vdd m2 18.6 0 19.4 $top
+    stage1_port y m2 9.8 0 10.2 0.5
+    return [list 20 $top]
 }
 
 proc draw_stage1 {} {
