@@ -17,7 +17,7 @@ XRP ramp cmp_b bp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 
 * SAMPLING CAPACITOR
 * fourteen 50 fF units, top plate on x so the metal3 plate's substrate load sits on the driven node;
-* 1.7 pF with Ca keeps the sampled kT/C term near 0.24 mV at ff 85 C, so noise keeps 10% margin to 0.54 mV
+* 1.7 pF with Ca keeps the sampled kT/C term near 0.25 mV at ff 85 C, so noise keeps 10% margin to 0.54 mV
 XCS1 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS2 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS3 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -34,8 +34,8 @@ XCS13 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCS14 x bp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ATTENUATION CAPACITOR
-* twenty units: alpha is 0.364 to 0.387 at V_QP over the corners and crossings, and about 0.39 for a full
-* 1 V step once the stage's input capacitance falls, so x stays above 0.08 V (0.098 V at sf 85 C)
+* twenty units set alpha to 0.384 to 0.394 at V_QP over the five corners (extracted strip); a larger alpha
+* lowers the floor of the hold node
 XCA1 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCA2 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCA3 x vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -632,3 +632,14 @@ after reset, though each output printed known at those edges. Icarus 13 found th
 concatenation of the outputs unknown where every part of it was known. The watch now reads one wire
 assigned from that concatenation, as the reset test already did, and the bench passes (31 checks,
 ``make -C logic test``, 2026-12-23).
+
+The az riser beside the input pfet
+----------------------------------
+
+Once the first stage was placed in the strip, az and az_b leave it on metal2 risers at its right,
+and the az riser runs up beside the input pfet over its whole height. The first extraction read
+0.059 fF from az to x in the stage and 0.096 fF on the hold node in all, against the 0.1 fF of the
+coupling_stage1_x row. Shortening the riser showed the coupling along the pfet, and metal1 over the
+pfet's ring did not lower it. A vss wall on metal2 between the pfet and the riser, off the grounded
+line that caps the az line, brings az to x down to 0.004 fF and the row to 0.042 fF (coupling_stage1,
+extracted, 2026-12-23).

@@ -490,7 +490,7 @@ proc stage1_draw {} {
     # The kit's gate contacts would sit 0.17 um above the diffusion contacts and couple the
     # phases into xfb there, so the gates are drawn bare and contacted higher up below. The
     # left dummy faces two xfb contacts where the switch faces one, so az_b reaches xfb with
-    # 0.007 fF more than az.
+    # 0.008 fF more than az.
     stage1_device sky130_fd_pr__nfet_01v8 1.2 4.2 {w 0.42 l 0.15 guard 0 topc 0 botc 0 viasrc 0 viadrn 0}
     stage1_device sky130_fd_pr__nfet_01v8 2.2 4.2 {w 0.84 l 0.15 guard 0 topc 0 botc 0 viadrn 0}
     stage1_device sky130_fd_pr__nfet_01v8 3.2 4.2 {w 0.42 l 0.15 guard 0 topc 0 botc 0}
