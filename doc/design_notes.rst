@@ -674,3 +674,14 @@ With the sampling network drawn as a strip leaf and the first stage not yet adap
 bank (324 x 195.8 um) passed DRC in 16.5 s and extraction in 8.4 s, and its LVS ran in 8.3 s
 (legramp_bank configuration, --only drc,lvs,pex, 2026-12-23). LVS failed only on the nets that the
 first stage must carry across the strip (vbn, vbp, az, az_b and the vdd and vss straps).
+
+The az riser beside the input pfet
+----------------------------------
+
+Once the first stage was placed in the strip, az and az_b leave it on metal2 risers at its right,
+and the az riser runs up beside the input pfet over its whole height. The first extraction read
+0.059 fF from az to x in the stage and 0.096 fF on the hold node in all, against the 0.1 fF of the
+coupling_stage1_x row. Shortening the riser showed the coupling along the pfet, and metal1 over the
+pfet's ring did not lower it. A vss wall on metal2 between the pfet and the riser, off the grounded
+line that caps the az line, brings az to x down to 0.004 fF and the row to 0.042 fF (coupling_stage1,
+extracted, 2026-12-23).
