@@ -82,14 +82,49 @@ def coupling(netlist, cell):
     return figures
 
 
+# BANK
+# In the extracted bank a column's own nets carry its instance name (xstrip15_xcore_x); the phase
+# lines are the bank's. The victim is the far-end column 15 and its neighbour column 14.
+VICTIM = "xstrip15_"
+NEIGHBOUR = "xstrip14_"
+BANK_PHASES = ["smp", "cmp", "az", VICTIM + "xcore_smp_b", VICTIM + "xcore_cmp_b", VICTIM + "xcore_az_b"]
+
+
+def bank_coupling(netlist):
+    pairs, nets = capacitors(subcircuit(netlist, "legramp_bank"))
+    hold = VICTIM + "xcore_x"
+    for net in [hold, *BANK_PHASES]:
+        if net not in nets:
+            raise ValueError(f"legramp_bank has no net {net}")
+    figures = {}
+    figures["phases_to_hold_ff"] = sum(pairs.get(frozenset((hold, phase)), 0.0) for phase in BANK_PHASES)
+    neighbour = {}
+    others = 0.0
+    for pair, value in pairs.items():
+        if hold not in pair or len(pair) != 2:
+            continue
+        (other,) = pair - {hold}
+        if other.startswith(NEIGHBOUR):
+            neighbour[other] = neighbour.get(other, 0.0) + value
+        elif other.startswith("xstrip") and not other.startswith(VICTIM):
+            others += value
+    figures["x_to_neighbour_ff"] = sum(neighbour.values())
+    figures["x_to_other_columns_ff"] = others
+    for net, value in sorted(neighbour.items(), key=lambda item: -item[1])[:3]:
+        figures[f"x_to_{net}_ff"] = value
+    figures["x_total_ff"] = sum(value for pair, value in pairs.items() if hold in pair)
+    return figures
+
+
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in CELLS:
-        raise SystemExit(f"usage: coupling.py {' | '.join(CELLS)}")
+    if len(sys.argv) != 2 or sys.argv[1] not in [*CELLS, "legramp_bank"]:
+        raise SystemExit(f"usage: coupling.py {' | '.join([*CELLS, 'legramp_bank'])}")
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path or not Path(path).is_file():
         raise SystemExit("coupling: SIGNOFF_NETLIST names no file")
     try:
-        figures = coupling(Path(path).read_text(), sys.argv[1])
+        text = Path(path).read_text()
+        figures = bank_coupling(text) if sys.argv[1] == "legramp_bank" else coupling(text, sys.argv[1])
     except ValueError as error:
         raise SystemExit(f"coupling: {error}")
     for name, value in figures.items():

@@ -6,12 +6,13 @@ import blocksim
 
 DECK = blocksim.BENCHES / "kickback.sp"
 VIN = 0.907422          # V, mid-step of code 156
-AWAY = 1.25             # V, neighbours above the window decide in no step of it
+AWAY = 0.923047         # V, mid-step of code 160: neighbours decide four steps after the victim
 NUDGE = 0.39e-3         # V, the row's limit, so the slope is taken over the span it judges
 
 # RUNS
 # The away and nudged runs give the flip time's slope against the victim's input; the same-step run
-# differs from the away run only in the neighbours' input.
+# differs from the away run only in the neighbours' input, by four steps, so the neighbours' inputs
+# coupled through the drawing move the victim by microvolts and their decisions account for the rest.
 RUNS = {
     "away": {"vin": VIN, "vin_others": AWAY},
     "nudged": {"vin": VIN + NUDGE, "vin_others": AWAY},

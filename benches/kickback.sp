@@ -10,7 +10,8 @@
 .include $ROOT/benches/lib/sequence.spice
 
 * The victim sits at the mid-step of code 156 in a window from code 148, so it flips 40 to 100 ns
-* after the eighth edge; vin_others is the other fifteen columns' input.
+* after the eighth edge; vin_others is the other fifteen columns' input. The run ends before the
+* ninth edge.
 .param vin=0.907422 vin_others=1.25 first_code=148 vtest=0.55
 .csparam ramp_start_time={ramp_start_time}
 

@@ -732,11 +732,15 @@ proc stage1_draw {} {
     # 0.059 to 0.004 fF).
     stage1_strip_rect m2 15.45 [expr {7.35 + $stage1_lift}] $stage1_mirror [expr {$top - 0.3}]
 
-    # buses and straps
-    foreach {name level} {vbn 1.5 vbp 0.65} {
+    # bias lines and straps
+    # vbn and vbp stay inside the column and drop on metal4 to the bias generator below, at the
+    # x of its pins
+    foreach {name level riser} {vbn 1.5 12.175 vbp 0.65 8.425} {
         set y [expr {$top - $level}]
-        stage1_strip_rect m3 0 [expr {$y - 0.2}] 20 [expr {$y + 0.2}]
-        stage1_port $name m3 0 [expr {$y - 0.2}] 20 [expr {$y + 0.2}]
+        stage1_strip_rect m3 1.0 [expr {$y - 0.2}] 19.0 [expr {$y + 0.2}]
+        stage1_port $name m3 1.0 [expr {$y - 0.2}] 1.5 [expr {$y + 0.2}]
+        stage1_strip_rect via3 [expr {$riser - 0.16}] [expr {$y - 0.16}] [expr {$riser + 0.16}] [expr {$y + 0.16}]
+        stage1_strip_rect m4 [expr {$riser - 0.2}] 0 [expr {$riser + 0.2}] [expr {$y + 0.2}]
     }
     stage1_via1 [expr {$stage1_mirror - 1.0}] 0.5
     stage1_rect m1 [expr {$stage1_mirror - 19.4}] [expr {$pbottom - 0.115}] 0 [expr {$pbottom + 0.115}]
@@ -746,7 +750,7 @@ proc stage1_draw {} {
     stage1_port vss m2 0.6 0 1.4 $top
     stage1_port vdd m2 18.6 0 19.4 $top
     stage1_port y m2 9.8 0 10.2 0.5
-    return [list 20 $top]
+    return [list 0.6 0 19.4 $top]
 }
 
 proc draw_stage1 {} {
@@ -759,12 +763,12 @@ proc draw_stage1 {} {
     # a device left parked or a stray shape moves the outline; Magic's own rules must pass
     select top cell
     set drawn [lmap value [box values] {format %.3f [magic::i2u $value]}]
-    set expected [lmap value [list 0 0 {*}$outline] {format %.3f $value}]
+    set expected [lmap value $outline {format %.3f $value}]
     drc check
     drc catchup
     set errors [drc listall count total]
     if {$drawn ne $expected || $errors != 0} {
-        puts stderr "legramp_stage1: outline $drawn um against $expected, $errors DRC errors"
+        puts stderr "legramp_stage1: outline $drawn um against $expected, $errors DRC errors: [drc listall why]"
         exit 1
     }
 }
@@ -1246,6 +1250,7 @@ proc bias_layout {} {
     leaf_stack 14.5 17.185 1 3
     leaf_hline m3 17.185 $xp 14.5
     leaf_port vbp m2 [expr {$xp - 0.2}] [expr {$height - 0.5}] [expr {$xp + 0.2}] $height
+    bias_riser $xp $height
 
     # VBN
     # copy pfet's drain down to the replica's drain and gate and to the bottom device's gate
@@ -1260,6 +1265,7 @@ proc bias_layout {} {
     leaf_hline m2 4.25 $xn $xd
     leaf_vline m2 $xd $yd 4.25
     leaf_port vbn m2 [expr {$xn - 0.2}] [expr {$height - 0.5}] [expr {$xn + 0.2}] $height
+    bias_riser $xn $height
 
     # CASCODE TAIL
     # nb from the replica's source up to the bottom device's drain on metal3
@@ -1273,6 +1279,14 @@ proc bias_layout {} {
     # Y
     leaf_port y m2 9.8 0 10.2 $height
     leaf_check $height
+}
+
+# metal2 bias line up to the first stage's metal4 riser at the top edge
+proc bias_riser {x height} {
+    set y [expr {$height - 0.6}]
+    sample_stack $x $y 2 4
+    leaf_rect m3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
+    leaf_rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] $height
 }
 
 proc draw_bias {} {
@@ -1452,18 +1466,21 @@ proc bank_layout {} {
     # COLUMN PINS
     set testmux [dict get $strip_places legramp_testmux]
     set gain [dict get $strip_places legramp_gain]
+    set bias [dict get $strip_places legramp_bias]
     for {set column 0} {$column < $bank_columns} {incr column} {
         set dx [expr {$column * $pitch}]
         lassign [strip_label legramp_testmux vin $dx $testmux vin$column] layer x0 y0 x1 y1
         leaf_rect $layer $x0 $y0 $x1 $top
         lassign [strip_label legramp_gain out $dx $gain out$column] layer x0 y0 x1 y1
         leaf_rect $layer $x0 $bottom $x1 $y1
+        lassign [strip_label legramp_bias ibias $dx $bias ibias$column] layer x0 y0 x1 y1
+        leaf_rect $layer [expr {($x0 + $x1) / 2.0 - 0.2}] $bottom [expr {($x0 + $x1) / 2.0 + 0.2}] $y1
     }
 
     # SHARED LINES
     # every bus is labelled at column 0; cmp lies in two leaves, joined beyond both ends on metal3
     foreach {cell name} {legramp_testmux vtest legramp_testmux test legramp_phases smp legramp_phases az
-            legramp_gain ramp_en legramp_stage1 vbn legramp_stage1 vbp} {
+            legramp_gain ramp_en} {
         strip_label $cell $name 0 [dict get $strip_places $cell]
     }
     set ends {}
@@ -1472,7 +1489,8 @@ proc bank_layout {} {
     }
     lassign [lindex $ends 0] layer x0 a0 x1 a1
     lassign [lindex $ends 1] layer x0 b0 x1 b1
-    foreach {x0 x1 post} [list -2.0 0 -2.0 $right [expr {$right + 2.0}] [expr {$right + 1.2}]] {
+    # the joins stand 5 um off the end columns, whose hold nodes took 0.08 fF from posts at 1 um
+    foreach {x0 x1 post} [list -6.0 0 -6.0 $right [expr {$right + 6.0}] [expr {$right + 5.2}]] {
         leaf_rect m3 $x0 $a0 $x1 $a1
         leaf_rect m3 $x0 $b0 $x1 $b1
         leaf_rect m3 $post [expr {min($a0, $b0)}] [expr {$post + 0.8}] [expr {max($a1, $b1)}]
