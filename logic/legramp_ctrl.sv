@@ -1,4 +1,4 @@
-// Legramp controller for one column: the shared sequencer and scan port with one column's capture.
+// Legramp controller for one column: the shared sequencer, readout and scan port with one column's latches.
 `timescale 1ns / 1ps
 
 module legramp_ctrl #(
@@ -28,13 +28,15 @@ module legramp_ctrl #(
 );
 
   logic [7:0] gray_paired;
-  logic       arm;
+  logic       clear;
+  logic       open;
+  logic       watch;
   logic       track;
-  logic       valid;
-  logic       finish;
   logic       load_code;
   logic       load_decision;
   logic       level;
+  logic [7:0] column_gray;
+  logic       column_overrange;
   logic [7:0] result;
   logic       result_overrange;
 
@@ -57,10 +59,10 @@ module legramp_ctrl #(
       .ramp_start   (ramp_start),
       .done         (done),
       .gray_paired  (gray_paired),
-      .arm          (arm),
+      .clear        (clear),
+      .open         (open),
+      .watch        (watch),
       .track        (track),
-      .valid        (valid),
-      .finish       (finish),
       .load_code    (load_code),
       .load_decision(load_decision)
   );
@@ -79,22 +81,30 @@ module legramp_ctrl #(
       .decision     (level)
   );
 
-  // COLUMN
-  legramp_column column (
+  legramp_readout readout (
       .clk             (clk),
       .rst_n           (rst_n),
       .decision        (decision),
-      .gray_paired     (gray_paired),
-      .arm             (arm),
       .track           (track),
-      .valid           (valid),
-      .finish          (finish),
+      .column_gray     (column_gray),
+      .column_overrange(column_overrange),
       .load            (load_code),
       .level           (level),
       .result          (result),
       .result_overrange(result_overrange),
       .code            (code),
       .overrange       (overrange)
+  );
+
+  // COLUMN
+  legramp_column column (
+      .decision   (decision),
+      .gray_paired(gray_paired),
+      .clear      (clear),
+      .open       (open),
+      .watch      (watch),
+      .gray_code  (column_gray),
+      .overrange  (column_overrange)
   );
 
 endmodule

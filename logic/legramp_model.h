@@ -30,11 +30,13 @@ struct LegrampOutputs {
   bool scan_out = false;
 };
 
-// The model keeps every pin as sampled at each edge since reset and works each output out
-// from the phase timing: compare start C0 = e0 + 18 edges after az rises at e0, ramp start
-// R = C0 + S, window end F = R + W + 2, cmp falls at F + 1. The code is the count sampled one
-// edge before the first edge in R + 2 .. R + W that saw the decision high. A decision test cycle starts no
-// ramp (R = C0) and keeps the sample at C0 + 16.
+// The model keeps every pin as sampled at each edge since reset, and whether the decision was
+// high at any time from each edge to the next, and works each output out from the phase timing:
+// compare start C0 = e0 + 18 edges after az rises at e0, ramp start R = C0 + S, window end
+// F = R + W + 2, cmp falls at F + 1. The column latch closes in the first clock period from
+// R + 2 .. R + W - 1 in which the decision is high, and the code is the count sampled at the edge
+// that began that period, or at R + 1 for the period from R + 2. A decision test cycle starts no ramp (R = C0) and keeps the sample at
+// C0 + 16.
 class LegrampModel {
  public:
   static constexpr int AutozeroEdges = 16;
@@ -56,6 +58,7 @@ class LegrampModel {
     load_dropped = false;
     last_decision = false;
     history.clear();
+    high.clear();
     active = false;
     decision_cycle = false;
   }
@@ -68,8 +71,15 @@ class LegrampModel {
   int settle() const { return decision_cycle ? 0 : SettleEdges; }
   long edges() const { return static_cast<long>(history.size()); }
 
+  // the decision between edges, at every tick
+  void sense(bool decision) {
+    if (!high.empty() && decision)
+      high.back() = true;
+  }
+
   void edge(const LegrampPins& pins) {
     history.push_back(pins);
+    high.push_back(pins.decision);
     const long n = edges() - 1;
 
     // CYCLE START
@@ -120,10 +130,10 @@ class LegrampModel {
       } else {
         bool found = false;
         uint8_t gray = sampled(ramp + window - 1).gray;
-        for (long s = ramp + 2; s <= ramp + window && !found; s++) {
-          if (sampled(s).decision) {
+        for (long e = ramp + 2; e < ramp + window && !found; e++) {
+          if (high[e]) {
             found = true;
-            gray = sampled(s - 1).gray;
+            gray = sampled(e == ramp + 2 ? e - 1 : e).gray;
           }
         }
         out.code = binary_of(gray);
@@ -162,6 +172,7 @@ class LegrampModel {
 
  private:
   std::vector<LegrampPins> history;
+  std::vector<bool> high;    // decision high from this edge to the next
   bool active = false;
   bool decision_cycle = false;
   long first = 0;

@@ -19,10 +19,10 @@ module legramp_sequencer #(
     output logic       ramp_start,
     output logic       done,
     output logic [7:0] gray_paired,
-    output logic       arm,            // column latches open at this edge
-    output logic       track,          // column synchronisers run through the window
-    output logic       valid,          // decisions past the blanking
-    output logic       finish,         // window end
+    output logic       clear,          // column latches cleared, high through PAUSE
+    output logic       open,           // column latches follow the count, compare start to R + W
+    output logic       watch,          // column latches close on a decision, R + 2 to R + W
+    output logic       track,          // decision synchroniser runs through the test window
     output logic       load_code,
     output logic       load_decision
 );
@@ -32,10 +32,9 @@ module legramp_sequencer #(
   localparam int DecisionClocks = 16;
 
   // Every column dumps its sample onto the shared ramp line at compare start, so the ramp
-  // waits SettleClocks for the line to recover and decisions are blanked until then. From
-  // ramp start R, a sample taken at edge R + k reaches the latch at edge R + k + 2, and the
-  // sample at R + 1 is blanked as well, because out can pulse as n1 discharges.
-  localparam int FirstValidCount = 3;
+  // waits SettleClocks for the line to recover and decisions are blanked until then. The
+  // blanking lasts to edge R + 2 from ramp start R, because out can pulse as n1 discharges.
+  localparam int BlankClocks = 2;
 
   typedef enum logic [2:0] {
     IDLE,
@@ -51,23 +50,30 @@ module legramp_sequencer #(
   logic [1:0]  test_sync;
   logic [1:0]  decision_mode_sync;
   logic        decision_cycle;   // decision test mode, fixed for the cycle
-  logic [7:0]  gray_delayed;
-  logic [7:0]  gray_lead;
   logic [10:0] window_clocks;
   logic [10:0] settle;           // compare start to ramp start
   logic        comparing;
-
-  assign comparing = (phase == COMPARE);
+  logic        converting;       // compare phase of a conversion
+  logic        finish;           // window end
+  logic        following;        // open after this edge
+  logic        watching;         // watch after this edge
+  logic        pairing;          // gray_paired loads at this edge
 
   // WINDOW
-  // The window end waits two clocks beyond the window for the synchroniser, so that a
-  // decision sampled at the last edge of the window is still seen.
+  // The window end F = R + W + 2 leaves the column latches two clocks to settle after they
+  // close at R + W, and in decision test mode lets the synchroniser pass the sample at C0 + 16.
   // A decision test cycle starts no ramp, so its window runs from compare start.
+  // In COMPARE, count holds k - 1 at edge C0 + k.
   assign settle = decision_cycle ? 11'd0 : 11'(SettleClocks);
   assign window_clocks = decision_cycle ? 11'(DecisionClocks) : 11'(steps) * 11'(ClocksPerStep);
+  assign comparing = (phase == COMPARE);
+  assign converting = comparing && !decision_cycle;
   assign finish = comparing && (count == settle + window_clocks + 11'd1);
-  assign valid = comparing && (count >= settle + 11'(FirstValidCount));
-  assign arm = (phase == PAUSE) && !decision_cycle;
+  assign following = ((phase == PAUSE) && !decision_cycle) ||
+                     (converting && (count + 11'd2 <= settle + window_clocks));
+  assign watching = converting && (count + 11'd1 >= settle + 11'(BlankClocks)) &&
+                    (count + 11'd2 <= settle + window_clocks);
+  assign pairing = following && !(watching && !watch);
   assign track = comparing && decision_cycle;
   assign load_code = finish && !decision_cycle;
   assign load_decision = finish && decision_cycle;
@@ -83,20 +89,26 @@ module legramp_sequencer #(
     end
   end
 
-  // GRAY PAIRING
-  // gray is delayed by one flop more than each column's decision, so that a decision sample is
-  // paired with the count present one clock before the edge that took it. A ramp step reaches a
-  // column through the line and the ramp gate and a first stage at its rail then needs well over a
-  // clock to decide, so the lead gives the decision one clock more in its own count.
+  // GRAY PAIRING AND COLUMN LATCH CONTROL
+  // A column latch holds gray_paired, the count one clock old, at the instant of its decision,
+  // so a decision at t after ramp start reads count m for m T + 50 ns <= t < (m + 1) T + 50 ns.
+  // A ramp step reaches a column through the line and the ramp gate and a first stage at its
+  // rail then needs well over a clock to decide, so the lead gives the decision one clock more in
+  // its own count. gray_paired holds at R + 2, where watch rises, so that a decision already high
+  // closes the latches on a settled count rather than racing the pairing register. It also holds
+  // from R + W, where open falls, for the same reason.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      gray_delayed <= '0;
-      gray_lead    <= '0;
-      gray_paired  <= '0;
-    end else if (comparing && !decision_cycle) begin
-      gray_delayed <= gray;
-      gray_lead    <= gray_delayed;
-      gray_paired  <= gray_lead;
+      gray_paired <= '0;
+      clear       <= 1'b1;
+      open        <= 1'b0;
+      watch       <= 1'b0;
+    end else begin
+      if (pairing)
+        gray_paired <= gray;
+      clear <= (phase == ISOLATE) && !decision_cycle;
+      open  <= following;
+      watch <= watching;
     end
   end
 

@@ -208,6 +208,11 @@ module tb_legramp_ctrl;
     walk_conversion("kick to the blanked edge", WindowSteps);
     check_code("kick lasting to the blanked edge", 8'd115, 1'b1);
 
+    // a pulse between two edges closes the latch
+    add_pulse(6 * StepTime + 110ns, 6 * StepTime + 130ns);
+    walk_conversion("pulse between edges", WindowSteps);
+    check_code("pulse between two edges", 8'd106, 1'b0);
+
     // late in a step and just after the step boundary
     add_pulse(3 * StepTime + 190ns, WindowSteps * StepTime + 140ns);
     walk_conversion("late in step", WindowSteps);

@@ -129,9 +129,14 @@ class Bench {
     long origin = first + CompareDelay + (decision_mode ? 0 : SettleDelay);
     if (!hold_start)
       at(first + 5, [this] { dut->start = 0; });
+    // A decision that moves on a rising clock edge races the Gray count, which the design
+    // accepts as 1 LSB, so the bench moves it to the tick after.
     for (const auto& [offset, level] : decisions) {
       bool value = level;
-      at(origin + offset, [this, value] { dut->decision = value; });
+      long time = origin + offset;
+      if (time % ClockPeriod == ClockRise)
+        time++;
+      at(time, [this, value] { dut->decision = value; });
     }
     cycles++;
     run_until(first + 1);
@@ -300,6 +305,8 @@ class Bench {
     dut->eval();
     if (!dut->rst_n)
       model.reset();
+    else
+      model.sense(dut->decision);
     compare();
     now++;
   }
@@ -406,6 +413,11 @@ void directed_conversions(Bench& bench) {
   bench.cycle(16, {{90, true}, {110, false}});
   bench.wait_idle();
   expect_code(bench, "pulse on the first valid edge", 100, false);
+
+  // a pulse between two edges closes the latch, and the latch holds after it
+  bench.cycle(16, {{6 * StepTime + 110, true}, {6 * StepTime + 130, false}});
+  bench.wait_idle();
+  expect_code(bench, "pulse between two edges", 106, false);
 
   bench.cycle(16, {{3 * StepTime + 190, true}, {16 * StepTime + 140, false}});
   bench.wait_idle();
