@@ -13,9 +13,10 @@ Transitions
 
 A ramp step j has the level L(j) = 0.30 V + (first code + j) LSB and leaves the generator at
 j T after ramp start (T = 200 ns), which follows compare start by the settle interval S (250 ns,
-five clocks). The code latch pairs each decision with the count that was present one clock (the
-lead P, 50 ns) before the synchroniser sampled it, so a decision whose output settles within
-(m T + P, (m + 1) T + P] after ramp start reads count m. The code reaches m only if no step up to
+five clocks). The column's Gray latches close on the decision itself and hold the count one
+clock old (the lead P, 50 ns), so a decision whose output settles within [m T + P, (m + 1) T + P)
+after ramp start reads count m. The latches close a few gate delays after out crosses the logic
+threshold, which the model leaves out against the 200 ns step. The code reaches m only if no step up to
 and including m decided by m T + P, which gives the transition into count m as
 
     T(m) = max over j <= m of  L(j) - threshold(j) - overdrive(m T + P - j T - delay(L(j)))

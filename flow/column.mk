@@ -1,4 +1,4 @@
-# The column's own capture through the same flow, for its power alone.
+# The column's Gray latches and decision bit through the same flow, for their power and area alone.
 include $(LEGRAMP_ROOT)/flow/config.mk
 
 export DESIGN_NAME     = legramp_column

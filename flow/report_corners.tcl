@@ -10,6 +10,27 @@ proc worst_slack {scene delay} {
   return [[lindex $paths 0] slack]
 }
 
+# ACTIVITY
+# The switching activity of a full-ramp conversion, from the logic's own VCD, scoped to this
+# design's instance in the testbench. Without it there is no power figure at all.
+foreach name {LEGRAMP_ACTIVITY LEGRAMP_ACTIVITY_SCOPE} {
+  if { ![info exists ::env($name)] || $::env($name) == "" } {
+    error "$name is not set"
+  }
+}
+set activity $::env(LEGRAMP_ACTIVITY)
+if { ![file isfile $activity] } {
+  error "no activity file $activity"
+}
+read_vcd -scope $::env(LEGRAMP_ACTIVITY_SCOPE) $activity
+with_output_to_variable annotation { report_activity_annotation }
+if { ![regexp {vcd\s+([0-9]+)} $annotation -> annotated] || $annotated == 0 } {
+  error "the activity file $activity annotated no pin under $::env(LEGRAMP_ACTIVITY_SCOPE)"
+}
+set ports [expr {[llength [all_inputs]] + [llength [all_outputs]]}]
+puts $report "activity_pins = $annotated"
+puts $report "ports = $ports"
+
 # SLACK AND POWER BY CORNER
 foreach corner $::env(CORNERS) {
   set setup [worst_slack $corner max]
@@ -18,7 +39,21 @@ foreach corner $::env(CORNERS) {
   puts $report [format "hold_slack_%s_ns = %.4f" $corner [sta::time_sta_ui $hold]]
 
   set power [sta::design_power [sta::find_scene $corner]]
-  puts $report [format "power_%s_uw = %.3f" $corner [expr {[lindex $power 3] * 1e6}]]
+  puts $report [format "power_%s_uw = %.4f" $corner [expr {[lindex $power 3] * 1e6}]]
 }
+
+# CELL AREA
+# Standard cells of the logic, without the taps, fill and decap that the floorplan adds.
+set block [ord::get_db_block]
+set dbu [$block getDefUnits]
+set area 0.0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if { [regexp {__(tap|fill|decap)} [$master getName]] } {
+    continue
+  }
+  set area [expr {$area + double([$master getWidth]) * [$master getHeight] / ($dbu * $dbu)}]
+}
+puts $report [format "cell_area_um2 = %.1f" $area]
 
 close $report

@@ -9,7 +9,7 @@ VVP       := vvp -n
 VERILATOR := verilator
 LINT      := -Wall
 
-.PHONY: all test bench clean
+.PHONY: all test bench activity clean
 
 all: $(BUILD)/legramp_cosim.vvp
 
@@ -39,9 +39,22 @@ $(BUILD)/model/tb_legramp_model: tb_legramp_model.cpp legramp_model.h $(CONTROLL
 $(BUILD)/tb_legramp_reset.vvp: tb_legramp_reset.sv $(CONTROLLER) | $(BUILD)
 	$(IVERILOG) -s tb_legramp_reset -o $@ $^
 
-bench: $(BUILD)/model/tb_legramp_model $(BUILD)/tb_legramp_reset.vvp
+bench: $(BUILD)/model/tb_legramp_model $(BUILD)/tb_legramp_reset.vvp activity
 	$(BUILD)/model/tb_legramp_model
 	$(VVP) $(BUILD)/tb_legramp_reset.vvp
+
+# ACTIVITY
+# One full-ramp conversion with a decision mid-ramp, dumped for the flow's power report. The old
+# dump goes first, so a failed run leaves no file behind.
+ACTIVITY ?= $(BUILD)/activity.vcd
+
+$(BUILD)/tb_legramp_activity.vvp: tb_legramp_activity.sv $(CONTROLLER) | $(BUILD)
+	$(IVERILOG) -s tb_legramp_activity -o $@ $^
+
+activity: $(BUILD)/tb_legramp_activity.vvp
+	rm -f $(ACTIVITY)
+	$(VVP) $< +vcd=$(ACTIVITY) > $(BUILD)/activity.log 2>&1 || (cat $(BUILD)/activity.log; rm -f $(ACTIVITY); exit 1)
+	grep -q '^activity conversion: code 128 over 256 steps$$' $(BUILD)/activity.log || (cat $(BUILD)/activity.log; rm -f $(ACTIVITY); exit 1)
 
 clean:
 	rm -rf $(BUILD)

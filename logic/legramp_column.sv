@@ -1,4 +1,4 @@
-// Gray code latches and overrange bit that each Legramp column owns, with no clock of their own.
+// Gray code latches and decision bit that each Legramp column owns, with no clock of their own.
 `timescale 1ns / 1ps
 
 module legramp_column (
@@ -11,18 +11,22 @@ module legramp_column (
     output logic       overrange
 );
 
+  logic decide;
   logic decided;
   logic follow;
 
-  // DECISION LATCH
-  // Set by the decision itself and held, whatever out does later, until the next clear. A
-  // decision that only grazes the threshold can leave this latch metastable, and it then has
-  // the whole readout to resolve.
-  always_latch begin
+  // DECISION BIT
+  // A flop with its D tied high, clocked by the decision itself past the blanking and cleared
+  // before each conversion, so it holds whatever out does later. A D latch with its reset folded
+  // into the gate would race D against the gate as clear falls. A decision that only grazes the
+  // threshold can leave it metastable, and it then has the whole readout to resolve.
+  assign decide = decision && watch;
+
+  always_ff @(posedge decide or posedge clear) begin
     if (clear)
-      decided = 1'b0;
-    else if (decision && watch)
-      decided = 1'b1;
+      decided <= 1'b0;
+    else
+      decided <= 1'b1;
   end
 
   // GRAY LATCHES

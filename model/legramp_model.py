@@ -14,7 +14,7 @@ LSB = 1.0 / 256                # V
 RAMP_BOTTOM = 0.30             # V, level of step 0
 STEP_TIME = 200e-9             # s, one Gray count
 SETTLE_TIME = 5 * 50e-9        # s, compare start to ramp start, the controller's SettleClocks
-PAIRING_LEAD = 50e-9           # s, a decision is paired with the count one clock before its sample
+PAIRING_LEAD = 50e-9           # s, the column latch holds the count one clock old at its decision
 FULL_RAMP = 256                # steps
 
 
@@ -184,9 +184,8 @@ def held_charge(p, vin, first_code, steps):
 def transitions(p, first_code=0, steps=FULL_RAMP):
     """Input at which the code steps from c - 1 to c, for c = first_code + 1 to first_code + steps - 1.
 
-    The code latch pairs a decision with the count that was present one clock (the lead P) before the
-    synchroniser sampled it, so a decision that reaches the latch within (m T + P, (m + 1) T + P]
-    after ramp start reads count m. The code therefore reaches first_code + m only if no earlier step
+    The column latch closes on the decision itself and holds the count one clock old (the lead P), so a
+    decision that reaches the latch within [m T + P, (m + 1) T + P) after ramp start reads count m. The code therefore reaches first_code + m only if no earlier step
     j decided by m T + P:
 
         T(m) = max over j <= m of  L(j) - threshold(j) - overdrive_needed(m T + P - j T - delay(L(j)))
