@@ -1,8 +1,8 @@
 Controller
 ==========
 
-legramp_ctrl sequences the phases of the channel, captures the decision with the Gray count and
-runs the two test modes and the scan port. It is synthesisable SystemVerilog in four modules, one a
+legramp_ctrl sequences the phases of the channel, latches the Gray count at the decision and runs
+the two test modes and the scan port. It is synthesisable SystemVerilog in five modules, one a
 file, listed top first in ``logic/legramp_ctrl.f``:
 
 .. list-table::
@@ -16,37 +16,69 @@ file, listed top first in ``logic/legramp_ctrl.f``:
      - the shared parts and one column, wired together
    * - legramp_sequencer
      - bank
-     - phase sequencer, window count, mode pins, Gray pairing
+     - phase sequencer, window count, mode pins, Gray pairing register, column latch control
+   * - legramp_readout
+     - bank
+     - decision synchroniser of the test mode, Gray to binary, code register
    * - legramp_scan
      - bank
      - scan port synchronisers and the 27-bit frame register
    * - legramp_column
      - column
-     - decision synchroniser, code latch, code register
+     - eight Gray latches and the decision bit, with no clock
 
-A bank of columns would keep one sequencer and one scan port and repeat legramp_column. We carry
-one column in the top, because the channel is one column, so there is no column select in front of
-the scan register yet.
+A bank of columns would keep one sequencer, one readout and one scan port and repeat
+legramp_column. We carry one column in the top, because the channel is one column, so there is no
+column select in front of the readout yet.
 
 The split
 ---------
 
-Each column owns only what it cannot share: two synchroniser flops on out, the latch-open flag,
-the 8-bit Gray latch and the binary code register with its overrange bit. These are 20 flops, all
-with enables:
+Each column owns only its code store: eight transparent Gray latches and a decision bit. Neither is
+clocked by clk. The latches follow the bank's paired Gray count from compare start and close on the
+decision itself, and the decision bit remembers that they did. The sequencer drives three levels to
+every column:
 
-- the synchroniser runs only while the latch is open, or through a decision window, so a column
-  that has decided clocks nothing more in the window;
-- the Gray latch loads once, at the first valid decision;
-- the code register loads once, at the window end.
+.. list-table::
+   :header-rows: 1
 
-The window count, the phases, the three flops that delay the bank's Gray count by one clock more
-than each decision is delayed (the Gray pairing), the mode pins and the scan frame register are
-shared. The
-pairing runs only in the compare phase of a conversion. Yosys' generic synthesis of each module
-(``synth`` after ``read_slang``) counts 20 flops in legramp_column, 44 in legramp_sequencer and 35
-in legramp_scan, 99 in legramp_ctrl. The RTL writes the enables as enables, and that synthesis maps
-them to enable flip-flops, so their clock pins still toggle unless the flow gates the clock.
+   * - signal
+     - high from
+     - to
+     - effect
+   * - clear
+     - C0 - 1
+     - C0
+     - decision bit cleared (also in reset)
+   * - open
+     - C0 - 25 ns
+     - R + W - 25 ns
+     - latches follow gray_paired while the decision bit is clear
+   * - watch
+     - R + 2
+     - R + W
+     - a high out sets the decision bit and closes the latches
+
+The decision bit is a flip-flop with its D tied high, clocked by out AND watch and cleared by
+clear, so it holds whatever out does later. We use a flop rather than a latch with a reset because
+Yosys folds a latch's reset into its gate, and the gate and D then move together as clear falls.
+The latches' gate is open AND NOT decided. overrange is the decision bit inverted. open is the
+only flop of the controller on clk's falling edge, so the latches open and close half a period
+away from every change of the pairing register.
+
+The Gray to binary conversion, the code register and the decision test mode's synchroniser are in
+legramp_readout, which reads the column's latched Gray code and overrange. The window count, the
+phases, the pairing register, the mode pins and the scan frame register are in the sequencer and
+the scan module. A column therefore has no clock load, and between its decision and the next
+conversion it switches nothing at all.
+
+Two properties of the latch matter for the code:
+
+- Only one Gray bit changes per step, so a latch that closes while the count changes errs by at
+  most 1 LSB.
+- A decision that only grazes the threshold can leave the decision bit or a latch metastable. The
+  latches close by R + W at the latest and are read at F = R + W + 2, so they have two clocks to
+  resolve in one column, and the whole readout in a bank.
 
 Normal operation
 ----------------
@@ -56,31 +88,46 @@ clock after az, and cmp and ramp_en rise at compare start C0 = e0 + 18. At C0 ev
 bank ties its sampled bottom plate to the shared ramp line, and a bright row kicks the line by
 hundreds of millivolts. The ramp generator holds the line at its bottom level for a settle interval
 of S clocks (the RTL parameter SettleClocks, 5), and ramp_start, which starts the ramp and the Gray
-count, rises at ramp start R = C0 + S. No decision sampled before R is taken.
+count, rises at ramp start R = C0 + S.
 
-A decision is sampled at each edge and reaches the latch two edges later. The samples at R and
-R + 1 are ignored as well, because out can pulse while NAND1 discharges, and the blanking also
-flushes what the synchroniser held from the cycle before. The code is the Gray count present one
-edge before the first edge from R + 2 to R + W that saw out high, where W is four clocks a ramp
-step (64 for the 16-step window, 1024 for the full ramp). After that the latch holds, whatever out
-does.
+watch rises at R + 2, so a decision before it is never taken. The two clocks after R are blanked as
+well, because out can pulse while NAND1 discharges. A decision already high at R + 2 closes the
+latches at that edge. From then on the first time that out is high closes them, between clock
+edges or not, and a pulse of a few nanoseconds is enough. watch falls at R + W, where W is four
+clocks a ramp step (64 for the 16-step window, 1024 for the full ramp). If out never rose, the
+latches close half a clock earlier, when open falls, on the last count, and overrange is set. A
+decision in that last half clock sets the decision bit and leaves the same count in the latches.
 
-The one-edge lead in the pairing is there because a step reaches a column late and a first stage
-at its rail is slow to leave it. The step crosses the line and the ramp gate (8.8 ns and up to
-6.8 ns for one column at ss, by the agreement bench's block runs, and more at the far end of a
-loaded segment), and the stage then needs well over a clock to pull y back to
-NAND1's threshold at the overdrive that half an LSB gives. Without the lead, the decision must land
-within the rest of its 200 ns count. With it, the decision has from one clock after its count
-began to one clock after the count ended. A decision that lands within the first clock of its
-count reads the count below, so the lead holds only while the fastest decision from the rail takes
-longer than one clock after the count changes. The model and the mid-step and transition-shift rows
-check that at every corner.
+The pairing register gray_paired loads the bench's Gray count at every edge from C0 to R + W - 1,
+except at R + 2, so the latches hold the count one clock old at the instant of the decision. A
+decision t after R reads count m for m T + 50 ns <= t < (m + 1) T + 50 ns (T = 200 ns). The
+register holds at R + 2, where watch rises, so a decision already high closes the latches on a
+settled count rather than racing the register, and it holds from R + W. With the bench's counter
+the count does not move at either edge anyway.
 
-At the window end F = R + W + 2 the code moves to the code register and to the scan register, and
-done rises. cmp, ramp_en and ramp_start fall at F + 1, since dropping them forces out low. If no
-edge saw out high, the code is the count at R + W and overrange is set. With start held high the
-next cycle begins at F + 2. A 16-step conversion takes 90 clocks from e0 to F + 1 and a full ramp
-1050.
+This is the same pairing as the earlier capture, which sampled out on clk through a two-flop
+synchroniser and paired each sample with the count one clock before the edge that took it. That
+gave a decision in (m T + 50 ns, (m + 1) T + 50 ns] the count m, so the lead P = 50 ns is unchanged
+and the model's pairing term stays as it was. The latches now close a few gate delays after out
+crosses the input threshold of the controller (an AND gate, the decision bit's clock-to-output
+delay, the gate's AND and the clock buffers that the flow puts on it), well under a nanosecond
+against the 200 ns step.
+
+The lead is there because a step reaches a column late and a first stage at its rail is slow to
+leave it. The step crosses the line and the ramp gate (8.8 ns and up to 6.8 ns for one column at
+ss, by the agreement bench's block runs, and more at the far end of a loaded segment), and the stage
+then needs well over a clock to pull y back to NAND1's threshold at the overdrive that half an LSB
+gives. Without the lead, the decision must land within the rest of its 200 ns count. With it, the
+decision has from one clock after its count began to one clock after the count ended. A decision
+that lands within the first clock of its count reads the count below, so the lead holds only while
+the fastest decision from the rail takes longer than one clock after the count changes. The model
+and the mid-step and transition-shift rows check that at every corner.
+
+At the window end F = R + W + 2 the readout converts the latched Gray code to binary and loads it
+into the code register and the scan register, and done rises. cmp, ramp_en and ramp_start fall at
+F + 1, since dropping them forces out low. The column keeps its code until clear, so a bank's
+readout can read the columns in turn through the next auto-zero. With start held high the next
+cycle begins at F + 2. A 16-step conversion takes 90 clocks from e0 to F + 1 and a full ramp 1050.
 
 S is set by the bank's line segment at the slow corner. With 16 columns on the specified line the
 line and the far column's output are back within 0.1 LSB about 146 ns after C0 at ss, and S = 5
@@ -120,8 +167,9 @@ on the next one. The pins must be stable for three clocks before the edge that t
 
 In code test mode vtest is converted as in normal operation, settle interval included. In decision
 test mode the bench holds the ramp line at a DC level, ramp_start stays low and there is no settle
-interval (R = C0). The column samples out at C0 + 16, while cmp
-is still high, and that sample is shifted into the scan register at F = C0 + 18. A decision is 1
+interval (R = C0). The readout's synchroniser samples out at C0 + 16, while cmp is still high,
+and that sample is shifted into the scan register at F = C0 + 18. The column's latches are neither
+cleared nor opened in a decision cycle. A decision is 1
 when out was high, which means the ramp level is above the sampled vtest plus the column's offset.
 The code register keeps the last conversion through decision cycles.
 
@@ -253,16 +301,19 @@ Verification
 
 The logic bench (``make -s -C logic bench``, the sign-off bench logic) builds the controller with
 Verilator and runs it against a reference model in C++ (``logic/legramp_model.h``). The model is
-written from the timing above, not from the RTL: it keeps each pin as sampled at every edge and
-works out each output from e0, C0, R and F, the code from the first sample that saw out high, and the
-frame from the scan contract. Every output is compared at every 1 ns tick, so an output that moves
-away from a clock edge fails as well. The stimulus, from a fixed seed, covers:
+written from the timing above, not from the RTL: it keeps each pin as sampled at every edge, and
+whether out was high at any tick from each edge to the next, and works out each output from e0, C0,
+R and F, the code from the first clock period from R + 2 in which out was high, and the frame from
+the scan contract. Every output is compared at every 1 ns tick, so an output that moves away from a
+clock edge fails as well. A decision that would move exactly on a rising clock edge is moved to the
+next tick, because there the latches race the pairing register, which the design accepts as 1 LSB.
+The stimulus, from a fixed seed, covers:
 
 - directed conversions, the cases of the Icarus bench ``logic/tb_legramp_ctrl.sv`` among them:
   capture with a glitch in the blanking, out falling after capture, out high through the blanking,
   out kicked high at compare start and back low within the settle interval or at the blanked edge,
-  pulses seen only by the blanked edge or only by the first valid edge, the last step, the full
-  ramp, overrange, back-to-back cycles;
+  pulses seen only by the blanked edge or only by the first valid edge, a 20 ns pulse between two
+  edges, the last step, the full ramp, overrange, back-to-back cycles;
 - random conversions with random windows, start codes, glitches and bounces, with the bench's Gray
   counter or with random Gray values at every edge;
 - code and decision test mode with reads at the fastest timing above and at random slower timing,
@@ -278,8 +329,15 @@ unknown_outputs, and fails if a tool is missing, a build fails or a simulation s
 ``signoff sim signoff/legramp.toml logic --corner tt`` printed bench_failures = 0 over 1168 cycles
 and 208 frames, and unknown_outputs = 0.
 
-The planted fault ``tests/faults/gray_chain_order.patch`` runs the column's Gray-to-binary chain
-from the LSB up. With it applied to a copy, the bench printed bench_failures = 176729.
+The bench target also runs ``logic/tb_legramp_activity.sv`` in Icarus, one full 256-step
+conversion deciding 120 ns into step 128, which must return code 128. It dumps the controller's
+signals over exactly one cycle, from the edge at which az rises to the edge after cmp falls, into
+``build/logic/activity.vcd`` (``make -C logic activity``). The flow script runs the same target
+into its own folder and reads the dump for its power figures.
+
+The planted fault ``tests/faults/gray_chain_order.patch`` runs the readout's Gray-to-binary chain
+from the LSB up. With it applied to a copy, ``make -C logic bench`` printed bench_failures =
+193839.
 
 The testmode bench runs the channel on transistors with the controller in d_cosim. It holds the
 ramp line 1 LSB above the sampled vtest for one decision cycle and 1 LSB below for a second, then

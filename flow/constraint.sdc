@@ -22,23 +22,30 @@ set_load 0.01 [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 
 # COLUMN LATCHES
-# The Gray latches' gate is open && !decided. open rises and falls just after clk rises, so the
-# gate is timed as a clock derived from clk that opens at clk's falling edge and closes at its
-# rising edge. Every rising edge is then checked as a close, with the count launched at the edge
-# before (setup) and at the same edge (hold), and the latches' outputs reach the shared code
-# register within half a period, where the real readout has two periods.
+# The Gray latches' gate is open AND NOT decided, and open is a flop on clk's falling edge. Its
+# output is timed as a clock derived from clk that rises and falls on clk's falling edges, so the
+# latches open and close where they do on the chip, and the flow's clock tree carries their gate.
+# A count launched while they are open borrows time through them, and the path goes on to the
+# shared code register. Each close is checked against
+# the count launched half a period before (setup) and after (hold). legramp_column alone runs
+# through the flow for its power and area only, so its latches are left untimed there and no
+# clock tree is built on its gate.
 set column_latches [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlxtp*"]
 if {[llength $column_latches] != 8} {
   error "expected the column's 8 Gray latches, found [llength $column_latches]"
 }
-set column_gates [get_pins -of_objects $column_latches -filter "lib_pin_name == GATE"]
 if {[llength [get_ports -quiet clk]] > 0} {
-  create_generated_clock -name column_open -source [get_ports clk] -edges {2 3 4} $column_gates
-} else {
-  create_clock -name column_open -period $clock_period \
-    -waveform [list [expr {$clock_period / 2}] $clock_period] $column_gates
-}
+  set open_flop [get_cells -quiet {sequencer.open$_*}]
+  if {[llength $open_flop] != 1} {
+    error "expected one open flop in the sequencer, found [llength $open_flop]"
+  }
+  create_generated_clock -name column_open -source [get_ports clk] -edges {2 4 6} \
+    [get_pins -of_objects $open_flop -filter "direction == output"]
 
+  # The shared code and scan registers load the latches at F, two clocks after they close.
+  set_multicycle_path -setup 2 -from $column_latches
+  set_multicycle_path -hold 1 -from $column_latches
+}
 
 # DECISION
 # out is asynchronous. It closes the latches at any time, and the code then errs by at most 1 LSB

@@ -2,12 +2,21 @@
 set report_file $::env(REPORTS_DIR)/legramp_corners.rpt
 set report [open $report_file w]
 
+# A latch that borrows time shows a slack of 0 at its D pin by definition, and the path that
+# continues from it is timed to its own endpoint. Such an endpoint is passed over, and a latch whose
+# borrowing runs past its close shows a negative slack and counts.
 proc worst_slack {scene delay} {
-  set paths [find_timing_paths -scenes $scene -path_delay $delay -sort_by_slack -group_path_count 1]
-  if { [llength $paths] == 0 } {
-    error "no $delay path at scene $scene"
+  set paths [find_timing_paths -scenes $scene -path_delay $delay -sort_by_slack \
+               -group_path_count 10000 -endpoint_path_count 1]
+  foreach path $paths {
+    set slack [$path slack]
+    set cell [[[$path pin] instance] cell]
+    if { $delay == "max" && $slack >= 0 && [string match "sky130_fd_sc_hd__dlxtp*" [get_name $cell]] } {
+      continue
+    }
+    return $slack
   }
-  return [[lindex $paths 0] slack]
+  error "no $delay path at scene $scene"
 }
 
 # ACTIVITY
@@ -31,13 +40,21 @@ set ports [expr {[llength [all_inputs]] + [llength [all_outputs]]}]
 puts $report "activity_pins = $annotated"
 puts $report "ports = $ports"
 
-# SLACK AND POWER BY CORNER
+# SLACK BY CORNER
 foreach corner $::env(CORNERS) {
   set setup [worst_slack $corner max]
   set hold [worst_slack $corner min]
   puts $report [format "setup_slack_%s_ns = %.4f" $corner [sta::time_sta_ui $setup]]
   puts $report [format "hold_slack_%s_ns = %.4f" $corner [sta::time_sta_ui $hold]]
+}
 
+# POWER BY CORNER
+# The latches' gate is a clock only for timing. As a clock its net would toggle every period in
+# the power report, so the clock goes first and the gate takes the activity that reaches it.
+if { [llength [get_clocks -quiet column_open]] > 0 } {
+  delete_generated_clock [get_clocks column_open]
+}
+foreach corner $::env(CORNERS) {
   set power [sta::design_power [sta::find_scene $corner]]
   puts $report [format "power_%s_uw = %.4f" $corner [expr {[lindex $power 3] * 1e6}]]
 }

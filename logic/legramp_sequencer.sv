@@ -20,7 +20,7 @@ module legramp_sequencer #(
     output logic       done,
     output logic [7:0] gray_paired,
     output logic       clear,          // column latches cleared, high through PAUSE
-    output logic       open,           // column latches follow the count, compare start to R + W
+    output logic       open,           // column latches follow the count, PAUSE to R + W - 25 ns
     output logic       watch,          // column latches close on a decision, R + 2 to R + W
     output logic       track,          // decision synchroniser runs through the test window
     output logic       load_code,
@@ -55,15 +55,15 @@ module legramp_sequencer #(
   logic        comparing;
   logic        converting;       // compare phase of a conversion
   logic        finish;           // window end
-  logic        following;        // open after this edge
+  logic        following;        // open after the next falling edge
   logic        watching;         // watch after this edge
   logic        pairing;          // gray_paired loads at this edge
 
   // WINDOW
   // The window end F = R + W + 2 leaves the column latches two clocks to settle after they
-  // close at R + W, and in decision test mode lets the synchroniser pass the sample at C0 + 16.
-  // A decision test cycle starts no ramp, so its window runs from compare start.
-  // In COMPARE, count holds k - 1 at edge C0 + k.
+  // close, by R + W at the latest, and in decision test mode lets the synchroniser pass the
+  // sample at C0 + 16. A decision test cycle starts no ramp, so its window runs from compare
+  // start. In COMPARE, count holds k - 1 at edge C0 + k.
   assign settle = decision_cycle ? 11'd0 : 11'(SettleClocks);
   assign window_clocks = decision_cycle ? 11'(DecisionClocks) : 11'(steps) * 11'(ClocksPerStep);
   assign comparing = (phase == COMPARE);
@@ -95,21 +95,29 @@ module legramp_sequencer #(
   // A ramp step reaches a column through the line and the ramp gate and a first stage at its
   // rail then needs well over a clock to decide, so the lead gives the decision one clock more in
   // its own count. gray_paired holds at R + 2, where watch rises, so that a decision already high
-  // closes the latches on a settled count rather than racing the pairing register. It also holds
-  // from R + W, where open falls, for the same reason.
+  // closes the latches on a settled count rather than racing the pairing register, and it holds
+  // from R + W.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       gray_paired <= '0;
       clear       <= 1'b1;
-      open        <= 1'b0;
       watch       <= 1'b0;
     end else begin
       if (pairing)
         gray_paired <= gray;
       clear <= (phase == ISOLATE) && !decision_cycle;
-      open  <= following;
       watch <= watching;
     end
+  end
+
+  // open moves on the falling edge, half a clock before the rising edge that would load it, so
+  // the latches open and close 25 ns clear of every change of gray_paired. It rises in PAUSE and
+  // falls at R + W - 25 ns, and the count is the same on both sides of that fall.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n)
+      open <= 1'b0;
+    else
+      open <= following;
   end
 
   // PHASE SEQUENCER
