@@ -326,8 +326,9 @@ The Icarus reset test (``logic/tb_legramp_reset.sv``) asserts reset with every i
 the clock in reset, then a conversion, a code test cycle, a decision test cycle and two reads, and
 counts the output bits that are ever x or z. The command prints bench_failures and
 unknown_outputs, and fails if a tool is missing, a build fails or a simulation stops early.
-``signoff sim signoff/legramp.toml logic --corner tt`` printed bench_failures = 0 over 1168 cycles
-and 208 frames, and unknown_outputs = 0.
+``make -s -C logic bench`` printed bench_failures = 0 over 1170 cycles and 208 frames, and
+unknown_outputs = 0, on 2026-12-23 with the Gray latch column. ``signoff sim`` of the bench was not
+run on this version.
 
 The bench target also runs ``logic/tb_legramp_activity.sv`` in Icarus, one full 256-step
 conversion deciding 120 ns into step 128, which must return code 128. It dumps the controller's
@@ -344,4 +345,5 @@ ramp line 1 LSB above the sampled vtest for one decision cycle and 1 LSB below f
 converts vtest at mid-step for code 129 in code test mode, and reads both frames over the scan
 port as a tester does. vin is 0.40 V, so a mux that passed vin would show. ``signoff sim
 signoff/legramp.toml testmode`` at tt and at ss read the decisions 1 then 0, code 129 in a sound
-frame, the same code on the code port, and no frame errors.
+frame, the same code on the code port, and no frame errors. Those runs were made with the earlier
+clocked capture and have not been repeated with the Gray latch column.

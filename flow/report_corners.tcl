@@ -41,7 +41,8 @@ puts $report "activity_pins = $annotated"
 puts $report "ports = $ports"
 
 # SLACK BY CORNER
-foreach corner $::env(CORNERS) {
+# legramp_column alone is run for its power and area, and has no timed path.
+foreach corner [expr {[llength [get_ports -quiet clk]] > 0 ? $::env(CORNERS) : {}}] {
   set setup [worst_slack $corner max]
   set hold [worst_slack $corner min]
   puts $report [format "setup_slack_%s_ns = %.4f" $corner [sta::time_sta_ui $setup]]
