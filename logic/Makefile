@@ -39,9 +39,10 @@ $(BUILD)/model/tb_legramp_model: tb_legramp_model.cpp legramp_model.h $(CONTROLL
 $(BUILD)/tb_legramp_reset.vvp: tb_legramp_reset.sv $(CONTROLLER) | $(BUILD)
 	$(IVERILOG) -s tb_legramp_reset -o $@ $^
 
-bench: $(BUILD)/model/tb_legramp_model $(BUILD)/tb_legramp_reset.vvp activity
+bench: $(BUILD)/model/tb_legramp_model $(BUILD)/tb_legramp_reset.vvp $(BUILD)/tb_legramp_activity.vvp
 	$(BUILD)/model/tb_legramp_model
 	$(VVP) $(BUILD)/tb_legramp_reset.vvp
+	$(MAKE) -s activity
 
 # ACTIVITY
 # One full-ramp conversion with a decision mid-ramp, dumped for the flow's power report. The old
