@@ -41,13 +41,13 @@ XLOADDN out_down decision_down vdd 0 legramp_decision_load
 tran 0.5n 4.05u
 let half = vdd/2
 meas tran t_autozero when v(az)=half rise=2
-meas tran x_final_up find v(xup.xcore.x) at=4.05u
-meas tran x_final_down find v(xdown.xcore.x) at=4.05u
-meas tran x_start_up find v(xup.xcore.x) at=2.04u
-meas tran x_start_down find v(xdown.xcore.x) at=2.04u
+meas tran x_final_up find v(xup.xstrip.xcore.x) at=4.05u
+meas tran x_final_down find v(xdown.xstrip.xcore.x) at=4.05u
+meas tran x_start_up find v(xup.xstrip.xcore.x) at=2.04u
+meas tran x_start_down find v(xdown.xstrip.xcore.x) at=2.04u
 let late = time gt t_autozero
-let t_up = vecmax(time * late * (abs(v(xup.xcore.x) - x_final_up) gt 0.5m))
-let t_down = vecmax(time * late * (abs(v(xdown.xcore.x) - x_final_down) gt 0.5m))
+let t_up = vecmax(time * late * (abs(v(xup.xstrip.xcore.x) - x_final_up) gt 0.5m))
+let t_down = vecmax(time * late * (abs(v(xdown.xstrip.xcore.x) - x_final_down) gt 0.5m))
 
 * the run must show a real displacement in each direction
 let shift_up_mv = (x_start_up - x_final_up) * 1000

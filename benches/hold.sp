@@ -32,7 +32,7 @@ XCHANNEL vin vin ramp ibias az smp cmp ramp_en test out vdd 0 legramp_channel
 XLOAD out decision vdd 0 legramp_decision_load
 
 .control
-save v(vdd) v(cmp) v(xchannel.xcore.x)
+save v(vdd) v(cmp) v(xchannel.xstrip.xcore.x)
 tran 1n 52.2u 0 20n
 let half = vdd/2
 meas tran t_compare when v(cmp)=half rise=1
@@ -41,8 +41,8 @@ let late = time gt t_compare
 * the run must show x taking the step from the sampled input to the ramp
 let t_before = t_compare - 20n
 let t_settled = t_compare + 200n
-meas tran x_before find v(xchannel.xcore.x) at=$&t_before
-meas tran x_held find v(xchannel.xcore.x) at=$&t_settled
+meas tran x_before find v(xchannel.xstrip.xcore.x) at=$&t_before
+meas tran x_held find v(xchannel.xstrip.xcore.x) at=$&t_settled
 let step_mv = (x_before - x_held)*1000
 if step_mv < 200
   echo "hold: x did not fall at compare start"
@@ -50,8 +50,8 @@ if step_mv < 200
 end
 
 * floor over the whole hold, drift from 200 ns into it, once bp has taken the ramp level
-let x_floor_v = vecmin(v(xchannel.xcore.x) + 10*(1 - late))
-meas tran x_end find v(xchannel.xcore.x) at=52.15u
+let x_floor_v = vecmin(v(xchannel.xstrip.xcore.x) + 10*(1 - late))
+meas tran x_end find v(xchannel.xstrip.xcore.x) at=52.15u
 let x_drift_mv = (x_end - x_held)*1000
 print step_mv x_floor_v x_drift_mv
 .endc

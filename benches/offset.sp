@@ -39,7 +39,7 @@ if out_end < half
   quit 1
 end
 meas tran t_compare when v(cmp)=half rise=1
-meas tran vin_sampled find v(xchannel.vs) at=895n
+meas tran vin_sampled find v(xchannel.xstrip.vs) at=895n
 
 * trip is the last time out was low, so a glitch at compare start is not taken for the decision
 let late = time gt (t_compare + 100n)
