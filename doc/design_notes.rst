@@ -685,3 +685,23 @@ coupling_stage1_x row. Shortening the riser showed the coupling along the pfet, 
 pfet's ring did not lower it. A vss wall on metal2 between the pfet and the riser, off the grounded
 line that caps the az line, brings az to x down to 0.004 fF and the row to 0.042 fF (coupling_stage1,
 extracted, 2026-12-23).
+
+cmp joins beside the end columns
+--------------------------------
+
+cmp lies in two leaves of the strip (the phase inverters and the gain stage), and the bank joins the
+two buses with a metal3 post beyond each end column. With the posts 1 um off the strips the far-end
+column's hold node took 0.082 fF from cmp, and the phase nets summed 0.135 fF on it against the
+0.1 fF limit (coupling_bank, 2026-12-23). The posts now stand 5 um off the end columns, and the sum
+is 0.070 fF.
+
+Neighbour's bottom plate beside the hold node
+---------------------------------------------
+
+In the extracted bank the far-end column's hold node sees 0.555 fF from its neighbour's bottom plate
+(bp), along the two capacitor columns that face each other across the strip edge. That plate
+follows the neighbour's input through sampling and the ramp in compare, so it adds a fraction
+0.555 fF / 0.7 pF, about 8e-4, of the difference of the two inputs to the victim's trip: 0.74 mV
+for a dark column beside a full-scale one, which the dark-in-bright row absorbs within its half LSB
+(coupling_bank, 2026-12-23). A grounded metal4 wall along each strip edge over the capacitor columns
+would cut it; it is not drawn yet.
