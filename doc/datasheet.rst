@@ -19,13 +19,12 @@ level on the test pin and reads decisions or codes over a serial scan port.
     ibias ──[bias]── vbn, vbp ──────────────────────────────────────────┘
     clk, gray[7:0] ──[legramp_ctrl]── az, smp, cmp, ramp_en, test ; out → code register ; scan port
 
-Every figure below names its source: extracted (the drawn legramp_sample and legramp_stage1 from
-their layout, with the bias generator, gain stages, test mux and phase buffers on their schematic),
-schematic, model (the Python model with parameters from block simulations of the extracted core at
-the same corner), or flow (the stock OpenROAD flow of the controller). Unless a row says otherwise
-the figures come from ``signoff sim`` of every bench of signoff/legramp.toml on 2026-12-23, which
-the whole ``signoff run`` of ``.ci/run`` repeats in a clean clone with the same seeds, and the
-plots from ``python3 doc/plot_datasheet.py`` on that run.
+Every figure below names its source: extracted (the six drawn leaves of the column strip from
+their layout, with the kit's phase buffers on their schematic), model (the Python model with
+parameters from block simulations of the extracted column at the same corner), or flow (the stock
+OpenROAD flow of the controller). Unless a row says otherwise the figures come from the clean-clone
+run of ``.ci/run`` on 2026-12-23, with fixed seeds, and the plots from
+``python3 doc/plot_datasheet.py`` on that run's reports.
 
 Pins
 ----
@@ -171,71 +170,71 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - extracted
      - every corner
    * - transition shift of code 155 from its ideal level
-     - -0.60
-     - +0.82
-     - +0.98
+     - -0.91
+     - +0.51
+     - +0.69
      - mV
      - extracted
      - ss to ff
    * - DNL over a full ramp at 85 C
      - 0.0000
      - 0.0002
-     - 0.136
+     - 0.156
      - LSB
      - model
-     - worst at ss; limit 0.5
+     - worst at sf; limit 0.5
    * - model transition against transistors, code 155
-     - 0.026
-     - 0.026
-     - 0.628
+     - 0.019
+     - 0.019
+     - 0.930
      - mV
      - model and extracted
-     - worst at ss; limit 2
+     - worst at sf; limit 2
    * - residual offset, abs mean + 3 sigma, 40 seeds
-     - 
-     - 
-     - 0.481
+     -
+     -
+     - 0.805
      - mV
      - extracted
-     - ss -20 C; 0.466 at ss 85 C
+     - ss -20 C; 0.660 at ss 85 C
    * - residual offset sigma, 40 seeds
      -
      -
-     - 0.030
+     - 0.043
      - mV
      - extracted
      - ss -20 and 85 C
    * - input-referred noise at 85 C, sampled and compare phase
-     - 0.417
-     - 0.469
-     - 0.485
+     - 0.399
+     - 0.442
+     - 0.458
      - mV rms
      - extracted, .noise estimate
      - worst at ff
    * - decision time at 2 mV overdrive
-     - 16.4
-     - 23.5
-     - 42.0
+     - 45.9
+     - 45.9
+     - 90.4
      - ns
      - extracted
-     - from the released point
+     - from the released point; worst at ss
    * - auto-zero settling to 0.5 mV
-     - 84.2
-     - 119.4
-     - 186.7
+     - 88.0
+     - 117.3
+     - 184.1
      - ns
      - extracted
      - auto-zero lasts 800 ns
    * - auto-zero loop phase margin
-     - 83.4
-     - 89.9
-     - 91.0
+     - 82.7
+     - 89.7
+     - 90.8
      - deg
      - extracted
      - 
    * - bias start-up, 1 us and 100 us supply ramps
-     - 0.03
-     - 0.10
+     - 0.00
+     - 0.00
      - 3.26
      - us
      - extracted
@@ -262,9 +261,9 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - extracted
      -
    * - hold-node floor, vin 1.30 V, full ramp
-     - 0.103
-     - 0.194
-     - 0.229
+     - 0.102
+     - 0.193
+     - 0.228
      - V
      - extracted
      - lowest at sf
@@ -276,12 +275,12 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - extracted
      - worst at ss
    * - phase-net coupling to the hold node, first stage
-     - 
-     - 
-     - 0.0350
+     -
+     -
+     - 0.0418
      - fF
      - extracted
-     - x and xfb summed; 0.0066 in the sampling network
+     - x and xfb summed; 0.0112 in the sampling network, 0.0700 on the far column of the drawn bank
    * - first-stage current in auto-zero
      - 8.74
      - 23.9
@@ -326,10 +325,11 @@ All edges are on clk, 50 ns apart. Let az rise at edge e0.
      - ramp_start rises and the ramp and Gray count start (ramp start); samples of out before R + 2
        are ignored
    * - R + 2 to R + 4 steps
-     - the first edge that saw out high freezes the Gray count present one edge before it, four
-       clocks a ramp step
+     - the column's Gray latches follow the paired count, one edge old, until out rises past the
+       blanking and then hold, four clocks a ramp step
    * - F = R + 4 steps + 2
-     - the code moves to the code and scan registers and done rises
+     - the shared readout converts the latched code to binary, moves it to the code and scan
+       registers, and done rises
    * - F + 1
      - cmp, ramp_en and ramp_start fall
 
@@ -340,6 +340,60 @@ within 50 ns of its count change reads the count below, which at ff moves the tr
 about 1 mV. In decision test mode there is no
 settle interval and the window is 16 clocks with the ramp held at a DC level, out is sampled at
 C0 + 16 while cmp is still high, and the decision is shifted into the scan register at C0 + 18.
+
+Column strip
+------------
+
+The column is drawn as a strip 20 um wide, so one column can sit under each pixel column at a
+20 um pitch, or under two to four narrower ones. Its six leaves abut from the pixel side down, and
+each is held by signoff/legramp_core.toml to zero DRC errors, an LVS match and one row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - leaf
+     - height
+     - row on the leaf alone
+   * - legramp_testmux
+     - 9.4 um
+     - signal gate's worst on-resistance, 0.30 to 1.30 V
+   * - legramp_phases
+     - 9.0 um
+     - lag of smp_b, cmp_b and az_b behind their phases
+   * - legramp_sample
+     - 138.0 um
+     - ramp gate's worst on-resistance
+   * - legramp_stage1
+     - 18.6 um
+     - quiescent point
+   * - legramp_bias
+     - 19.0 um
+     - start-up after a supply ramp
+   * - legramp_gain
+     - 13.2 um
+     - NAND1's threshold
+
+The sampling network holds its 14 Cs and 20 Ca units of 5 x 5 um in two columns along the strip,
+interleaved so that both capacitors share one centroid, with a dummy unit at each end of each
+column; the neighbouring strips stand in for side dummies. y passes through the bias generator on
+its way to the gain stage, and vbn and vbp rise to the first stage on metal4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - strip width (column_pitch row, at most 20 um)
+     - 20.000 um
+   * - strip height
+     - 207.2 um
+   * - column area
+     - 4144 um2
+   * - per-column logic, standard-cell area
+     - 168.9 um2
+
+The strip's size is read from its GDS by the strip_size bench and the logic's cell area by the flow
+bench, both in the clean-clone CI run of 2026-12-23.
 
 Bank
 ----
@@ -389,7 +443,7 @@ under 60% of S x 50 ns so that a slower first stage still fits.
      - 14
      - 1059 clocks
 
-The bank rows come from the bank bench (16 channels with the extracted core, ss, 2026-12-23) and
+The recovery figures come from the bank bench (16 channels with the extracted two-cell core, ss, 2026-12-23) and
 from copies of it with 8 and 32 channels spread over the same line (ss, 2026-12-23). At 16 columns
 the line is back within 0.1 LSB 136 ns after compare start and the far column's output 146 ns
 after it, at 8 columns 89 ns and 111 ns, at 32 columns 228 ns and 208 ns. The stand-in is the line
@@ -410,6 +464,47 @@ every corner in a bright row.
 The settle interval costs S clocks of every conversion (0.48% of a full ramp at S = 5), and the
 first stage draws its current through it.
 
+Drawn bank
+~~~~~~~~~~
+
+The bank rows run on a drawn bank of 16 column strips at the 20 um pitch (legramp_bank, 332 x
+215.2 um with its supply bars and joins), extracted together with Magic, so the coupling between
+neighbouring columns is in the netlist. The line's ten sections stay the bench's resistors and
+capacitors; the bank bridges the metal4 ramp bars of the columns on one section node. Every column
+keeps its own bias generator, fed by its own 2 uA, because a pair of bank-wide bias lines was kicked
+by about 100 mV when the columns' first stages swung together (design notes, "Shared bias lines in
+a bank").
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - where
+   * - dark column in a bright row, code error
+     - 0 LSB
+     - every corner
+   * - victim one code above its 15 neighbours, code error
+     - 0 LSB
+     - tt and ss
+   * - kickback: victim's transition shift with 15 neighbours deciding in its step, against
+       deciding four steps later
+     - {KICK_TT} mV tt, {KICK_SS} mV ss (limit 0.39 mV)
+     - tt and ss
+   * - phase nets to the far column's hold node, leaves abutted
+     - 0.0700 fF (limit 0.1 fF)
+     - extracted bank
+   * - neighbour's nets to the far column's hold node
+     - 0.562 fF, of which 0.555 fF from its bottom plate
+     - extracted bank
+
+The kickback is read through the victim's flip time. The victim's flip moves {SLOPE_TT} ns per mV
+of input at tt, so a difference of a few picoseconds between the two cases resolves microvolts.
+The neighbour's bottom plate follows that column's input, so it adds about 8e-4 of the difference
+of the two inputs to the victim's trip (0.74 mV for a dark column beside a full-scale one).
+
+Figures from ``signoff run signoff/legramp_bank.toml`` in the clean-clone CI run of 2026-12-23.
+
 Rail budget
 -----------
 
@@ -417,7 +512,8 @@ A bank's columns share the supply and the ground, and each column's current depe
 ramp stands against its input. The rail bench holds the ramp 0.5 V below a 0.80 V input, at it and
 0.5 V above, and reads the column's supply current in each case, with the 2 uA bias current and the
 bias generator included. It also reads the shift of the trip for a step of the column's ground or
-supply applied after auto-zero (extracted, 2026-12-23).
+supply applied after auto-zero (extracted two-cell core, 2026-12-23). No row judges the bench, and
+it was not repeated after the column was drawn as a strip.
 
 .. list-table::
    :header-rows: 1
@@ -506,24 +602,24 @@ Power
      - figure
      - conditions
      - source
-   * - analog channel, with its phase buffers and the 2 uA bias
+   * - analog column, with its own bias generator, phase buffers and the 2 uA bias
      - 48.3 uW
      - tt 1.8 V 27 C, mean over auto-zero and one 16-step window (supply_power row)
      - extracted
-   * - per-column logic (legramp_column: decision capture, Gray latch, code register)
-     - 61.9 uW slow, 99.8 uW fast
-     - 20 MHz, OpenSTA's default activity, routed alone
+   * - per-column logic (legramp_column: Gray latches and decision bit, no clock)
+     - 0.115 uW slow, 0.382 uW fast
+     - 20 MHz, activity of a full 256-step conversion deciding mid-ramp (column_logic_power row)
      - flow
-   * - shared logic (sequencer, Gray pairing, test mode, scan), once a bank
-     - about 171 uW slow, 275 uW fast
-     - the whole controller (233.3 uW slow, 374.5 uW fast) less legramp_column
+   * - shared logic (sequencer, Gray pairing, readout, test mode, scan), once a bank
+     - 169.8 uW slow, 272.3 uW fast
+     - the whole controller less legramp_column, activity from the same conversion
      - flow
 
-The logic figures come from ``bash flow/run_flow.sh`` of 2026-12-23 (flow notes, "Results")
-and use OpenSTA's default switching activity with no activity file, so they are upper estimates.
-The column's 20 flip-flops take enables rather than a gated clock, so their clock pins toggle at
-20 MHz through the whole conversion. Gating the column's clock is the next step for a bank, since
-the column's logic then draws as much as its analog channel.
+The logic figures come from the flow bench of the clean-clone CI run of 2026-12-23. The column's
+activity is read from a VCD that the logic bench writes of a real conversion, on every port of the
+column's netlist; the shared figure propagates the same file's port activity inward and is an
+estimate. The column's latches have no clock, so its logic now draws a fraction of a microwatt
+beside the analog column's 48.3 uW.
 
 Plots
 -----
@@ -536,8 +632,7 @@ the corner with the worst DNL.
 .. image:: figures/datasheet_dnl.png
 
 The first transition sits closer to the ideal level than the rest, because at compare start y
-leaves the released quiescent point and not the rail, so the first step's decision is faster. That
-step sets the worst DNL.
+leaves the released quiescent point and not the rail, so the first step's decision is faster.
 
 .. image:: figures/datasheet_offset.png
 
@@ -545,9 +640,9 @@ step sets the worst DNL.
 
 .. image:: figures/datasheet_noise.png
 
-Layout of legramp_sample (92.44 x 45.00 um) and legramp_stage1 (12.10 x 18.10 um), which abut at x
-and y into a core of 104.54 x 45.00 um:
+Column strip (20 x 207.2 um) and the 16-column bank (332 x 215.2 um), drawn by
+layout/plot_layout.py from build/layout:
 
-.. image:: figures/legramp_sample.png
+.. image:: figures/legramp_strip.png
 
-.. image:: figures/legramp_stage1.png
+.. image:: figures/legramp_bank.png

@@ -705,3 +705,15 @@ follows the neighbour's input through sampling and the ramp in compare, so it ad
 for a dark column beside a full-scale one, which the dark-in-bright row absorbs within its half LSB
 (coupling_bank, 2026-12-23). A grounded metal4 wall along each strip edge over the capacitor columns
 would cut it; it is not drawn yet.
+
+Decision time on the drawn strip
+--------------------------------
+
+With every leaf of the strip extracted, the decision at 2 mV of overdrive takes 90.4 ns at ss,
+against 42.0 ns for the two-cell core with the other blocks on their schematics and estimated wire
+loads (decision bench, clean-clone CI runs of 2026-12-23). The row's limit is 100 ns, so it keeps
+only 9.6% margin. The extracted load on y grew from 6.8 fF in the first stage plus a 3 fF estimate
+to 8.9 fF in the first stage, 2.2 fF in the bias generator that y passes through and 4.1 fF in the
+gain stage, and the x-to-y coupling is 0.24 fF against 0.22 fF. Neither accounts for a doubling at
+every corner. 10 fF added on vbn and on vbp changed the decision time by nothing (decision bench,
+ss, 2026-12-23), so the column's bias lines are not the cause. The cause has not been found yet.

@@ -8,10 +8,11 @@ R18). The changed plan for a bank (a settle interval after compare start, a firs
 by its cascode bias, a 16-column bank bench) was reviewed from the specification and the plan
 alone, with hand calculations and small decks of the reviewer's own (R19 to R23). Each finding below is a failing case they showed,
 how the plan or the design answers it, and the bench or run that covers it. "Run" means the bench
-ran in the sign-off configuration, with the drawn core extracted; "open" means the item stands in
-``signoff/pending``. The runs are ``signoff run`` of signoff/legramp.toml and
-signoff/legramp_core.toml, all of 2026-12-23, and ``make crossings`` of the same day, which ran
-before the changes for R14 to R23 and was not repeated after them.
+ran in the sign-off configuration, with the drawn column extracted; "open" means the item stands
+in ``signoff/pending``. The runs are ``signoff run`` of signoff/legramp.toml,
+signoff/legramp_core.toml and signoff/legramp_bank.toml in the clean-clone CI run of 2026-12-23,
+and ``make crossings`` of the same day, which ran before the changes for R14 to R23 and before the
+column was drawn as a strip, and was not repeated after them.
 
 .. list-table::
    :header-rows: 1
@@ -163,9 +164,12 @@ before the changes for R14 to R23 and was not repeated after them.
      - the drawn core cannot sit in a column: 104.5 x 45 um before the gain stages, test mux, bias
        and logic, with 29 of 63 capacitor units dummies
      - blocks a column-parallel bank
-     - the column drawn as a strip at most 20 um wide and a bank drawn and extracted together; not
-       built in this change
-     - open (bank_kickback in signoff/pending); the first stage is now drawn from a size table
+     - the column drawn as a strip 20 um wide in six leaves (the sampling network's units in two
+       columns with end dummies only, each column with its own bias generator), and a bank of 16
+       strips drawn and extracted together; the bank's end dummies are not drawn yet
+     - column_pitch; bank_dark_in_bright, bank_neighbours, bank_kickback and coupling_bank_x on the
+       drawn bank; DRC, LVS and one row on every leaf (run, clean-clone CI of 2026-12-23);
+       bank_end_dummies in signoff/pending
    * - R16
      - the first stage draws twice its stated current and the current follows the image: 23.9 uA in
        auto-zero at tt and 40.1 uA at ff against the plan's 2 to 10 uA

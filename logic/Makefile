@@ -46,7 +46,8 @@ bench: $(BUILD)/model/tb_legramp_model $(BUILD)/tb_legramp_reset.vvp $(BUILD)/tb
 
 # ACTIVITY
 # One full-ramp conversion with a decision mid-ramp, dumped for the flow's power report. The old
-# dump goes first, so a failed run leaves no file behind.
+# dump goes first, so a failed run leaves no file behind. A wrong code prints its failure for the
+# bench and removes the dump, so the flow cannot read the activity of a wrong conversion.
 ACTIVITY ?= $(BUILD)/activity.vcd
 
 $(BUILD)/tb_legramp_activity.vvp: tb_legramp_activity.sv $(CONTROLLER) | $(BUILD)
@@ -55,7 +56,8 @@ $(BUILD)/tb_legramp_activity.vvp: tb_legramp_activity.sv $(CONTROLLER) | $(BUILD
 activity: $(BUILD)/tb_legramp_activity.vvp
 	rm -f $(ACTIVITY)
 	$(VVP) $< +vcd=$(ACTIVITY) > $(BUILD)/activity.log 2>&1 || (cat $(BUILD)/activity.log; rm -f $(ACTIVITY); exit 1)
-	grep -q '^activity conversion: code 128 over 256 steps$$' $(BUILD)/activity.log || (cat $(BUILD)/activity.log; rm -f $(ACTIVITY); exit 1)
+	grep -E '^bench_failures = [0-9]+$$' $(BUILD)/activity.log || (cat $(BUILD)/activity.log; rm -f $(ACTIVITY); exit 1)
+	grep -q '^activity conversion: code 128 over 256 steps$$' $(BUILD)/activity.log || rm -f $(ACTIVITY)
 
 clean:
 	rm -rf $(BUILD)

@@ -72,9 +72,15 @@ module tb_legramp_activity;
     start = 1'b0;
     @(posedge clk);
     #1;
-    if (overrange || code != 8'(DecisionStep))
-      $fatal(1, "conversion returned code %0d overrange %b, expected %0d", code, overrange, DecisionStep);
-    $display("activity conversion: code %0d over %0d steps", code, FullSteps);
+    // A wrong code is counted under the bench's own failure figure, so the logic row judges it
+    // and a planted bug in the logic still leaves the bench's other figures printed.
+    if (overrange || code != 8'(DecisionStep)) begin
+      $display("activity conversion: code %0d overrange %b, expected %0d", code, overrange, DecisionStep);
+      $display("bench_failures = 1");
+    end else begin
+      $display("activity conversion: code %0d over %0d steps", code, FullSteps);
+      $display("bench_failures = 0");
+    end
     $finish(0);
   end
 

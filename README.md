@@ -23,55 +23,57 @@ y input is a ratioed replica of the first stage, so its threshold follows the qu
 
 ## Results
 
-All figures below are from `signoff sim` of every bench of signoff/legramp.toml on 2026-12-23,
-which the whole `signoff run` of `.ci/run` repeats in a clean clone with the same fixed seeds
-(report in build/signoff/legramp/spec/table.md); the clean-clone run of 2026-12-23 gave the same
-values, row for row. The two cells of the drawn core, legramp_sample
-and legramp_stage1, are simulated extracted from their layout (Magic, with parasitic capacitance);
-the bias generator, the gain stages, the test mux and the phase buffers stay on their schematic,
-and the routes from the core to them keep an estimated wire load. signoff labels a row "met on the
-schematic" whenever any block of the netlist is a schematic, so the table's "source" column says
-what each row simulated.
+All figures below are from the clean-clone run of `.ci/run` on 2026-12-23 (reports in
+build/signoff/*/spec/table.md), with fixed seeds. Every leaf of the column strip (test mux, phase
+inverters, sampling network, first stage, bias generator, gain stages) is simulated extracted from
+its layout (Magic, with parasitic capacitance), and the bank rows simulate the drawn bank of 16
+strips extracted as one. Only the kit's standard cells (the phase buffers and the decision's
+capture buffer) enter as their schematics, which is why signoff labels most transistor rows "met on
+the schematic".
 Corners: tt 1.8 V 27 C, ss 1.62 V -20 C, ff 1.98 V 85 C, fs 1.62 V -20 C, sf 1.62 V 85 C, with the
 kit's high and low resistor and capacitor corners at the extremes.
 
 | row | bench | worst | limit | where | source |
 |---|---|---|---|---|---|
-| full-ramp conversion, vin 0.35 and 1.25 V | convert_full | 0 LSB | 1 LSB | tt | extracted core |
-| 16-step window conversion, vin 0.35, 0.80, 1.25 V | convert | 1 LSB | 1 LSB | vin 0.80 V, on a ramp level | extracted core |
-| window conversion, 10 mismatch seeds, vin 0.35 and 0.80 V | convert | 1 LSB | 1 LSB (own row) | tt, vin 0.80 V | extracted core |
-| mid-step conversion, codes 13, 156 and 244 | convert | 0 LSB | 0 LSB (own row) | every corner | extracted core |
-| residual offset, abs mean + 3 sigma, 40 seeds | offset | 0.481 mV | 2.0 mV | ss -20 C | extracted core |
-| residual offset sigma (stretch) | offset | 0.030 mV | 0.333 mV | ss 85 C | extracted core |
-| decision time at 2 mV | decision | 42.0 ns | 100 ns | ss | extracted core |
-| auto-zero settling to 0.5 mV | autozero | 186.7 ns | 400 ns | ss | extracted core |
-| input-referred noise at 85 C | noise | 0.485 mV | 0.6 mV, and 0.54 mV (own row) | ff | .noise estimate, extracted core |
-| supply power over auto-zero and one window | convert | 48.3 uW | 60 uW | tt vin 0.80 V | extracted core |
-| supply power against the plan's budget | convert | 48.3 uW | 20 uW (own row, open) | tt vin 0.80 V | extracted core |
-| first-stage current in auto-zero | first_stage | 8.74 to 40.1 uA | 2 to 10 uA (own row, open) | ss, ff | extracted core |
-| auto-zero loop phase margin | stability | 83.4 deg | 45 deg | fs | extracted core |
-| bias start-up, 1 us and 100 us supply ramps | startup | 3.26 us | 5 us | sf | extracted core |
-| ramp gate worst on-resistance, 0.30 to 1.30 V | ramp_gate | 10.7 kOhm | 25 kOhm (own row) | ss | extracted core |
-| hold-node floor, vin 1.30 V, full ramp | hold | 0.103 V | 0.08 V (own row) | sf | extracted core |
-| first-stage quiescent point | first_stage | 0.487 to 0.620 V | 0.48 to 0.63 V (own row) | sf, fs | extracted core |
-| attenuation alpha | first_stage | 0.383 to 0.393 | 0.35 to 0.40 (own row) | ff, ss | extracted core |
-| NAND1 margin M | first_stage | 60.6 to 82.8 mV | 30 to 100 mV (own row) | ss, ff | extracted core |
-| phase nets to x, sampling network | coupling_sample | 0.0066 fF | 0.1 fF (own row) | layout | extracted |
-| phase nets to the hold node (x and xfb), first stage | coupling_stage1 | 0.0350 fF | 0.1 fF (own row) | layout | extracted |
-| 16-column bank, dark column in a bright row | bank | 0 LSB | 0 LSB (own row) | every corner | extracted core |
-| 16-column bank, victim one code above its neighbours | bank | 0 LSB | 0 LSB (own row) | tt and ss | extracted core |
-| DNL over a full ramp at 85 C | model | 0.136 LSB | 0.5 LSB | ss | model, extracted-core parameters |
-| model transition against transistors, code 155 | agreement | 0.628 mV | 2 mV | ss | model and extracted core |
-| code 155 transition shift from its ideal level | agreement | -0.60 to +0.98 mV | +/-1.95 mV (own row) | ss, ff | extracted core |
-| test mode: decisions, frames and code over the scan port | testmode | 0 errors | 0 (own rows) | tt and ss | extracted core |
+| full-ramp conversion, vin 0.35 and 1.25 V | convert_full | 0 LSB | 1 LSB | tt | extracted column |
+| 16-step window conversion, vin 0.35, 0.80, 1.25 V | convert | 1 LSB | 1 LSB | vin 0.80 V, on a ramp level | extracted column |
+| window conversion, 10 mismatch seeds, vin 0.35 and 0.80 V | convert | 1 LSB | 1 LSB (own row) | tt, vin 0.80 V | extracted column |
+| mid-step conversion, codes 13, 156 and 244 | convert | 0 LSB | 0 LSB (own row) | every corner | extracted column |
+| residual offset, abs mean + 3 sigma, 40 seeds | offset | 0.805 mV | 2.0 mV | ss -20 C | extracted column |
+| residual offset sigma (stretch) | offset | 0.043 mV | 0.333 mV | ss -20 C | extracted column |
+| decision time at 2 mV | decision | 90.4 ns | 100 ns | ss | extracted column |
+| auto-zero settling to 0.5 mV | autozero | 184.1 ns | 400 ns | ss | extracted column |
+| input-referred noise at 85 C | noise | 0.458 mV | 0.6 mV, and 0.54 mV (own row) | ff | .noise estimate, extracted column |
+| supply power over auto-zero and one window | convert | 48.4 uW | 60 uW | tt vin 0.80 V | extracted column |
+| supply power against the plan's budget | convert | 48.4 uW | 20 uW (own row, open) | tt vin 0.80 V | extracted column |
+| first-stage current in auto-zero | first_stage | 8.74 to 40.1 uA | 2 to 10 uA (own row, open) | ss, ff | extracted column |
+| auto-zero loop phase margin | stability | 82.7 deg | 45 deg | fs | extracted column |
+| bias start-up, 1 us and 100 us supply ramps | startup | 3.26 us | 5 us | sf | extracted column |
+| ramp gate worst on-resistance, 0.30 to 1.30 V | ramp_gate | 10.7 kOhm | 25 kOhm (own row) | ss | extracted column |
+| hold-node floor, vin 1.30 V, full ramp | hold | 0.102 V | 0.08 V (own row) | sf | extracted column |
+| first-stage quiescent point | first_stage | 0.487 to 0.620 V | 0.48 to 0.63 V (own row) | sf, fs | extracted column |
+| attenuation alpha | first_stage | 0.383 to 0.393 | 0.35 to 0.40 (own row) | ff, ss | extracted column |
+| NAND1 margin M | first_stage | 60.6 to 82.8 mV | 30 to 100 mV (own row) | ss, ff | extracted column |
+| phase nets to x, sampling network | coupling_sample | 0.0112 fF | 0.1 fF (own row) | layout | extracted |
+| phase nets to the hold node (x and xfb), first stage | coupling_stage1 | 0.0418 fF | 0.1 fF (own row) | layout | extracted |
+| drawn 16-column bank, dark column in a bright row | bank | 0 LSB | 0 LSB (own row) | every corner | extracted bank |
+| drawn 16-column bank, victim one code above its neighbours | bank | 0 LSB | 0 LSB (own row) | tt and ss | extracted bank |
+| drawn bank, kickback of 15 neighbours deciding in the victim's step | kickback | {KICK_WORST} mV | 0.39 mV (own row) | {KICK_WHERE} | extracted bank |
+| phase nets to the far column's hold node, drawn bank | coupling_bank | 0.0700 fF | 0.1 fF (own row) | layout | extracted |
+| column strip width | strip_size | 20.000 um | 20 um (own row) | layout | GDS |
+| DNL over a full ramp at 85 C | model | 0.156 LSB | 0.5 LSB | sf | model, extracted-column parameters |
+| model transition against transistors, code 155 | agreement | 0.930 mV | 2 mV | sf | model and extracted column |
+| code 155 transition shift from its ideal level | agreement | -0.91 to +0.69 mV | +/-1.95 mV (own row) | ss, ff | extracted column |
+| test mode: decisions, frames and code over the scan port | testmode | 0 errors | 0 (own rows) | tt and ss | extracted column |
 | trip-point search, offset recovered | trip_search | 0.040 LSB | 0.25 LSB | | model records |
 | trip-point search, bad records accepted | trip_search | 0 of 35 | 0 | | model records |
 | controller bench against its reference model | logic | 0 failures | 0 | | Verilator |
 | unknown outputs after reset | logic | 0 | 0 | | Icarus |
 | controller routed, violations | flow | 0 | 0 | | OpenROAD flow |
-| setup and hold slack, 5% derate | flow | 31.71 / 0.80 ns slow, 37.47 / 0.09 ns fast | 0 ns | | OpenROAD flow |
+| setup and hold slack, 5% derate | flow | 8.22 / 0.82 ns slow, 12.98 / 0.09 ns fast | 0 ns | | OpenROAD flow |
+| per-column logic power at 20 MHz, real activity | flow | 0.382 uW | 1 uW (own row) | fast | OpenROAD flow, VCD |
 
-The noise splits into 0.243 mV sampled (kT/C on x, referred through alpha) and 0.420 mV in the
+The noise splits into 0.247 mV sampled (kT/C on x, referred through alpha) and 0.386 mV in the
 compare phase, at ff 85 C. The power figure is the mean current of the channel, its phase buffers,
 the decision's logic input and the 2 uA bias current, from az rising to cmp falling. The controller
 runs in d_cosim and draws nothing, so its own power is not in the figure.
@@ -87,6 +89,10 @@ bank.
 The startup bench also shows the first stage, with az high, within 1 mV of its quiescent point
 during a 100 us supply ramp 9.5 to 9.7 us after the 90% point, as the ramp ends.
 
+The decision time at ss doubled when every leaf of the strip was drawn and extracted (42.0 to
+90.4 ns against 100 ns), and its cause has not been found yet (doc/design_notes.rst, "Decision
+time on the drawn strip").
+
 Three budgets of the plan are missed. The first-stage current is 8.74 to 40.1 uA in auto-zero
 against 2 to 10 uA, the power 48.3 uW at tt against 20 uW (the specification's limit is 60 uW),
 and the first-stage gain 582 at ff against 1000. A first stage bounded by its cascode bias met the
@@ -97,28 +103,38 @@ The datasheet is doc/datasheet.rst, with its plots drawn by doc/plot_datasheet.p
 above.
 
 `make crossings` runs each block's shortest bench at five crossings of process, supply, temperature
-and passives outside the sign-off corners, on the same extracted core. Its run of 2026-12-23, after
-the settle interval and the pairing lead, met all nine rows (doc/crossings.rst).
+and passives outside the sign-off corners. Its run of 2026-12-23 met all nine rows on the earlier
+two-cell core (doc/crossings.rst); it was not repeated after the column was drawn as a strip.
 
-### The drawn core
+### The drawn column
 
-| cell | size | area | wiring capacitance |
-|---|---|---|---|
-| legramp_sample | 92.44 x 45.00 um | 4159.8 um2 | 264.9 fF |
-| legramp_stage1 | 11.85 x 18.20 um | 215.7 um2 | 33.60 fF |
+The column is drawn as a strip 20 um wide and 207.2 um tall (4144 um2), in six leaves that
+abut from the pixel side down: the test mux, the phase inverters, the sampling network, the first
+stage, the column's own bias generator and the gain stages. The sampling network holds its 14 Cs
+and 20 Ca units in two columns along the strip with dummy units at their ends only. Every leaf is
+simulated extracted by every bench, and signoff/legramp_core.toml holds each one to zero DRC errors
+(KLayout and Magic), an LVS match and one row on the leaf alone. The per-column logic adds
+168.9 um2 of standard cells (flow bench).
 
-The two cells abut at x and y into a core of 104.29 x 45.00 um. Fourteen Cs and twenty Ca MIM units
-of 5 x 5 um fill the inner 5 x 7 places of a common-centroid array with a ring of dummy units (9 x
-7 in all); the feedback switch sits between its two half dummies in the same orientation; x leaves
-the array on met3 past the dummy ring and runs between grounded strips. signoff/legramp_core.toml
-holds both cells to zero DRC errors (KLayout and Magic), an LVS match and one row on each cell
-alone: the ramp gate's on-resistance on legramp_sample and the first stage's quiescent point on
-legramp_stage1 (0.487 to 0.620 V extracted). The sizes and wiring capacitances are signoff's own
-figures from that run.
+| cell | size | area |
+|---|---|---|
+| legramp_testmux | 20 x 9.4 um | 188 um2 |
+| legramp_phases | 20 x 9.0 um | 180 um2 |
+| legramp_sample | 18.9 x 138.0 um | 2608 um2 |
+| legramp_stage1 | 18.8 x 18.6 um | 350 um2 |
+| legramp_bias | 20 x 19.0 um | 380 um2 |
+| legramp_gain | 20 x 13.2 um | 264 um2 |
+| legramp_strip | 20 x 207.2 um | 4144 um2 |
+| legramp_bank, 16 strips | 332 x 215.2 um | 69725 um2 |
 
-![legramp_sample](doc/figures/legramp_sample.png)
+signoff/legramp_bank.toml holds the bank of 16 strips to DRC and LVS against its subcircuit and
+simulates it extracted as one netlist, so neighbouring columns couple in it. The line's ten sections
+stay the bench's resistors and capacitors. The sizes and areas are signoff's and the strip_size
+bench's figures from the clean-clone CI run of 2026-12-23.
 
-![legramp_stage1](doc/figures/legramp_stage1.png)
+![legramp_strip](doc/figures/legramp_strip.png)
+
+![legramp_bank](doc/figures/legramp_bank.png)
 
 The plots are drawn by layout/plot_layout.py from build/layout/*.gds.
 
@@ -131,8 +147,8 @@ conversions and compares it with the model's. The controller's logic power, per 
 is in the datasheet (doc/datasheet.rst) and doc/flow.rst.
 
 Three items stand in `signoff/pending`, which `make test` prints: the first-stage current and the
-power budget, each with its best figure, and the kickback of a drawn bank of columns, which is not
-built yet. While they stand, the verdict of signoff/legramp.toml is `SIGNOFF OPEN`.
+power budget, each with its best figure, and the capacitor units beside the bank's end columns,
+which are not drawn yet. While they stand, the verdict of signoff/legramp.toml is `SIGNOFF OPEN`.
 
 ### Scan frame
 
@@ -185,7 +201,7 @@ the rows' time. On 2 cores expect about four times as long, which is past the pl
 
 | folder | contents |
 |---|---|
-| circuits | one SPICE subcircuit a block, and legramp_core and legramp_channel above them; estimated wire loads of the routes from the core to the undrawn blocks in legramp_wires.spice |
+| circuits | one SPICE subcircuit a block, and legramp_core, legramp_strip, legramp_channel and legramp_bank above them |
 | layout | legramp_core.tcl, the Magic script that draws the two core cells, and plot_layout.py, which draws their PNGs |
 | logic | legramp_ctrl in four SystemVerilog modules (legramp_ctrl.f), its d_cosim top with the bench Gray counter, the Verilator bench with its reference model, and the Icarus benches |
 | benches | ngspice decks named as the sign-off rows' benches; lib holds the ramp generator, the ramp line, the column source, the conversion timeline and the 16-column bank |
