@@ -10,8 +10,7 @@
 .include $ROOT/benches/lib/sequence.spice
 
 * The victim sits at the mid-step of code 156 in a window from code 148, so it flips 40 to 100 ns
-* after the eighth edge; vin_others is the other fifteen columns' input. The run ends before the
-* ninth edge.
+* after the eighth edge at tt; vin_others is the other fifteen columns' input.
 .param vin=0.907422 vin_others=1.25 first_code=148 vtest=0.55
 .csparam ramp_start_time={ramp_start_time}
 
@@ -59,9 +58,11 @@ XBANK ramp_source victim_source other_source vtest az smp cmp ramp_en test far d
 
 .control
 save v(vdd) v(decision) v(victim_source) v(other_source)
-* the eighth edge of the window starts 1590 ns after ramp start and the ninth 200 ns later
+* The eighth edge of the window starts 1590 ns after ramp start. At ss the far victim can flip
+* past the ninth edge, 200 ns later, which the controller's pairing lead still reads as code 156,
+* so the run covers two steps.
 let t_step = ramp_start_time + 1590n
-let t_end = t_step + 200n
+let t_end = t_step + 400n
 tran 1n $&t_end
 meas tran supply find v(vdd) at=10n
 meas tran victim_v find v(victim_source) at=10n

@@ -489,7 +489,7 @@ a bank").
      - tt and ss
    * - kickback: victim's transition shift with 15 neighbours deciding in its step, against
        deciding four steps later
-     - {KICK_TT} mV tt, {KICK_SS} mV ss (limit 0.39 mV)
+     - 0.0020 mV tt (limit 0.39 mV); at ss the run ended before the victim's flip and is being repeated with a longer window
      - tt and ss
    * - phase nets to the far column's hold node, leaves abutted
      - 0.0700 fF (limit 0.1 fF)
@@ -498,7 +498,7 @@ a bank").
      - 0.562 fF, of which 0.555 fF from its bottom plate
      - extracted bank
 
-The kickback is read through the victim's flip time. The victim's flip moves {SLOPE_TT} ns per mV
+The kickback is read through the victim's flip time. The victim's flip moves 61.9 ns per mV
 of input at tt, so a difference of a few picoseconds between the two cases resolves microvolts.
 The neighbour's bottom plate follows that column's input, so it adds about 8e-4 of the difference
 of the two inputs to the victim's trip (0.74 mV for a dark column beside a full-scale one).
