@@ -489,7 +489,7 @@ a bank").
      - tt and ss
    * - kickback: victim's transition shift with 15 neighbours deciding in its step, against
        deciding four steps later
-     - 0.0020 mV tt (limit 0.39 mV); at ss the run ended before the victim's flip and is being repeated with a longer window
+     - 0.0020 mV tt, 0.0026 mV ss (limit 0.39 mV); the ss figure is from ``signoff sim`` of the kickback bench after its window was lengthened, 2026-12-23
      - tt and ss
    * - phase nets to the far column's hold node, leaves abutted
      - 0.0700 fF (limit 0.1 fF)

@@ -58,7 +58,7 @@ kit's high and low resistor and capacitor corners at the extremes.
 | phase nets to the hold node (x and xfb), first stage | coupling_stage1 | 0.0418 fF | 0.1 fF (own row) | layout | extracted |
 | drawn 16-column bank, dark column in a bright row | bank | 0 LSB | 0 LSB (own row) | every corner | extracted bank |
 | drawn 16-column bank, victim one code above its neighbours | bank | 0 LSB | 0 LSB (own row) | tt and ss | extracted bank |
-| drawn bank, kickback of 15 neighbours deciding in the victim's step | kickback | 0.0020 mV at tt; ss not yet measured | 0.39 mV (own row) | tt | extracted bank |
+| drawn bank, kickback of 15 neighbours deciding in the victim's step | kickback | 0.0026 mV | 0.39 mV (own row) | ss | extracted bank |
 | phase nets to the far column's hold node, drawn bank | coupling_bank | 0.0700 fF | 0.1 fF (own row) | layout | extracted |
 | column strip width | strip_size | 20.000 um | 20 um (own row) | layout | GDS |
 | DNL over a full ramp at 85 C | model | 0.156 LSB | 0.5 LSB | sf | model, extracted-column parameters |
