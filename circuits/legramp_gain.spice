@@ -20,7 +20,7 @@ XN2N n2 n1 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 XN2E m2 ramp_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT INVERTER
-* drives about 12 fF, wire and one buffer input, well under a nanosecond
+* drives about 5 fF (2.8 fF of its drawn wiring and one buffer input), well under a nanosecond
 XP3 out n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XN3 out n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

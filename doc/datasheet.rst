@@ -603,7 +603,7 @@ Power
      - conditions
      - source
    * - analog column, with its own bias generator, phase buffers and the 2 uA bias
-     - 48.3 uW
+     - 48.4 uW
      - tt 1.8 V 27 C, mean over auto-zero and one 16-step window (supply_power row)
      - extracted
    * - per-column logic (legramp_column: Gray latches and decision bit, no clock)
@@ -619,7 +619,7 @@ The logic figures come from the flow bench of the clean-clone CI run of 2026-12-
 activity is read from a VCD that the logic bench writes of a real conversion, on every port of the
 column's netlist; the shared figure propagates the same file's port activity inward and is an
 estimate. The column's latches have no clock, so its logic now draws a fraction of a microwatt
-beside the analog column's 48.3 uW.
+beside the analog column's 48.4 uW.
 
 Plots
 -----

@@ -717,3 +717,33 @@ to 8.9 fF in the first stage, 2.2 fF in the bias generator that y passes through
 gain stage, and the x-to-y coupling is 0.24 fF against 0.22 fF. Neither accounts for a doubling at
 every corner. 10 fF added on vbn and on vbp changed the decision time by nothing (decision bench,
 ss, 2026-12-23), so the column's bias lines are not the cause. The cause has not been found yet.
+
+Bias generator leaf
+-------------------
+
+The first drawing of the column's bias generator had seven DRC errors. The kit's guard rings reach
+about 0.29 um past the outline that their draw procedure reports, so rings placed by that outline
+came within 0.07 um of each other (diff/tap.3). A metal3 pad of one via was under the minimum area,
+and two metal3 routes with via pads left a notch under 0.3 um. The devices now sit 0.3 um further
+apart and the long bottom device has a row of its own, the pad is enlarged, and the notched route is
+one bar. Magic's via3 must be drawn 0.32 um square, the cut with its enclosure, which the first
+stage's metal4 risers met as a via3.1 error until they were.
+
+Planted faults on the drawn strip
+---------------------------------
+
+Once every leaf was simulated extracted, two planted faults stopped being caught (clean-clone CI
+run, 2026-12-23). The NAND1 fault patched only the schematic, which no bench simulates any more,
+so it now changes the drawing and the schematic alike. The Gray-order fault made the activity
+conversion stop with a fatal error, which voided the logic bench instead of failing it. The
+activity bench now prints a wrong code as one more bench_failures figure and removes its dump, so
+the flow cannot use it. All three faults were caught in the next run.
+
+Kickback window at the slow corner
+----------------------------------
+
+The kickback bench first ended each run 200 ns after the victim's step. At ss the far-end victim of
+the drawn bank flips later than that, which the controller's pairing lead still reads as the same
+code, so all three runs found no flip and the row gave no value (clean-clone CI run, 2026-12-23).
+The runs now cover two steps. The bench then read 0.0026 mV at ss and 0.0020 mV at tt
+(``signoff sim``, kickback bench, 2026-12-23).
