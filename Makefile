@@ -1,5 +1,12 @@
-PYTHON ?= python3
 VIN ?= 0.80
+
+# PYTHON
+# Every target that runs Python, signoff's command benches included, takes it from a virtual
+# environment under build/, made when missing, because a distribution's python3 can refuse pip
+# ("externally-managed-environment").
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(VENV)/bin:$(PATH)
 
 .PHONY: all logic layout deps convert crossings flow test clean
 
@@ -20,8 +27,14 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/legramp_core.tcl > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
 	@for cell in $(LAYOUT_CELLS); do test -f build/layout/$$cell.gds || { tail -20 build/layout/magic.log; exit 1; }; done
 
-deps:
+deps: $(VENV)/installed
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV) || { rm -rf $(VENV); echo "python3 cannot make a virtual environment here: install its venv module (Debian: apt-get install python3-venv)"; exit 1; }
+
+$(VENV)/installed: requirements.txt | $(VENV)/bin/python
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # FULL-RAMP CONVERSION
 # One 256-step conversion of VIN at the typical corner, on transistors with the controller in d_cosim.
@@ -30,13 +43,13 @@ convert: deps logic layout
 
 # LOGIC FLOW
 # The stock OpenROAD flow of legramp_ctrl into build/flow. It prints violations, slack and power by corner.
-flow:
+flow: deps
 	bash flow/run_flow.sh
 
 # CORNER CROSSINGS
 # Each block's shortest bench at the crossings outside CI. signoff writes its table before it judges,
 # so a failed row still leaves build/signoff/legramp_crossings/spec/table.md; the target then fails.
-crossings: logic layout
+crossings: deps logic layout
 	@status=0; signoff run crossings/legramp_crossings.toml || status=$$?; \
 	if [ -f build/signoff/legramp_crossings/spec/table.md ]; then cat build/signoff/legramp_crossings/spec/table.md; \
 	else echo "CROSSINGS: no table was written"; status=1; fi; \
