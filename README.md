@@ -171,26 +171,33 @@ point (doc/trip_search.rst).
 ## Use
 
 The project needs these tools, which the machine image provides: `signoff` (the sign-off command),
-ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog, Verilator, Yosys, OpenROAD with its
-flow scripts under `FLOW_HOME`, Magic, Netgen and KLayout (signoff's DRC, LVS and extraction use
-them), and the sky130A PDK under `PDK_ROOT`. Python packages (numpy,
-scipy, pytest, matplotlib) come from PyPI through `requirements.txt`; all are served, so none is
-replaced. `.ci/run` installs them into a virtual environment under build/venv, taking python3-venv
-from apt where the system's python3 lacks it, and puts that environment first on PATH.
+ngspice 45 with d_cosim and its Icarus bridge, Icarus Verilog of the bridge's version, Verilator,
+Yosys, OpenROAD with its flow scripts under `FLOW_HOME`, Magic, Netgen and KLayout (signoff's DRC,
+LVS and extraction use them), and the sky130A PDK under `PDK_ROOT`. Python packages (numpy, scipy,
+pytest, matplotlib, klayout) come from PyPI through `requirements.txt`; all are served, so none is
+replaced. Every make target that runs Python takes it from a virtual environment under build/venv,
+which the Makefile makes and fills when it is missing. Where the system's python3 lacks its venv
+module, `make` stops and names the package (python3-venv), which `.ci/run` installs from apt.
+
+The controller runs inside ngspice through d_cosim, whose Icarus bridge refuses a file compiled by
+another Icarus version. The logic build takes the `iverilog` whose version matches the bridge's
+libvvp, from PATH or beside the bridge's install, and stops with both versions named when none
+matches.
 
 ```
-make layout             # Magic draws legramp_sample and legramp_stage1 into build/layout/*.gds
+make layout             # Magic draws the six leaves of the column, the strip and the bank into build/layout/*.gds
 make convert VIN=0.80   # one full-ramp conversion at typical on transistors; prints code and ideal
 make crossings          # each block's shortest bench at the corner crossings, outside CI
 make flow               # the stock OpenROAD flow of the controller, and of legramp_column alone, into build/flow
 make test               # unit tests, the controller bench, the layout, then signoff run on every configuration and the open list
 ```
 
-`make test` is the test command that CI runs (`.ci/run`). It runs `signoff run` on
-signoff/legramp_core.toml (DRC, LVS and the two cell rows) and on signoff/legramp.toml (every row on
-the extracted core and the planted faults). Only a last line of `SIGNOFF PASS` from `signoff run` is
-signed off. While items stand in `signoff/pending` the verdict of signoff/legramp.toml is
-`SIGNOFF OPEN`.
+`make test` is the test command that CI runs (`.ci/run`). It runs `signoff run` on every
+configuration in signoff/: legramp_core.toml (DRC, LVS and one row on each drawn leaf),
+legramp.toml (every row on the extracted strip and the planted faults) and legramp_bank.toml (DRC,
+LVS and the rows of the drawn bank of 16 strips). Only a last line of `SIGNOFF PASS` from
+`signoff run` is signed off. While items stand in `signoff/pending` the verdict of
+signoff/legramp.toml is `SIGNOFF OPEN`.
 
 On 8 cores the whole `signoff run signoff/legramp.toml` of `.ci/run` took 836 s for the rows and
 477 s for the three planted faults on 2026-12-23, and the CI wall time, printed at the end of
