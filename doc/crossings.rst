@@ -429,3 +429,145 @@ The worst figures at the crossings were:
    * - window conversion
      - 1 LSB
      - ff_low_supply, vin 0.80 V
+
+Run of 2026-12-23 on the drawn strip extracted
+----------------------------------------------
+
+The configuration now gives all six leaves of the strip their layout keys, as the sign-off
+configuration does, so every bench simulates the test mux, phase inverters, sampling network,
+first stage, bias generator and gain stage extracted from build/layout, joined by the core's and
+the strip's schematic. signoff marks the rows of benches that include those two levels "met on the
+schematic" for that reason. The command, from the project's root, on two cores:
+
+.. code-block:: none
+
+   taskset -c 6-7 make crossings
+
+It ended ``SIGNOFF PASS`` with all nine rows met, in 82 s of wall time (79 s for the benches). The
+figures are read from each bench's run.log under build/signoff/legramp_crossings/spec/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_low_supply
+     - fs_hot
+     - sf_cold
+     - ss_passives_low
+     - ff_passives_high
+   * - ramp gate worst on-resistance (kOhm)
+     - at most 25
+     - 4.02
+     - 4.91
+     - 7.62
+     - 10.67
+     - 2.32
+   * - ramp level of the worst (V)
+     -
+     - 1.07
+     - 0.96
+     - 0.99
+     - 0.885
+     - 1.30
+   * - hold-node floor x (V)
+     - at least 0.08
+     - 0.139
+     - 0.189
+     - 0.138
+     - 0.195
+     - 0.177
+   * - hold-node drift over 51 us (mV)
+     -
+     - 0.000
+     - -0.001
+     - 0.196
+     - 0.199
+     - -0.029
+   * - V_QP (V)
+     - 0.48 to 0.63
+     - 0.522
+     - 0.579
+     - 0.525
+     - 0.581
+     - 0.565
+   * - first-stage current in auto-zero (uA)
+     -
+     - 22.3
+     - 21.0
+     - 9.34
+     - 8.74
+     - 40.1
+   * - alpha, x over bp at 100 MHz
+     - 0.35 to 0.40
+     - 0.386
+     - 0.393
+     - 0.388
+     - 0.388
+     - 0.390
+   * - first-stage open-loop gain at 1 kHz
+     -
+     - 1006
+     - 808
+     - 4438
+     - 5127
+     - 582
+   * - NAND1 margin M (mV)
+     - 30 to 100
+     - 77.5
+     - 78.2
+     - 60.6
+     - 60.6
+     - 82.8
+   * - auto-zero phase margin (deg)
+     - at least 45
+     - 89.3
+     - 87.3
+     - 91.5
+     - 85.9
+     - 89.6
+   * - bias start-up, worse ramp (us)
+     - at most 5
+     - 0.04
+     - 0
+     - 4.14
+     - 2.48
+     - 0
+   * - decision time at 2 mV (ns)
+     - at most 100
+     - 36.5
+     - 43.4
+     - 69.2
+     - 91.0
+     - 60.9
+   * - code at vin 0.80 V (ideal 129)
+     -
+     - 128
+     - 128
+     - 129
+     - 129
+     - 128
+   * - code error (LSB)
+     - at most 1
+     - 1
+     - 1
+     - 0
+     - 0
+     - 1
+   * - supply power over one window (uW)
+     -
+     - 41.3
+     - 39.3
+     - 20.4
+     - 19.4
+     - 85.9
+
+No block failed, so nothing was mended and no crossing is left open. Figures to note:
+
+- The decision at 2 mV takes 91.0 ns at ss_passives_low against the 100 ns limit, and roughly
+  doubled at every crossing from the run with only the core drawn (43.6 ns there). The design notes
+  record the same growth at the sign-off corners ("Decision time on the drawn strip").
+- vin 0.80 V lies exactly on the transition into code 129, and the three fast crossings read it
+  as 128, one LSB low and within the row. Both codes are right for an input on a transition.
+- The bias start-up at sf_cold (4.14 us) is still the closest to its limit, from the 100 us ramp.
+- alpha spans 0.386 to 0.393, with 0.007 to spare at fs_hot.
