@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VIN ?= 0.80
 
-.PHONY: all logic layout deps convert crossings flow test clean
+.PHONY: all logic layout deps convert crossings segments settle transitions flow test clean
 
 all: logic layout
 
@@ -42,6 +42,27 @@ crossings: logic layout
 	else echo "CROSSINGS: no table was written"; status=1; fi; \
 	if [ $$status -ne 0 ]; then echo "CROSSINGS: rows failed (signoff exit $$status), see the table above"; fi; \
 	exit $$status
+
+# BANK SWEEPS
+# Runs on the drawn strip and bank outside CI, each printing its table as the crossings do: segments
+# of 8 and 32 strips, the settle interval over the first window's dark codes and the bright level,
+# and the near and far column's transitions.
+define sweep
+	@status=0; signoff run sweeps/legramp_$(1).toml || status=$$?; \
+	if [ -f build/signoff/legramp_$(1)/spec/table.md ]; then cat build/signoff/legramp_$(1)/spec/table.md; \
+	else echo "$(1): no table was written"; status=1; fi; \
+	if [ $$status -ne 0 ]; then echo "$(1): rows failed (signoff exit $$status), see the table above"; fi; \
+	exit $$status
+endef
+
+segments: deps logic layout
+	$(call sweep,segments)
+
+settle: deps logic layout
+	$(call sweep,settle)
+
+transitions: deps logic layout
+	$(call sweep,transitions)
 
 # TESTS
 # Unit tests, then the whole sign-off run of every configuration in signoff/ and the open list.

@@ -564,8 +564,8 @@ figures are read from each bench's run.log under build/signoff/legramp_crossings
 
 No block failed, so nothing was mended and no crossing is left open. Figures to note:
 
-- The decision at 2 mV takes 91.0 ns at ss_passives_low against the 100 ns limit, and roughly
-  doubled at every crossing from the run with only the core drawn (43.6 ns there). The design notes
+- The decision at 2 mV takes 91.0 ns at ss_passives_low against the 100 ns limit. It grew 1.7 to
+  2.9 times at every crossing against the run with only the core drawn. The design notes
   record the same growth at the sign-off corners ("Decision time on the drawn strip").
 - vin 0.80 V lies exactly on the transition into code 129, and the three fast crossings read it
   as 128, one LSB low and within the row. Both codes are right for an input on a transition.
