@@ -467,8 +467,8 @@ first stage draws its current through it.
 Drawn bank
 ~~~~~~~~~~
 
-The bank rows run on a drawn bank of 16 column strips at the 20 um pitch (legramp_bank, 332 x
-215.2 um with its supply bars and joins), extracted together with Magic, so the coupling between
+The bank rows run on a drawn bank of 16 column strips at the 20 um pitch (legramp_bank, 348 x
+215.2 um with its supply bars, end dummies and joins), extracted together with Magic, so the coupling between
 neighbouring columns is in the netlist. The line's ten sections stay the bench's resistors and
 capacitors; the bank bridges the metal4 ramp bars of the columns on one section node. Every column
 keeps its own bias generator, fed by its own 2 uA, because a pair of bank-wide bias lines was kicked
@@ -640,7 +640,7 @@ leaves the released quiescent point and not the rail, so the first step's decisi
 
 .. image:: figures/datasheet_noise.png
 
-Column strip (20 x 207.2 um) and the 16-column bank (332 x 215.2 um), drawn by
+Column strip (20 x 207.2 um) and the 16-column bank (348 x 215.2 um), drawn by
 layout/plot_layout.py from build/layout:
 
 .. image:: figures/legramp_strip.png

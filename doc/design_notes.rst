@@ -747,3 +747,19 @@ the drawn bank flips later than that, which the controller's pairing lead still 
 code, so all three runs found no flip and the row gave no value (clean-clone CI run, 2026-12-23).
 The runs now cover two steps. The bench then read 0.0026 mV at ss and 0.0020 mV at tt
 (``signoff sim``, kickback bench, 2026-12-23).
+
+End dummies of the bank
+-----------------------
+
+Each inner column's outer capacitor units face a neighbour's units across the strip edge, while the
+two end columns faced the bank's edge. The bank now has a column of nineteen 5 um MIM units beyond
+each end column, at the rows of the sampling network and where the missing neighbour's facing column
+would stand (8.01 um left of column 0 and 3.93 um right of column 15's strip edge, as device
+centres). Both plates of every unit are on vss, through a metal2 line down to the vss bar. The
+procedure probes the sampling network for each unit it mirrors and stops the layout if a row has
+moved.
+
+The cmp joins stood 5 um off the end columns, where the dummies now go, so the posts moved to 14 um,
+beyond the dummies. The bank grew from 332 to 348 um wide. The phase nets now sum 0.053 fF on the
+far-end column's hold node, against 0.070 fF before (coupling_bank, extracted, 2026-12-23), and the
+bank passes DRC (28 s) and LVS (8 s) in the legramp_bank configuration (--only drc,lvs, 2026-12-23).

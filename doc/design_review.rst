@@ -166,10 +166,11 @@ column was drawn as a strip, and was not repeated after them.
      - blocks a column-parallel bank
      - the column drawn as a strip 20 um wide in six leaves (the sampling network's units in two
        columns with end dummies only, each column with its own bias generator), and a bank of 16
-       strips drawn and extracted together; the bank's end dummies are not drawn yet
+       strips drawn and extracted together, with a column of dummy capacitor units beyond each end
+       column where a neighbour's units would stand
      - column_pitch; bank_dark_in_bright, bank_neighbours, bank_kickback and coupling_bank_x on the
-       drawn bank; DRC, LVS and one row on every leaf (run, clean-clone CI of 2026-12-23);
-       bank_end_dummies in signoff/pending
+       drawn bank; DRC, LVS and one row on every leaf (run, clean-clone CI of 2026-12-23); the
+       bank's DRC and LVS with its end dummies (run, legramp_bank configuration, 2026-12-23)
    * - R16
      - the first stage draws twice its stated current and the current follows the image: 23.9 uA in
        auto-zero at tt and 40.1 uA at ff against the plan's 2 to 10 uA

@@ -1410,10 +1410,60 @@ proc bank_ramp_bar {} {
     error "legramp_sample has no ramp label"
 }
 
+# END DUMMIES
+# The end columns' outer capacitor columns would face a neighbour's across the strip edge, so a
+# column of dummy units stands where that neighbour's would, both plates on vss. The units follow
+# the sampling network's rows, which are probed in the leaf so that a moved row stops the run.
+set bank_dummy_pitch 6.6
+set bank_dummy_y0 4.7
+set bank_dummy_offsets {-8.01 3.93}
+
+proc bank_dummy_rows {} {
+    global sample_map bank_dummy_pitch bank_dummy_y0 leaf_width
+    set rows [expr {[llength $sample_map] + 2}]
+    load legramp_sample -silent
+    set centres {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$bank_dummy_y0 + $row * $bank_dummy_pitch}]
+        # the kit's unit has its capacitor 0.73 um left of the drawn device's centre
+        foreach x {3.93 11.99} {
+            set unit [list [expr {$x - 3.23}] [expr {$y - 2.5}] [expr {$x + 1.77}] [expr {$y + 2.5}]]
+            lassign $unit x0 y0 x1 y1
+            box values [expr {$x0 - 0.1}]um [expr {$y0 - 0.1}]um [expr {$x1 + 0.1}]um [expr {$y1 + 0.1}]um
+            select clear
+            select area mimcap
+            set found [lmap value [select bbox] {magic::i2u $value}]
+            select clear
+            if {[llength $found] != 4 || [tcl::mathfunc::max {*}[lmap a $found b $unit {expr {abs($a - $b)}}]] > 0.01} {
+                error "legramp_sample has no 5 um capacitor unit at ($x0, $y0) to ($x1, $y1) um"
+            }
+        }
+        lappend centres $y
+    }
+    return $centres
+}
+
+# one column of units centred on x = 0, its vss line on metal2 at the units' right
+proc bank_dummy_cell {centres} {
+    load legramp_bank_dummy -silent
+    foreach y $centres {
+        sample_device sky130_fd_pr__cap_mim_m3_1 0 $y {w 5 l 5}
+    }
+    sample_draw_queue
+    foreach y $centres {
+        sample_stack 2.6 $y 2 3
+        sample_paint m4 1.575 [expr {$y - 1.0}] 2.93 [expr {$y + 1.0}]
+    }
+    sample_paint m2 2.4 [expr {[lindex $centres 0] - 0.2}] 2.8 [expr {[lindex $centres end] + 0.2}]
+    select top cell
+}
+
 proc bank_layout {} {
-    global bank_columns bank_nodes strip_places leaf_width
+    global bank_columns bank_nodes strip_places leaf_width bank_dummy_offsets
     set pitch $leaf_width
     lassign [bank_ramp_bar] bar_y0 bar_y1
+    set dummy_rows [bank_dummy_rows]
+    bank_dummy_cell $dummy_rows
     set ramp [dict get $strip_places legramp_sample]
     set bar_y0 [expr {$bar_y0 + $ramp}]
     set bar_y1 [expr {$bar_y1 + $ramp}]
@@ -1428,6 +1478,15 @@ proc bank_layout {} {
         getcell legramp_strip child 0 0 parent ${x}um 0
     }
     set right [expr {$bank_columns * $pitch}]
+
+    # END DUMMIES
+    set sample [dict get $strip_places legramp_sample]
+    foreach x [list [lindex $bank_dummy_offsets 0] [expr {$right + [lindex $bank_dummy_offsets 1]}]] {
+        box values ${x}um ${sample}um ${x}um ${sample}um
+        getcell legramp_bank_dummy child 0 0 parent ${x}um ${sample}um
+        leaf_rect m2 [expr {$x + 2.4}] -1.9 [expr {$x + 2.8}] [expr {$sample + [lindex $dummy_rows 0]}]
+        leaf_rect via2 [expr {$x + 2.46}] -1.54 [expr {$x + 2.74}] -1.26
+    }
 
     # RAMP LINE
     set previous ""
@@ -1451,7 +1510,8 @@ proc bank_layout {} {
         set near [expr {$edge + $side * 1.4}]
         set far [expr {$edge + $side * 3.0}]
         foreach {net y strap} [list vss $near 1.0 vdd $far [expr {$pitch - 1.0}]] {
-            leaf_rect m3 0 [expr {$y - 0.5}] $right [expr {$y + 0.5}]
+            leaf_rect m3 [expr {[lindex $bank_dummy_offsets 0] + 2.0}] [expr {$y - 0.5}] \
+                [expr {$right + [lindex $bank_dummy_offsets 1] + 3.2}] [expr {$y + 0.5}]
             for {set column 0} {$column < $bank_columns} {incr column} {
                 set x [expr {$column * $pitch + $strap}]
                 leaf_rect m2 [expr {$x - 0.4}] [expr {min($edge, $y)}] [expr {$x + 0.4}] [expr {max($edge, $y)}]
@@ -1489,8 +1549,9 @@ proc bank_layout {} {
     }
     lassign [lindex $ends 0] layer x0 a0 x1 a1
     lassign [lindex $ends 1] layer x0 b0 x1 b1
-    # the joins stand 5 um off the end columns, whose hold nodes took 0.08 fF from posts at 1 um
-    foreach {x0 x1 post} [list -6.0 0 -6.0 $right [expr {$right + 6.0}] [expr {$right + 5.2}]] {
+    # the joins stand beyond the end dummies, 14 um off the end columns; posts at 1 um gave the end
+    # columns' hold nodes 0.08 fF
+    foreach {x0 x1 post} [list -14.0 0 -14.0 $right [expr {$right + 14.0}] [expr {$right + 13.2}]] {
         leaf_rect m3 $x0 $a0 $x1 $a1
         leaf_rect m3 $x0 $b0 $x1 $b1
         leaf_rect m3 $post [expr {min($a0, $b0)}] [expr {$post + 0.8}] [expr {max($a1, $b1)}]
