@@ -46,9 +46,12 @@ crossings: logic layout
 # BANK SWEEPS
 # Runs on the drawn strip and bank outside CI, each printing its table as the crossings do: segments
 # of 8 and 32 strips, the settle interval over the first window's dark codes and the bright level,
-# and the near and far column's transitions.
+# and the near and far column's transitions. SWEEP_FLAGS passes options to signoff, such as -j 1 to
+# run one bench at a time on a shared machine.
+SWEEP_FLAGS ?=
+
 define sweep
-	@status=0; signoff run sweeps/legramp_$(1).toml || status=$$?; \
+	@status=0; signoff run $(SWEEP_FLAGS) sweeps/legramp_$(1).toml || status=$$?; \
 	if [ -f build/signoff/legramp_$(1)/spec/table.md ]; then cat build/signoff/legramp_$(1)/spec/table.md; \
 	else echo "$(1): no table was written"; status=1; fi; \
 	if [ $$status -ne 0 ]; then echo "$(1): rows failed (signoff exit $$status), see the table above"; fi; \
