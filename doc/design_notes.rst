@@ -763,3 +763,57 @@ The cmp joins stood 5 um off the end columns, where the dummies now go, so the p
 beyond the dummies. The bank grew from 332 to 348 um wide. The phase nets now sum 0.053 fF on the
 far-end column's hold node, against 0.070 fF before (coupling_bank, extracted, 2026-12-23), and the
 bank passes DRC (28 s) and LVS (8 s) in the legramp_bank configuration (--only drc,lvs, 2026-12-23).
+
+Segment length on the drawn strip
+---------------------------------
+
+The segment lengths that the datasheet offered beyond 16 columns came from copies of the bank bench
+made with the two-cell core, before decisions were paired one clock early. The segments sweep
+(``make segments``, sweeps/legramp_segments.toml) now runs the bank bench with its sixteen columns
+replaced by 8 or 32 drawn strips, spread evenly over the ten sections of the specified line with
+the victim at the far end. Each strip's six leaves are extracted and joined by the strip's
+schematic. The strips stand apart, so the coupling between neighbours that the drawn bank extracts
+is left out (0.56 fF on the victim's hold node, see "Neighbour's bottom plate beside the hold
+node"). The phase lines keep the bank bench's one buf_8 each at 32 columns too.
+
+The sweep ran at ss with today's controller (S = 5) on 2026-12-23 and took 199 s of wall time on
+two cores. The 16-column figures are the drawn bank's (bank bench, ``signoff sim``, ss, with its
+end dummies, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - columns
+     - dark in bright, code (ideal 3)
+     - neighbours, code (ideal 156)
+     - line peak
+     - line back within 0.39 mV
+     - far column's output back low
+     - recovery in the 250 ns interval
+   * - 8
+     - 3
+     - 156
+     - +336.7 mV
+     - 88.1 ns
+     - 109.9 ns
+     - 44%
+   * - 16
+     - 3
+     - 156
+     - +478.1 mV
+     - 135.0 ns
+     - 141.0 ns
+     - 56%
+   * - 32
+     - 3
+     - 156
+     - +632.5 mV
+     - 225.6 ns
+     - 206.1 ns
+     - 90%
+
+Every length reads both codes exactly. The 32-column segment misses the 60% rule, because its line
+needs 225.6 ns, and the rule asks for S = 8 there, which was not run. The earlier copy with 32
+columns read code 4 for 3 with its decision 213 ns after its step, before the controller paired
+decisions one clock early; the decision time was not printed in this sweep. In the neighbours case the
+line at 32 columns moves by 17.4 mV and is back after 141.5 ns, inside the interval.
