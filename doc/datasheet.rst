@@ -409,57 +409,64 @@ S must cover the later of two times at the slow corner, the line at the far colu
 0.1 LSB (0.39 mV) of its bottom level and the far column's output back low, with the recovery
 under 60% of S x 50 ns so that a slower first stage still fits.
 
+The table lists the segment lengths that have been run on the drawn strip with today's controller
+(S = 5, decisions paired one clock early), at ss. In the dark-in-bright case the far-end victim sits
+at the mid-step of code 3 with every other column at 1.25 V, and in the neighbours case at the
+mid-step of code 156 with the others at the mid-step of code 155. The recovery is the later of the
+two times in the dark-in-bright case.
+
 .. list-table::
    :header-rows: 1
 
    * - columns per segment
+     - dark in bright, far column's code (ideal 3)
+     - neighbours, far column's code (ideal 156)
      - recovery at ss
+     - share of the 250 ns interval
      - source
-     - S needed
-     - full conversion
    * - 4
-     - 71 ns
-     - stand-in, scaled
-     - 3
-     - 1048 clocks
+     - unverified
+     - unverified
+     - unverified
+     -
+     - not run on the drawn strip
    * - 8
-     - 111 ns
-     - bank bench, 8 columns
-     - 4
-     - 1049 clocks
+     - 3
+     - 156
+     - 109.9 ns
+     - 44%
+     - segments sweep, 8 strips
    * - 16
-     - 146 ns
-     - bank bench
-     - 5
-     - 1050 clocks
+     - 3
+     - 156
+     - 141.0 ns
+     - 56%
+     - bank bench, drawn bank
    * - 32
-     - 228 ns
-     - bank bench, 32 columns
-     - 8
-     - 1053 clocks
+     - 3
+     - 156
+     - 225.6 ns
+     - 90%, over the rule
+     - segments sweep, 32 strips
    * - 64
-     - 419 ns
-     - stand-in, scaled
-     - 14
-     - 1059 clocks
+     - unverified
+     - unverified
+     - unverified
+     -
+     - not run on the drawn strip
 
-The recovery figures come from the bank bench (16 channels with the extracted two-cell core, ss, 2026-12-23) and
-from copies of it with 8 and 32 channels spread over the same line (ss, 2026-12-23). At 16 columns
-the line is back within 0.1 LSB 136 ns after compare start and the far column's output 146 ns
-after it, at 8 columns 89 ns and 111 ns, at 32 columns 228 ns and 208 ns. The stand-in is the line
-with N sampling networks (legramp_sample on its schematic, x held by a switch during auto-zero and
-loaded by 0.1 pF, ss, 2026-12-23), whose line settled in 57.5, 79.0, 117.6, 192.2 and 338.4 ns for
-4, 8, 16, 32 and 64 columns. Its 4- and 64-column figures are scaled by 1.24, the bank's recovery
-over the stand-in's at 16 columns. The scaled stand-in read 98 ns for 8 columns and 238 ns for 32,
-against 111 ns and 228 ns on the bank bench.
+Segments of 8 and 16 columns meet the rule with S = 5. A 32-column segment reads both codes exactly
+at ss, but its line takes 90% of the interval to recover, which leaves no room for a slower first
+stage; by the rule it needs S = 8, which has not been run. Every other length, and every length
+with S other than 5, is unverified.
 
-The settle interval covers the kick only. Each column on the line also slows every ramp step at the
-far end, and with 32 columns the far column's decision on a half-LSB overdrive came 213 ns after
-its step at ss, so a mid-step input (code 3) read one code high with S = 8 and with S = 12 alike.
-Those 8- and 32-column runs were made before the controller paired decisions one clock early, and
-were not repeated after it. With the lead, the 16-column bank reads the mid-step of code 156
-exactly at tt and ss with its 15 neighbours one code below, and the mid-step of code 3 exactly at
-every corner in a bright row.
+The 16-column figures come from the bank bench on the drawn bank, extracted as one with its end
+dummies (``signoff sim``, ss, 2026-12-23). The 8- and 32-column figures come from the segments sweep
+(``make segments``, ss, 2026-12-23), which spreads 8 or 32 strips, each with its six leaves
+extracted, over the ten sections of the same line. Its strips stand apart, so it leaves out the
+coupling between neighbouring strips that the drawn bank extracts.
+
+SETTLE_PLACEHOLDER
 
 The settle interval costs S clocks of every conversion (0.48% of a full ramp at S = 5), and the
 first stage draws its current through it.
@@ -491,8 +498,12 @@ a bank").
        deciding four steps later
      - 0.0020 mV tt, 0.0026 mV ss (limit 0.39 mV); the ss figure is from ``signoff sim`` of the kickback bench after its window was lengthened, 2026-12-23
      - tt and ss
+   * - far column's transition against the near column's, every column at the mid-step of code 156
+     - -0.246 mV tt, -0.337 mV ss, -0.148 mV ff
+     - transitions sweep, outside CI
    * - phase nets to the far column's hold node, leaves abutted
-     - 0.0700 fF (limit 0.1 fF)
+     - 0.0531 fF (limit 0.1 fF), with the end dummies and the cmp joins 14 um off the end columns
+       (``signoff sim`` of coupling_bank, 2026-12-23)
      - extracted bank
    * - neighbour's nets to the far column's hold node
      - 0.562 fF, of which 0.555 fF from its bottom plate
@@ -503,7 +514,39 @@ of input at tt, so a difference of a few picoseconds between the two cases resol
 The neighbour's bottom plate follows that column's input, so it adds about 8e-4 of the difference
 of the two inputs to the victim's trip (0.74 mV for a dark column beside a full-scale one).
 
-Figures from ``signoff run signoff/legramp_bank.toml`` in the clean-clone CI run of 2026-12-23.
+The line reaches the far column later than the near one, so at one input the far column decides
+later and reads as a slightly higher input. Its transition lies 0.15 to 0.34 mV (0.04 to 0.09 LSB)
+below the near column's, and the pattern repeats with every segment. The transitions sweep
+(``make transitions``, sweeps/legramp_transitions.toml, 2026-12-23) reads both columns' flip times
+in one run of the drawn bank and each column's flip-time slope from a second run with every input
+0.39 mV higher, and holds the spread to 0.1 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - near column's flip after its step
+     - far column's flip after its step
+     - far column's slope
+     - far column's transition against the near column's
+   * - tt
+     - 114.8 ns
+     - 130.4 ns
+     - 63.1 ns/mV
+     - -0.246 mV
+   * - ss
+     - 203.0 ns
+     - 222.5 ns
+     - 57.6 ns/mV
+     - -0.337 mV
+   * - ff
+     - 121.4 ns
+     - 133.3 ns
+     - 80.3 ns/mV
+     - -0.148 mV
+
+Figures other than the transitions and the phase nets are from ``signoff run
+signoff/legramp_bank.toml`` in the clean-clone CI run of 2026-12-23.
 
 Rail budget
 -----------

@@ -817,3 +817,50 @@ needs 225.6 ns, and the rule asks for S = 8 there, which was not run. The earlie
 columns read code 4 for 3 with its decision 213 ns after its step, before the controller paired
 decisions one clock early; the decision time was not printed in this sweep. In the neighbours case the
 line at 32 columns moves by 17.4 mV and is back after 141.5 ns, inside the interval.
+
+Transitions along a segment
+---------------------------
+
+The line delays each ramp step more at the far end of a segment than at the near end, so columns at
+one input decide at different times along it, and with the pairing lead's 50 ns lower edge it was
+estimated that the transition shift at ff might run from about +1.1 mV near the driver to +0.1 mV
+at the far end. The transitions sweep (``make transitions``, benches/transition.py on the drawn
+bank with its end dummies, 2026-12-23) measures it instead. Every column sits at the mid-step of
+code 156, and one run gives the flip times of column 0 (on the first section node) and column 15
+(at the far end). A second run with every input 0.39 mV higher gives each column's flip-time slope,
+and the far column's slope turns the difference of the two flip times into millivolts of input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - near flip
+     - far flip
+     - near slope
+     - far slope
+     - far transition against near
+   * - tt
+     - 114.8 ns
+     - 130.4 ns
+     - 61.5 ns/mV
+     - 63.1 ns/mV
+     - -0.246 mV
+   * - ss
+     - 203.0 ns
+     - 222.5 ns
+     - 69.3 ns/mV
+     - 57.6 ns/mV
+     - -0.337 mV
+   * - ff
+     - 121.4 ns
+     - 133.3 ns
+     - 79.5 ns/mV
+     - 80.3 ns/mV
+     - -0.148 mV
+
+The far column flips 12 to 19 ns after the near one, and its transition lies 0.15 to 0.34 mV below
+the near column's, the most at ss. At ff both columns decide more than 120 ns after the step at this
+input, well clear of the lower edge, so the estimate's 1 mV spread did not appear here. An input
+near the top of its step decides faster and was not run. The sweep took 244 s of wall time on two
+cores (one corner at a time, its two runs together), about 8 minutes of simulation in all, which is
+more than CI can absorb in two minutes, so it runs outside CI.
