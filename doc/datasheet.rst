@@ -466,7 +466,14 @@ dummies (``signoff sim``, ss, 2026-12-23). The 8- and 32-column figures come fro
 extracted, over the ten sections of the same line. Its strips stand apart, so it leaves out the
 coupling between neighbouring strips that the drawn bank extracts.
 
-SETTLE_PLACEHOLDER
+Over the first window the line is the same for every dark code. With the other 15 columns at
+1.30 V it is back within 0.39 mV 136.0 to 136.3 ns after compare start for a victim at the mid-step
+of any code from 0 to 15, and sooner with them lower (111.8 ns at 0.55 V). The far column's own
+output is slower near the bottom of the window. At the mid-step of code 1 it falls 253 to 259 ns
+after compare start whatever the bright level, at code 2 after 172.5 ns and at code 3 after
+142.0 ns, so the 60% rule is missed at codes 1 and 2. Every code read exactly, because the latch
+takes its first sample 100 ns after ramp start, 350 ns after compare start (settle sweep,
+``make settle``, drawn bank with its end dummies, ss, 2026-12-23; see the design notes).
 
 The settle interval costs S clocks of every conversion (0.48% of a full ramp at S = 5), and the
 first stage draws its current through it.

@@ -864,3 +864,113 @@ input, well clear of the lower edge, so the estimate's 1 mV spread did not appea
 near the top of its step decides faster and was not run. The sweep took 244 s of wall time on two
 cores (one corner at a time, its two runs together), about 8 minutes of simulation in all, which is
 more than CI can absorb in two minutes, so it runs outside CI.
+
+Settle interval over the first window
+-------------------------------------
+
+The settle interval's rule (the line at the far column back within 0.39 mV and the far column's
+output back low, both under 60% of the 250 ns interval at ss) was set with the bright columns at
+1.25 V and the victim at code 3. The settle sweep (``make settle``, sweeps/legramp_settle.toml)
+runs the bank bench on the drawn 16-column bank with its end dummies at ss at fixed points: the
+victim at the mid-step of every code from 0 to 15 of a window from code 0 with the other 15 columns
+at 1.30 V, and the victim at the mid-step of code 1 with them at its own input, 0.55, 0.80 and
+1.05 V. The 20 runs took 604 s of wall time on two cores (2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - victim's code
+     - other columns
+     - line peak
+     - line back within 0.39 mV
+     - output back low
+     - code read
+   * - 0
+     - 1.30 V
+     - +493.0 mV
+     - 136.2 ns
+     - stays high (decides)
+     - 0
+   * - 1
+     - 1.30 V
+     - +493.3 mV
+     - 136.3 ns
+     - 257.4 ns
+     - 1
+   * - 2
+     - 1.30 V
+     - +493.8 mV
+     - 136.3 ns
+     - 172.5 ns
+     - 2
+   * - 3
+     - 1.30 V
+     - +493.9 mV
+     - 136.1 ns
+     - 142.0 ns
+     - 3
+   * - 4
+     - 1.30 V
+     - +494.0 mV
+     - 136.2 ns
+     - 125.1 ns
+     - 4
+   * - 8
+     - 1.30 V
+     - +494.2 mV
+     - 136.0 ns
+     - 93.7 ns
+     - 8
+   * - 15
+     - 1.30 V
+     - +496.0 mV
+     - 136.2 ns
+     - 72.0 ns
+     - 15
+   * - 1
+     - 1.05 V
+     - +402.5 mV
+     - 130.7 ns
+     - 258.9 ns
+     - 1
+   * - 1
+     - 0.80 V
+     - +275.0 mV
+     - 123.6 ns
+     - 258.4 ns
+     - 1
+   * - 1
+     - 0.55 V
+     - +139.6 mV
+     - 111.8 ns
+     - 253.3 ns
+     - 1
+   * - 1
+     - 0.301953 V (own input)
+     - +3.2 mV
+     - 41.0 ns
+     - not kicked high
+     - 1
+
+The codes not listed (5 to 7 and 9 to 14) fall in between, with the line back after 136.0 to
+136.2 ns and the output after 113.7 ns (code 5) down to 74.2 ns (code 14). Every run read exactly
+its ideal code.
+
+The line's part of the rule holds everywhere. Its worst is 136.3 ns (55% of the interval), with the
+bright columns at 1.30 V, and the victim's code makes no difference to it. The output's part fails
+at codes 1 and 2. The worst case is the victim at the mid-step of code 1 with the other columns at
+1.05 V, whose output is back low 258.9 ns after compare start (104% of the interval, 9 ns after ramp
+start), with the line back after 130.7 ns. At code 2 it takes 172.5 ns (69%).
+
+The cause is the victim's own overdrive, not the size of the kick. A victim half an LSB above the
+bottom level holds x only about 0.76 mV (alpha times 1.95 mV) on the low side of its trip once the
+line is back, and the kick has driven its first stage to the other rail, so it returns at the pace
+of a decision at that overdrive. Its output time hardly changes from a 140 mV kick to a 493 mV one
+(253 to 259 ns), and without a kick it never rises. The output still falls before the latch's first
+sample, 100 ns after ramp start (350 ns after compare start), so no code was wrong; the margin left
+there at code 1 is 91 ns at ss.
+
+The controller was not changed. The rule at codes 1 and 2 would ask for S = 9 (the output's time
+under 60% of S x 50 ns). Alternatively the rule could be stated against the latch's first sample
+rather than the interval, or the first stage made to leave the rail faster at a small overdrive.
+The miss is listed in signoff/pending as settle_rule_dark_codes.
