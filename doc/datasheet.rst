@@ -523,7 +523,8 @@ of the two inputs to the victim's trip (0.74 mV for a dark column beside a full-
 
 The line reaches the far column later than the near one, so at one input the far column decides
 later and reads as a slightly higher input. Its transition lies 0.15 to 0.34 mV (0.04 to 0.09 LSB)
-below the near column's, and the pattern repeats with every segment. The transitions sweep
+below the near column's, and the pattern repeats with every segment. Every flip lies inside the
+60 to 260 ns after the step at the source in which a decision reads its own count. The transitions sweep
 (``make transitions``, sweeps/legramp_transitions.toml, 2026-12-23) reads both columns' flip times
 in one run of the drawn bank and each column's flip-time slope from a second run with every input
 0.39 mV higher, and holds the spread to 0.1 LSB.
@@ -551,6 +552,11 @@ in one run of the drawn bank and each column's flip-time slope from a second run
      - 133.3 ns
      - 80.3 ns/mV
      - -0.148 mV
+   * - ff, every column a quarter LSB above the transition into code 156
+     - 72.4 ns
+     - 83.9 ns
+     - 43.2 ns/mV
+     - -0.267 mV
 
 Figures other than the transitions and the phase nets are from ``signoff run
 signoff/legramp_bank.toml`` in the clean-clone CI run of 2026-12-23.

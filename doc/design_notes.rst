@@ -858,12 +858,34 @@ and the far column's slope turns the difference of the two flip times into milli
      - 80.3 ns/mV
      - -0.148 mV
 
+A second point puts every column a quarter LSB above the transition into code 156, where the step's
+overdrive is largest and the decision comes soonest, at ff only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - near flip
+     - far flip
+     - near slope
+     - far slope
+     - far transition against near
+   * - ff, quarter LSB above the transition
+     - 72.4 ns
+     - 83.9 ns
+     - 43.0 ns/mV
+     - 43.2 ns/mV
+     - -0.267 mV
+
 The far column flips 12 to 19 ns after the near one, and its transition lies 0.15 to 0.34 mV below
-the near column's, the most at ss. At ff both columns decide more than 120 ns after the step at this
-input, well clear of the lower edge, so the estimate's 1 mV spread did not appear here. An input
-near the top of its step decides faster and was not run. The sweep took 244 s of wall time on two
-cores (one corner at a time, its two runs together), about 8 minutes of simulation in all, which is
-more than CI can absorb in two minutes, so it runs outside CI.
+the near column's, the most at ss. The spread is a step of the same size at every segment boundary,
+under 0.1 LSB. The count that code 156 is paired with spans 60 to 260 ns after the eighth edge at the
+ramp source (the controller's 50 ns lead, and the ramp's first edge 190 ns after ramp start), so
+every flip measured lies in it. The nearest to an edge are the near column's fast decision at ff,
+12.4 ns above the lower edge, and the far column at ss, 37.5 ns below the upper one. The estimate's
+1 mV spread at ff did not appear. The sweep took 221 s of wall time on two cores (one corner at a
+time, its two runs together), about 8 minutes of simulation in all, more than CI can absorb in two
+minutes, so it runs outside CI.
 
 Settle interval over the first window
 -------------------------------------
