@@ -401,8 +401,8 @@ Bank
 A bank shares one ramp line segment among its columns. At compare start every column ties its
 sampled bottom plate to the line, so the line takes about 0.59 pF times (vin - ramp bottom) from
 each column at once. With 15 columns at 1.25 V the far end of the specified line (ten sections of
-200 Ohm and 0.5 pF) rises by 481 mV at ss and 526 mV at tt, and a dark column there would decide on
-the disturbance. The ramp therefore holds its bottom level for a settle interval of S clocks after
+200 Ohm and 0.5 pF) rises by 478 mV at ss on the drawn bank (bank bench, 2026-12-23), and a dark
+column there would decide on the disturbance. The ramp therefore holds its bottom level for a settle interval of S clocks after
 compare start, with decisions blanked, and the controller is built with S = 5 (SettleClocks).
 
 S must cover the later of two times at the slow corner, the line at the far column back within
@@ -455,7 +455,7 @@ two times in the dark-in-bright case.
      -
      - not run on the drawn strip
 
-Segments of 8 and 16 columns meet the rule with S = 5. A 32-column segment reads both codes exactly
+With the victim at code 3, segments of 8 and 16 columns meet the rule with S = 5. A 32-column segment reads both codes exactly
 at ss, but its line takes 90% of the interval to recover, which leaves no room for a slower first
 stage; by the rule it needs S = 8, which has not been run. Every other length, and every length
 with S other than 5, is unverified.
@@ -482,8 +482,9 @@ Drawn bank
 ~~~~~~~~~~
 
 The bank rows run on a drawn bank of 16 column strips at the 20 um pitch (legramp_bank, 348 x
-215.2 um with its supply bars, end dummies and joins), extracted together with Magic, so the coupling between
-neighbouring columns is in the netlist. The line's ten sections stay the bench's resistors and
+215.2 um with its supply bars, end dummies and joins), extracted together with Magic, so the
+coupling between neighbouring columns is in the netlist. A column of dummy capacitor units stands
+beyond each end column, where a neighbour's units would be. The line's ten sections stay the bench's resistors and
 capacitors; the bank bridges the metal4 ramp bars of the columns on one section node. Every column
 keeps its own bias generator, fed by its own 2 uA, because a pair of bank-wide bias lines was kicked
 by about 100 mV when the columns' first stages swung together (design notes, "Shared bias lines in
@@ -524,8 +525,8 @@ of the two inputs to the victim's trip (0.74 mV for a dark column beside a full-
 The line reaches the far column later than the near one, so at one input the far column decides
 later and reads as a slightly higher input. Its transition lies 0.15 to 0.34 mV (0.04 to 0.09 LSB)
 below the near column's, and the pattern repeats with every segment. Every flip lies inside the
-60 to 260 ns after the step at the source in which a decision reads its own count. The transitions sweep
-(``make transitions``, sweeps/legramp_transitions.toml, 2026-12-23) reads both columns' flip times
+60 to 260 ns after the step at the source in which a decision reads its own count. The transitions
+sweep (``make transitions``, sweeps/legramp_transitions.toml, 2026-12-23) reads both columns' flip times
 in one run of the drawn bank and each column's flip-time slope from a second run with every input
 0.39 mV higher, and holds the spread to 0.1 LSB.
 
