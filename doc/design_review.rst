@@ -11,8 +11,9 @@ how the plan or the design answers it, and the bench or run that covers it. "Run
 ran in the sign-off configuration, with the drawn column extracted; "open" means the item stands
 in ``signoff/pending``. The runs are ``signoff run`` of signoff/legramp.toml,
 signoff/legramp_core.toml and signoff/legramp_bank.toml in the clean-clone CI run of 2026-12-23,
-and ``make crossings`` of the same day, which ran before the changes for R14 to R23 and before the
-column was drawn as a strip, and was not repeated after them.
+and ``make crossings`` of the same day, repeated on the drawn strip with every leaf extracted. The
+drawn strip and bank were reviewed last (R26 and R27 here), and the runs for them are the bank
+sweeps outside CI (``make segments``, ``make settle`` and ``make transitions``, 2026-12-23).
 
 .. list-table::
    :header-rows: 1
@@ -230,3 +231,21 @@ column was drawn as a strip, and was not repeated after them.
      - the interval was set on the bank bench at ss: the far column recovers in 146 ns, 58% of
        the five clocks
      - bank_dark_in_bright at every corner (run)
+   * - R26
+     - the datasheet's segment table promised 32 and 64 columns that nothing measured on the drawn
+       strip supports, and its recovery figures came from the two-cell core
+     - misleading
+     - the table lists only lengths run on the drawn strip with today's controller, each with its
+       far column's dark-in-bright and neighbours codes (8, 16 and 32 columns: 3 and 156 at ss);
+       4 and 64 columns are marked unverified, and 32 columns recover in 90% of the interval,
+       over the 60% rule
+     - segments sweep at ss, 8 and 32 strips (run, two rows over the rule); bank bench at ss on
+       the drawn bank (run)
+   * - R27
+     - the pairing lead's lower edge might leave a sawtooth of up to about 1 mV along each segment
+       at ff (estimate)
+     - degrades fixed-pattern noise
+     - measured: the far column's transition lies 0.246 mV (tt), 0.337 mV (ss) and 0.148 mV (ff)
+       below the near column's at the mid-step of code 156, and 0.267 mV at ff a quarter LSB above
+       the transition into it; every flip lies inside the window that reads its own count
+     - transitions sweep at tt, ss and ff, 0.1 LSB at most (run, outside CI)
