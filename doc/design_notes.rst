@@ -763,6 +763,10 @@ The cmp joins stood 5 um off the end columns, where the dummies now go, so the p
 beyond the dummies. The bank grew from 332 to 348 um wide. The phase nets now sum 0.053 fF on the
 far-end column's hold node, against 0.070 fF before (coupling_bank, extracted, 2026-12-23), and the
 bank passes DRC (28 s) and LVS (8 s) in the legramp_bank configuration (--only drc,lvs, 2026-12-23).
+With the dummies the bank bench still reads code 3 in a bright row at every corner and code 156
+beside its neighbours at tt and ss. The far column's output is back low after 97.6 ns at tt,
+141.0 ns at ss, 80.4 ns at ff, 122.2 ns at fs and 90.3 ns at sf (``signoff sim`` of the bank
+bench, 2026-12-23, 271 s on two cores).
 
 Segment length on the drawn strip
 ---------------------------------
@@ -985,7 +989,7 @@ at codes 1 and 2. The worst case is the victim at the mid-step of code 1 with th
 start), with the line back after 130.7 ns. At code 2 it takes 172.5 ns (69%).
 
 The cause is the victim's own overdrive, not the size of the kick. A victim half an LSB above the
-bottom level holds x only about 0.76 mV (alpha times 1.95 mV) on the low side of its trip once the
+bottom level holds x only about 0.76 mV (alpha times 1.95 mV) from its trip once the
 line is back, and the kick has driven its first stage to the other rail, so it returns at the pace
 of a decision at that overdrive. Its output time hardly changes from a 140 mV kick to a 493 mV one
 (253 to 259 ns), and without a kick it never rises. The output still falls before the latch's first
