@@ -401,65 +401,79 @@ Bank
 A bank shares one ramp line segment among its columns. At compare start every column ties its
 sampled bottom plate to the line, so the line takes about 0.59 pF times (vin - ramp bottom) from
 each column at once. With 15 columns at 1.25 V the far end of the specified line (ten sections of
-200 Ohm and 0.5 pF) rises by 481 mV at ss and 526 mV at tt, and a dark column there would decide on
-the disturbance. The ramp therefore holds its bottom level for a settle interval of S clocks after
+200 Ohm and 0.5 pF) rises by 478 mV at ss on the drawn bank (bank bench, 2026-12-23), and a dark
+column there would decide on the disturbance. The ramp therefore holds its bottom level for a settle interval of S clocks after
 compare start, with decisions blanked, and the controller is built with S = 5 (SettleClocks).
 
 S must cover the later of two times at the slow corner, the line at the far column back within
 0.1 LSB (0.39 mV) of its bottom level and the far column's output back low, with the recovery
 under 60% of S x 50 ns so that a slower first stage still fits.
 
+The table lists the segment lengths that have been run on the drawn strip with today's controller
+(S = 5, decisions paired one clock early), at ss. In the dark-in-bright case the far-end victim sits
+at the mid-step of code 3 with every other column at 1.25 V, and in the neighbours case at the
+mid-step of code 156 with the others at the mid-step of code 155. The recovery is the later of the
+two times in the dark-in-bright case.
+
 .. list-table::
    :header-rows: 1
 
    * - columns per segment
+     - dark in bright, far column's code (ideal 3)
+     - neighbours, far column's code (ideal 156)
      - recovery at ss
+     - share of the 250 ns interval
      - source
-     - S needed
-     - full conversion
    * - 4
-     - 71 ns
-     - stand-in, scaled
-     - 3
-     - 1048 clocks
+     - unverified
+     - unverified
+     - unverified
+     -
+     - not run on the drawn strip
    * - 8
-     - 111 ns
-     - bank bench, 8 columns
-     - 4
-     - 1049 clocks
+     - 3
+     - 156
+     - 109.9 ns
+     - 44%
+     - segments sweep, 8 strips
    * - 16
-     - 146 ns
-     - bank bench
-     - 5
-     - 1050 clocks
+     - 3
+     - 156
+     - 141.0 ns
+     - 56%
+     - bank bench, drawn bank
    * - 32
-     - 228 ns
-     - bank bench, 32 columns
-     - 8
-     - 1053 clocks
+     - 3
+     - 156
+     - 225.6 ns
+     - 90%, over the rule
+     - segments sweep, 32 strips
    * - 64
-     - 419 ns
-     - stand-in, scaled
-     - 14
-     - 1059 clocks
+     - unverified
+     - unverified
+     - unverified
+     -
+     - not run on the drawn strip
 
-The recovery figures come from the bank bench (16 channels with the extracted two-cell core, ss, 2026-12-23) and
-from copies of it with 8 and 32 channels spread over the same line (ss, 2026-12-23). At 16 columns
-the line is back within 0.1 LSB 136 ns after compare start and the far column's output 146 ns
-after it, at 8 columns 89 ns and 111 ns, at 32 columns 228 ns and 208 ns. The stand-in is the line
-with N sampling networks (legramp_sample on its schematic, x held by a switch during auto-zero and
-loaded by 0.1 pF, ss, 2026-12-23), whose line settled in 57.5, 79.0, 117.6, 192.2 and 338.4 ns for
-4, 8, 16, 32 and 64 columns. Its 4- and 64-column figures are scaled by 1.24, the bank's recovery
-over the stand-in's at 16 columns. The scaled stand-in read 98 ns for 8 columns and 238 ns for 32,
-against 111 ns and 228 ns on the bank bench.
+With the victim at code 3, segments of 8 and 16 columns meet the rule with S = 5. A 32-column segment reads both codes exactly
+at ss, but its line takes 90% of the interval to recover, which leaves no room for a slower first
+stage; by the rule it needs S = 8, which has not been run. Every other length, and every length
+with S other than 5, is unverified.
 
-The settle interval covers the kick only. Each column on the line also slows every ramp step at the
-far end, and with 32 columns the far column's decision on a half-LSB overdrive came 213 ns after
-its step at ss, so a mid-step input (code 3) read one code high with S = 8 and with S = 12 alike.
-Those 8- and 32-column runs were made before the controller paired decisions one clock early, and
-were not repeated after it. With the lead, the 16-column bank reads the mid-step of code 156
-exactly at tt and ss with its 15 neighbours one code below, and the mid-step of code 3 exactly at
-every corner in a bright row.
+The 16-column figures come from the bank bench on the drawn bank, extracted as one with its end
+dummies (``signoff sim``, ss, 2026-12-23). The 8- and 32-column figures come from the segments sweep
+(``make segments``, ss, 2026-12-23), which spreads 8 or 32 strips, each with its six leaves
+extracted, over the ten sections of the same line. Its strips stand apart, so it leaves out the
+coupling between neighbouring strips that the drawn bank extracts.
+
+Over the first window the line is the same for every dark code. With the other 15 columns at
+1.30 V it is back within 0.39 mV 136.0 to 136.3 ns after compare start for a victim at the mid-step
+of any code from 0 to 15, and sooner with them lower (111.8 ns at 0.55 V). The far column's own
+output is slower near the bottom of the window. At the mid-step of code 1 it falls 253 to 259 ns
+after compare start whatever the bright level, at code 2 after 172.5 ns and at code 3 after
+142.0 ns, so the 60% rule is missed at codes 1 and 2. Every code read exactly, because the latch
+takes its first sample 100 ns after ramp start, 350 ns after compare start (settle sweep,
+``make settle``, drawn bank with its end dummies, ss, 2026-12-23; see the design notes).
 
 The settle interval costs S clocks of every conversion (0.48% of a full ramp at S = 5), and the
 first stage draws its current through it.
@@ -467,9 +481,10 @@ first stage draws its current through it.
 Drawn bank
 ~~~~~~~~~~
 
-The bank rows run on a drawn bank of 16 column strips at the 20 um pitch (legramp_bank, 332 x
-215.2 um with its supply bars and joins), extracted together with Magic, so the coupling between
-neighbouring columns is in the netlist. The line's ten sections stay the bench's resistors and
+The bank rows run on a drawn bank of 16 column strips at the 20 um pitch (legramp_bank, 348 x
+215.2 um with its supply bars, end dummies and joins), extracted together with Magic, so the
+coupling between neighbouring columns is in the netlist. A column of dummy capacitor units stands
+beyond each end column, where a neighbour's units would be. The line's ten sections stay the bench's resistors and
 capacitors; the bank bridges the metal4 ramp bars of the columns on one section node. Every column
 keeps its own bias generator, fed by its own 2 uA, because a pair of bank-wide bias lines was kicked
 by about 100 mV when the columns' first stages swung together (design notes, "Shared bias lines in
@@ -491,8 +506,12 @@ a bank").
        deciding four steps later
      - 0.0020 mV tt, 0.0026 mV ss (limit 0.39 mV); the ss figure is from ``signoff sim`` of the kickback bench after its window was lengthened, 2026-12-23
      - tt and ss
+   * - far column's transition against the near column's, every column at the mid-step of code 156
+     - -0.246 mV tt, -0.337 mV ss, -0.148 mV ff
+     - transitions sweep, outside CI
    * - phase nets to the far column's hold node, leaves abutted
-     - 0.0700 fF (limit 0.1 fF)
+     - 0.0531 fF (limit 0.1 fF), with the end dummies and the cmp joins 14 um off the end columns
+       (``signoff sim`` of coupling_bank, 2026-12-23)
      - extracted bank
    * - neighbour's nets to the far column's hold node
      - 0.562 fF, of which 0.555 fF from its bottom plate
@@ -503,7 +522,45 @@ of input at tt, so a difference of a few picoseconds between the two cases resol
 The neighbour's bottom plate follows that column's input, so it adds about 8e-4 of the difference
 of the two inputs to the victim's trip (0.74 mV for a dark column beside a full-scale one).
 
-Figures from ``signoff run signoff/legramp_bank.toml`` in the clean-clone CI run of 2026-12-23.
+The line reaches the far column later than the near one, so at one input the far column decides
+later and reads as a slightly higher input. Its transition lies 0.15 to 0.34 mV (0.04 to 0.09 LSB)
+below the near column's, and the pattern repeats with every segment. Every flip lies inside the
+60 to 260 ns after the step at the source in which a decision reads its own count. The transitions
+sweep (``make transitions``, sweeps/legramp_transitions.toml, 2026-12-23) reads both columns' flip times
+in one run of the drawn bank and each column's flip-time slope from a second run with every input
+0.39 mV higher, and holds the spread to 0.1 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - near column's flip after its step
+     - far column's flip after its step
+     - far column's slope
+     - far column's transition against the near column's
+   * - tt
+     - 114.8 ns
+     - 130.4 ns
+     - 63.1 ns/mV
+     - -0.246 mV
+   * - ss
+     - 203.0 ns
+     - 222.5 ns
+     - 57.6 ns/mV
+     - -0.337 mV
+   * - ff
+     - 121.4 ns
+     - 133.3 ns
+     - 80.3 ns/mV
+     - -0.148 mV
+   * - ff, every column a quarter LSB above the transition into code 156
+     - 72.4 ns
+     - 83.9 ns
+     - 43.2 ns/mV
+     - -0.267 mV
+
+Figures other than the transitions and the phase nets are from ``signoff run
+signoff/legramp_bank.toml`` in the clean-clone CI run of 2026-12-23.
 
 Rail budget
 -----------
@@ -640,7 +697,7 @@ leaves the released quiescent point and not the rail, so the first step's decisi
 
 .. image:: figures/datasheet_noise.png
 
-Column strip (20 x 207.2 um) and the 16-column bank (332 x 215.2 um), drawn by
+Column strip (20 x 207.2 um) and the 16-column bank (348 x 215.2 um), drawn by
 layout/plot_layout.py from build/layout:
 
 .. image:: figures/legramp_strip.png

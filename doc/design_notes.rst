@@ -747,3 +747,256 @@ the drawn bank flips later than that, which the controller's pairing lead still 
 code, so all three runs found no flip and the row gave no value (clean-clone CI run, 2026-12-23).
 The runs now cover two steps. The bench then read 0.0026 mV at ss and 0.0020 mV at tt
 (``signoff sim``, kickback bench, 2026-12-23).
+
+End dummies of the bank
+-----------------------
+
+Each inner column's outer capacitor units face a neighbour's units across the strip edge, while the
+two end columns faced the bank's edge. The bank now has a column of nineteen 5 um MIM units beyond
+each end column, at the rows of the sampling network and where the missing neighbour's facing column
+would stand (8.01 um left of column 0 and 3.93 um right of column 15's strip edge, as device
+centres). Both plates of every unit are on vss, through a metal2 line down to the vss bar. The
+procedure probes the sampling network for each unit it mirrors and stops the layout if a row has
+moved.
+
+The cmp joins stood 5 um off the end columns, where the dummies now go, so the posts moved to 14 um,
+beyond the dummies. The bank grew from 332 to 348 um wide. The phase nets now sum 0.053 fF on the
+far-end column's hold node, against 0.070 fF before (coupling_bank, extracted, 2026-12-23), and the
+bank passes DRC (28 s) and LVS (8 s) in the legramp_bank configuration (--only drc,lvs, 2026-12-23).
+With the dummies the bank bench still reads code 3 in a bright row at every corner and code 156
+beside its neighbours at tt and ss. The far column's output is back low after 97.6 ns at tt,
+141.0 ns at ss, 80.4 ns at ff, 122.2 ns at fs and 90.3 ns at sf (``signoff sim`` of the bank
+bench, 2026-12-23, 271 s on two cores).
+
+Segment length on the drawn strip
+---------------------------------
+
+The segment lengths that the datasheet offered beyond 16 columns came from copies of the bank bench
+made with the two-cell core, before decisions were paired one clock early. The segments sweep
+(``make segments``, sweeps/legramp_segments.toml) now runs the bank bench with its sixteen columns
+replaced by 8 or 32 drawn strips, spread evenly over the ten sections of the specified line with
+the victim at the far end. Each strip's six leaves are extracted and joined by the strip's
+schematic. The strips stand apart, so the coupling between neighbours that the drawn bank extracts
+is left out (0.56 fF on the victim's hold node, see "Neighbour's bottom plate beside the hold
+node"). The phase lines keep the bank bench's one buf_8 each at 32 columns too.
+
+The sweep ran at ss with today's controller (S = 5) on 2026-12-23 and took 199 s of wall time on
+two cores. The 16-column figures are the drawn bank's (bank bench, ``signoff sim``, ss, with its
+end dummies, 2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - columns
+     - dark in bright, code (ideal 3)
+     - neighbours, code (ideal 156)
+     - line peak
+     - line back within 0.39 mV
+     - far column's output back low
+     - recovery in the 250 ns interval
+   * - 8
+     - 3
+     - 156
+     - +336.7 mV
+     - 88.1 ns
+     - 109.9 ns
+     - 44%
+   * - 16
+     - 3
+     - 156
+     - +478.1 mV
+     - 135.0 ns
+     - 141.0 ns
+     - 56%
+   * - 32
+     - 3
+     - 156
+     - +632.5 mV
+     - 225.6 ns
+     - 206.1 ns
+     - 90%
+
+Every length reads both codes exactly. The 32-column segment misses the 60% rule, because its line
+needs 225.6 ns, and the rule asks for S = 8 there, which was not run. The earlier copy with 32
+columns read code 4 for 3 with its decision 213 ns after its step, before the controller paired
+decisions one clock early; the decision time was not printed in this sweep. In the neighbours case the
+line at 32 columns moves by 17.4 mV and is back after 141.5 ns, inside the interval.
+
+Transitions along a segment
+---------------------------
+
+The line delays each ramp step more at the far end of a segment than at the near end, so columns at
+one input decide at different times along it, and with the pairing lead's 50 ns lower edge it was
+estimated that the transition shift at ff might run from about +1.1 mV near the driver to +0.1 mV
+at the far end. The transitions sweep (``make transitions``, benches/transition.py on the drawn
+bank with its end dummies, 2026-12-23) measures it instead. Every column sits at the mid-step of
+code 156, and one run gives the flip times of column 0 (on the first section node) and column 15
+(at the far end). A second run with every input 0.39 mV higher gives each column's flip-time slope,
+and the far column's slope turns the difference of the two flip times into millivolts of input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - near flip
+     - far flip
+     - near slope
+     - far slope
+     - far transition against near
+   * - tt
+     - 114.8 ns
+     - 130.4 ns
+     - 61.5 ns/mV
+     - 63.1 ns/mV
+     - -0.246 mV
+   * - ss
+     - 203.0 ns
+     - 222.5 ns
+     - 69.3 ns/mV
+     - 57.6 ns/mV
+     - -0.337 mV
+   * - ff
+     - 121.4 ns
+     - 133.3 ns
+     - 79.5 ns/mV
+     - 80.3 ns/mV
+     - -0.148 mV
+
+A second point puts every column a quarter LSB above the transition into code 156, where the step's
+overdrive is largest and the decision comes soonest, at ff only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - near flip
+     - far flip
+     - near slope
+     - far slope
+     - far transition against near
+   * - ff, quarter LSB above the transition
+     - 72.4 ns
+     - 83.9 ns
+     - 43.0 ns/mV
+     - 43.2 ns/mV
+     - -0.267 mV
+
+The far column flips 12 to 19 ns after the near one, and its transition lies 0.15 to 0.34 mV below
+the near column's, the most at ss. The spread is a step of the same size at every segment boundary,
+under 0.1 LSB. The count that code 156 is paired with spans 60 to 260 ns after the eighth edge at the
+ramp source (the controller's 50 ns lead, and the ramp's first edge 190 ns after ramp start), so
+every flip measured lies in it. The nearest to an edge are the near column's fast decision at ff,
+12.4 ns above the lower edge, and the far column at ss, 37.5 ns below the upper one. The estimate's
+1 mV spread at ff did not appear. The sweep took 221 s of wall time on two cores (one corner at a
+time, its two runs together), about 8 minutes of simulation in all, more than CI can absorb in two
+minutes, so it runs outside CI.
+
+Settle interval over the first window
+-------------------------------------
+
+The settle interval's rule (the line at the far column back within 0.39 mV and the far column's
+output back low, both under 60% of the 250 ns interval at ss) was set with the bright columns at
+1.25 V and the victim at code 3. The settle sweep (``make settle``, sweeps/legramp_settle.toml)
+runs the bank bench on the drawn 16-column bank with its end dummies at ss at fixed points: the
+victim at the mid-step of every code from 0 to 15 of a window from code 0 with the other 15 columns
+at 1.30 V, and the victim at the mid-step of code 1 with them at its own input, 0.55, 0.80 and
+1.05 V. The 20 runs took 604 s of wall time on two cores (2026-12-23).
+
+.. list-table::
+   :header-rows: 1
+
+   * - victim's code
+     - other columns
+     - line peak
+     - line back within 0.39 mV
+     - output back low
+     - code read
+   * - 0
+     - 1.30 V
+     - +493.0 mV
+     - 136.2 ns
+     - stays high (decides)
+     - 0
+   * - 1
+     - 1.30 V
+     - +493.3 mV
+     - 136.3 ns
+     - 257.4 ns
+     - 1
+   * - 2
+     - 1.30 V
+     - +493.8 mV
+     - 136.3 ns
+     - 172.5 ns
+     - 2
+   * - 3
+     - 1.30 V
+     - +493.9 mV
+     - 136.1 ns
+     - 142.0 ns
+     - 3
+   * - 4
+     - 1.30 V
+     - +494.0 mV
+     - 136.2 ns
+     - 125.1 ns
+     - 4
+   * - 8
+     - 1.30 V
+     - +494.2 mV
+     - 136.0 ns
+     - 93.7 ns
+     - 8
+   * - 15
+     - 1.30 V
+     - +496.0 mV
+     - 136.2 ns
+     - 72.0 ns
+     - 15
+   * - 1
+     - 1.05 V
+     - +402.5 mV
+     - 130.7 ns
+     - 258.9 ns
+     - 1
+   * - 1
+     - 0.80 V
+     - +275.0 mV
+     - 123.6 ns
+     - 258.4 ns
+     - 1
+   * - 1
+     - 0.55 V
+     - +139.6 mV
+     - 111.8 ns
+     - 253.3 ns
+     - 1
+   * - 1
+     - 0.301953 V (own input)
+     - +3.2 mV
+     - 41.0 ns
+     - not kicked high
+     - 1
+
+The codes not listed (5 to 7 and 9 to 14) fall in between, with the line back after 136.0 to
+136.2 ns and the output after 113.7 ns (code 5) down to 74.2 ns (code 14). Every run read exactly
+its ideal code.
+
+The line's part of the rule holds everywhere. Its worst is 136.3 ns (55% of the interval), with the
+bright columns at 1.30 V, and the victim's code makes no difference to it. The output's part fails
+at codes 1 and 2. The worst case is the victim at the mid-step of code 1 with the other columns at
+1.05 V, whose output is back low 258.9 ns after compare start (104% of the interval, 9 ns after ramp
+start), with the line back after 130.7 ns. At code 2 it takes 172.5 ns (69%).
+
+The cause is the victim's own overdrive, not the size of the kick. A victim half an LSB above the
+bottom level holds x only about 0.76 mV (alpha times 1.95 mV) from its trip once the
+line is back, and the kick has driven its first stage to the other rail, so it returns at the pace
+of a decision at that overdrive. Its output time hardly changes from a 140 mV kick to a 493 mV one
+(253 to 259 ns), and without a kick it never rises. The output still falls before the latch's first
+sample, 100 ns after ramp start (350 ns after compare start), so no code was wrong; the margin left
+there at code 1 is 91 ns at ss.
+
+The controller was not changed. The rule at codes 1 and 2 would ask for S = 9 (the output's time
+under 60% of S x 50 ns). Alternatively the rule could be stated against the latch's first sample
+rather than the interval, or the first stage made to leave the rail faster at a small overdrive.
+The miss is listed in signoff/pending as settle_rule_dark_codes.
