@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VIN ?= 0.80
 
-.PHONY: all logic layout deps convert crossings flow test clean
+.PHONY: all logic layout deps convert crossings flow leaf-swap test clean
 
 all: logic layout
 
@@ -42,6 +42,37 @@ crossings: logic layout
 	else echo "CROSSINGS: no table was written"; status=1; fi; \
 	if [ $$status -ne 0 ]; then echo "CROSSINGS: rows failed (signoff exit $$status), see the table above"; fi; \
 	exit $$status
+
+# LEAF SWAP
+# One bench at one corner with every leaf extracted, with every leaf on its schematic, and with each
+# leaf alone extracted, through the leaf layout variables of signoff/legramp.toml. The table gives
+# FIGURE as the bench printed it and, for a row over samples, the mean and sigma of its 3sigma row.
+# Example: make leaf-swap BENCH=offset FIGURE=offset_mv AT=temp=-20 SAMPLES=40
+LEAVES := legramp_testmux legramp_phases legramp_sample legramp_stage1 legramp_bias legramp_gain
+BENCH ?= decision
+FIGURE ?= decision_ns
+CORNER ?= ss
+AT ?=
+SAMPLES ?=
+SWAP := build/leaf_swap/$(BENCH)_$(CORNER)$(if $(AT),_$(subst =,,$(subst $(comma),_,$(AT))))
+comma := ,
+
+leaf-swap: logic layout
+	@rm -rf $(SWAP); mkdir -p $(SWAP); status=0; \
+	printf '%-18s %-34s %s\n' "extracted" "$(FIGURE)" "3sigma row: mean, sigma" | tee $(SWAP)/table.txt; \
+	for case in every none $(LEAVES); do \
+	  defines=""; \
+	  for leaf in $(LEAVES); do \
+	    if [ $$case = none ] || { [ $$case != every ] && [ $$case != $$leaf ]; }; then defines="$$defines -D $$leaf="; fi; \
+	  done; \
+	  signoff sim signoff/legramp.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) \
+	    $(if $(SAMPLES),--samples $(SAMPLES)) $$defines > $(SWAP)/$$case.log 2>&1 || status=1; \
+	  cp build/signoff/legramp.sim.$(BENCH)/spec/values.csv $(SWAP)/$$case.csv 2>/dev/null; \
+	  figure=$$(sed -n 's/^$(BENCH) .*[:,] $(FIGURE)=\([^,]*\).*/\1/p' $(SWAP)/$$case.log | head -1); \
+	  spread=$$(awk -F, '/3sigma/ {value[++n] = $$(NF-2)} END {if (n >= 2) printf "%.4g, %.4g", (value[1] + value[2]) / 2, (value[2] - value[1]) / 6}' $(SWAP)/$$case.csv 2>/dev/null); \
+	  printf '%-18s %-34s %s\n' "$$case" "$${figure:-no figure}" "$$spread" | tee -a $(SWAP)/table.txt; \
+	done; \
+	if [ $$status -ne 0 ]; then echo "LEAF SWAP: a run failed, see $(SWAP)/*.log"; fi; exit $$status
 
 # TESTS
 # Unit tests, then the whole sign-off run of every configuration in signoff/ and the open list.
