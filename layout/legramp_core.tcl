@@ -234,6 +234,11 @@ proc sample_layout {} {
         sample_stack [expr {$cx + 2.6}] 0.6 1 2
     }
 
+    # The right column's bottom plates end 0.43 um short of the az line, so its vss line is widened
+    # on metal2 out past the plates' edge to stand between them.
+    set plate_edge [expr {[lindex $columns 1] + 3.43}]
+    sample_paint m2 [expr {[lindex $columns 1] + 2.8}] 0.4 [expr {$plate_edge + 0.23}] [expr {$cy_top + 0.2}]
+
     # x on metal4: a spine over the top plates of each column, joined in the gap above the bottom
     # dummies, which also takes x to the right of the channel and down to the first stage
     set gap [expr {$cy0 + $pitch / 2.0}]
@@ -255,12 +260,29 @@ proc sample_layout {} {
     sample_paint m2 17.0 0 17.3 1.7
     sample_stack 17.15 1.45 2 3
     sample_stack 17.15 0.6 1 2
-    sample_paint m2 14.8 [expr {$base + 1.25}] 16.2 [expr {$base + 1.55}]
-    sample_paint m2 15.9 0 16.2 [expr {$base + 1.55}]
-    sample_port az m2 14.8 [expr {$base + 1.25}] 15.2 $height
     sample_paint m2 15.8 [expr {$base + 2.05}] 16.75 [expr {$base + 2.35}]
     sample_paint m2 16.45 0 16.75 [expr {$base + 2.35}]
     sample_port az_b m2 15.8 [expr {$base + 2.05}] 16.2 $height
+
+    # The az pin lies beside the ramp gate's bp ear, and az falling there pulled bp down just
+    # before smp opens, so az leaves the pin at once over az_b on metal3 and runs down its own
+    # line at the strip's right, 3.4 um clear of the ear.
+    set az_line 17.9
+    set az_turn [expr {$base + 1.4}]
+    sample_port az m2 14.8 [expr {$height - 0.7}] 15.2 $height
+    sample_stack 15.0 [expr {$height - 0.5}] 2 3
+    sample_paint m3 14.8 [expr {$height - 0.7}] [expr {$az_line + 0.2}] [expr {$height - 0.3}]
+    sample_stack $az_line [expr {$height - 0.5}] 2 3
+    sample_paint m2 [expr {$az_line - 0.15}] $az_turn [expr {$az_line + 0.15}] [expr {$height - 0.5}]
+    sample_stack $az_line $az_turn 2 3
+    sample_paint m3 16.05 [expr {$az_turn - 0.2}] $az_line [expr {$az_turn + 0.2}]
+    sample_stack 16.05 $az_turn 2 3
+    sample_paint m2 15.9 0 16.2 $az_turn
+
+    # vss wall on metal2 between the ramp gate's bp ear and the az_b pin
+    sample_paint m2 14.85 [expr {$base + 0.35}] 15.15 [expr {$height - 1.1}]
+    sample_stack 15.0 [expr {$base + 0.5}] 1 2
+
     foreach {name x} {az 16.05 az_b 16.6} {
         box values [expr {$x - 0.15}]um 0um [expr {$x + 0.15}]um 0.5um
         label $name center m2
