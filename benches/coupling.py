@@ -10,10 +10,11 @@ SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 # VICTIMS AND AGGRESSORS
 # Net names as the schematic gives them; the extraction keeps them for ports. Every victim of a cell
 # is a name of the one hold node (x and xfb are joined one level up), so the sum over them is what
-# moves the trip point.
+# moves the trip point. The sampled bottom plate bp is summed apart: a phase edge on it before smp
+# opens leaves the sample short, and one at compare start delays the decision.
 CELLS = {
-    "legramp_sample": {"victims": ["x"], "phases": ["smp", "smp_b", "cmp", "cmp_b", "az", "az_b"]},
-    "legramp_stage1": {"victims": ["x", "xfb"], "phases": ["az", "az_b"]},
+    "legramp_sample": {"victims": ["x"], "plates": ["bp"], "phases": ["smp", "smp_b", "cmp", "cmp_b", "az", "az_b"]},
+    "legramp_stage1": {"victims": ["x", "xfb"], "plates": [], "phases": ["az", "az_b"]},
 }
 
 
@@ -65,7 +66,7 @@ def coupling(netlist, cell):
     pairs, nets = capacitors(subcircuit(netlist, cell))
     figures = {}
     hold = 0.0
-    for victim in plan["victims"]:
+    for victim in plan["victims"] + plan["plates"]:
         if victim not in nets:
             raise ValueError(f"{cell} has no net {victim}")
         total = 0.0
@@ -77,7 +78,8 @@ def coupling(netlist, cell):
             total += value
         figures[f"phases_to_{victim}_ff"] = total
         figures[f"{victim}_total_ff"] = sum(value for pair, value in pairs.items() if victim in pair)
-        hold += total
+        if victim in plan["victims"]:
+            hold += total
     figures["phases_to_hold_ff"] = hold
     return figures
 

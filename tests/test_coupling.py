@@ -40,6 +40,32 @@ def test_hold_node_sum_in_both_orders():
     assert coupling.coupling(swapped, "legramp_stage1")["phases_to_hold_ff"] == pytest.approx(0.21)
 
 
+def test_bottom_plate_sum():
+    figures = coupling.coupling(CASE, "legramp_sample")
+    assert figures["az_to_bp_ff"] == pytest.approx(0.05)
+    assert figures["cmp_b_to_bp_ff"] == pytest.approx(0.02)
+    assert figures["smp_to_bp_ff"] == 0.0
+    assert figures["phases_to_bp_ff"] == pytest.approx(0.07)
+    assert figures["bp_total_ff"] == pytest.approx(3.07)
+
+
+def test_bottom_plate_kept_off_the_hold_node():
+    assert coupling.coupling(CASE, "legramp_sample")["phases_to_hold_ff"] == pytest.approx(0.055)
+    assert "phases_to_bp_ff" not in coupling.coupling(CASE, "legramp_stage1")
+
+
+def test_doubled_bottom_plate_coupling_breaks_the_row():
+    doubled = CASE.replace("C6 az bp 0.05f", "C6 az bp 0.1f").replace("C7 bp cmp_b 20a", "C7 bp cmp_b 40a")
+    figures = coupling.coupling(doubled, "legramp_sample")
+    assert figures["phases_to_bp_ff"] == pytest.approx(0.14)
+    assert figures["phases_to_bp_ff"] > 0.1
+
+
+def test_missing_bottom_plate_fails():
+    with pytest.raises(ValueError):
+        coupling.coupling(CASE.replace(" bp", " bq"), "legramp_sample")
+
+
 def test_garbled_value_fails():
     with pytest.raises(ValueError):
         coupling.coupling(CASE.replace("0.004f", "0.0.04f"), "legramp_sample")
@@ -74,3 +100,4 @@ def test_script_prints_figures(tmp_path):
                             capture_output=True, text=True, env={"SIGNOFF_NETLIST": str(netlist)})
     assert result.returncode == 0
     assert "smp_to_x_ff = 0.05" in result.stdout
+    assert "phases_to_bp_ff = 0.07" in result.stdout

@@ -12,6 +12,8 @@ C2 cmp_b x 0.004f
 C3 x vss 12.5f
 C4 bp vss 3f
 C5 az_b x 1e-18
+C6 az bp 0.05f
+C7 bp cmp_b 20a
 .ends
 .subckt legramp_stage1 x xfb y az az_b vbn vbp vdd vss
 X0 y az xfb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
