@@ -279,9 +279,13 @@ proc sample_layout {} {
     sample_stack 16.05 $az_turn 2 3
     sample_paint m2 15.9 0 16.2 $az_turn
 
-    # vss wall on metal2 between the ramp gate's bp ear and the az_b pin
+    # vss wall on metal2 between the ramp gate's bp ear and the az_b pin, joined to the wall beside
+    # the plates, with a metal3 piece between the ear and az's turn
     sample_paint m2 14.85 [expr {$base + 0.35}] 15.15 [expr {$height - 1.1}]
+    sample_paint m2 14.85 [expr {$cy_top - 0.3}] [expr {$plate_edge + 0.23}] [expr {$base + 0.35}]
     sample_stack 15.0 [expr {$base + 0.5}] 1 2
+    sample_stack 15.0 [expr {$base + 1.6}] 2 3
+    sample_paint m3 14.75 [expr {$base + 0.4}] 15.25 [expr {$base + 2.4}]
 
     foreach {name x} {az 16.05 az_b 16.6} {
         box values [expr {$x - 0.15}]um 0um [expr {$x + 0.15}]um 0.5um
@@ -1116,7 +1120,7 @@ proc draw_phases {} {
 # GAIN STAGE
 # Slots from the left: output inverter, the y pair of NAND1 (n device and its pull-up), the second
 # y pull-up alone, the cmp pair, and NAND2's n1 and ramp_en pairs. Between the rows, y runs on
-# metal2 at level upper, n1 there too, n2 at level lower on metal3 back to the output inverter.
+# metal2 at level upper, n2 at level lower on metal3 back to the output inverter.
 proc gain_layout {} {
     set xe 2.925
     set xa 6.0
@@ -1161,17 +1165,24 @@ proc gain_layout {} {
     leaf_hline m2 $upper $xa $xs
     leaf_vline m2 $xs $upper $height
 
-    # n1 from the second pull-up and the cmp pair to NAND2's first gate
+    # n1 from the second pull-up and the cmp pair to NAND2's first gate line. NAND1's series
+    # pull-ups are weak near threshold, so n1 crosses the gap between the rows only on that gate
+    # line, with short hops to it from each row: metal2 by the pfets and metal3 by the nfets.
+    set n1_low 4.5
+    set n1_high 9.9
     leaf_tie $xp1c 1
     leaf_bridge $xp1b $xp1c
     lassign [leaf_ear $xp1c -1] x high
-    leaf_vline m2 $x $high $upper
+    leaf_vline m2 $x $high $n1_high
+    leaf_hline m2 $n1_high $x $xc
+    leaf_stack $xc $n1_high 1 2
     lassign [leaf_ear $xn1c 1] x low
-    leaf_vline m2 $x $low $upper
+    leaf_vline m2 $x $low $n1_low
+    leaf_stack $x $n1_low 2 3
+    leaf_hline m3 $n1_low $x $xc
+    leaf_stack $xc $n1_low 1 3
     leaf_pair_gate $xn1c $xp1c
-    leaf_hline m2 $upper [expr {$xb - 0.6}] $xc
-    leaf_stack $xc $upper 1 2
-    box values [expr {$xb + 1.0}]um [expr {$upper - 0.15}]um [expr {$xb + 1.3}]um [expr {$upper + 0.15}]um
+    box values [expr {$xb + 1.0}]um [expr {$n1_high - 0.15}]um [expr {$xb + 1.3}]um [expr {$n1_high + 0.15}]um
     label n1 center m2
     port make
     leaf_stack $xb $top 1 3
@@ -1185,12 +1196,14 @@ proc gain_layout {} {
     leaf_bridge $xn2n $xn2e
     leaf_pair_gate $xn2n $xp2n
     leaf_pair_gate $xn2e $xp2e
+    # n2 crosses the gap right of n1's gate line, 1.2 um off it
+    set n2_line [expr {$xc + 1.175}]
     lassign [leaf_ear $xn2n -1] left low
     lassign [leaf_ear $xp2n 1] right high
-    leaf_vline m2 $left $low $lower
-    leaf_vline m2 $right $high $lower
-    leaf_hline m2 $lower $left $right
-    leaf_stack $left $lower 2 3
+    leaf_hline m2 $low $left $n2_line
+    leaf_hline m2 $high $right $n2_line
+    leaf_vline m2 $n2_line $low $high
+    leaf_stack $n2_line $lower 2 3
     leaf_stack $xd $lower 1 3
     leaf_vline m3 $xd $lower $ramp_en
 
@@ -1200,7 +1213,7 @@ proc gain_layout {} {
     leaf_tie $xp3 -1
     leaf_pair_gate $xn3 $xp3
     leaf_stack $xe $lower 1 3
-    leaf_hline m3 $lower $xe $left
+    leaf_hline m3 $lower $xe $n2_line
     lassign [leaf_ear $xn3 1] x low
     lassign [leaf_ear $xp3 1] x high
     leaf_vline m2 $x 1.3 $high
