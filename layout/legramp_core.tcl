@@ -305,6 +305,11 @@ proc sample_layout {} {
     sample_phase cmp 11.0 13.6 $ramp_n $height
     sample_phase cmp_b 12.0 13.6 $ramp_p $height
 
+    # The smp pin runs down the whole row beside the input gate's bp ear, so a vdd wall on metal2
+    # stands between them; it meets the rail above, since the bp line runs along the rail below.
+    sample_paint m2 7.3 [expr {$base + 0.85}] 7.6 [expr {$height - 0.3}]
+    sample_stack 7.45 [expr {$base + 9.5}] 1 2
+
     # vs straight down onto the input gate's upper left stack
     sample_paint m2 4.8 [expr {$base + 8.0}] 5.2 $height
     sample_port vs m2 4.8 [expr {$height - 0.5}] 5.2 $height
