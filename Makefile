@@ -47,6 +47,7 @@ crossings: logic layout
 # One bench at one corner with every leaf extracted, with every leaf on its schematic, and with each
 # leaf alone extracted, through the leaf layout variables of signoff/legramp.toml. The table gives
 # FIGURE as the bench printed it and, for a row over samples, the mean and sigma of its 3sigma row.
+# A missed row still gives its figure; a run that prints none fails the target.
 # Example: make leaf-swap BENCH=offset FIGURE=offset_mv AT=temp=-20 SAMPLES=40
 LEAVES := legramp_testmux legramp_phases legramp_sample legramp_stage1 legramp_bias legramp_gain
 BENCH ?= decision
@@ -54,8 +55,8 @@ FIGURE ?= decision_ns
 CORNER ?= ss
 AT ?=
 SAMPLES ?=
-SWAP := build/leaf_swap/$(BENCH)_$(CORNER)$(if $(AT),_$(subst =,,$(subst $(comma),_,$(AT))))
 comma := ,
+SWAP = build/leaf_swap/$(BENCH)_$(CORNER)$(if $(AT),_$(subst =,,$(subst $(comma),_,$(AT))))
 
 leaf-swap: logic layout
 	@rm -rf $(SWAP); mkdir -p $(SWAP); status=0; \
@@ -66,9 +67,10 @@ leaf-swap: logic layout
 	    if [ $$case = none ] || { [ $$case != every ] && [ $$case != $$leaf ]; }; then defines="$$defines -D $$leaf="; fi; \
 	  done; \
 	  signoff sim signoff/legramp.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) \
-	    $(if $(SAMPLES),--samples $(SAMPLES)) $$defines > $(SWAP)/$$case.log 2>&1 || status=1; \
+	    $(if $(SAMPLES),--samples $(SAMPLES)) $$defines > $(SWAP)/$$case.log 2>&1; \
 	  cp build/signoff/legramp.sim.$(BENCH)/spec/values.csv $(SWAP)/$$case.csv 2>/dev/null; \
 	  figure=$$(sed -n 's/^$(BENCH) .*[:,] $(FIGURE)=\([^,]*\).*/\1/p' $(SWAP)/$$case.log | head -1); \
+	  [ -n "$$figure" ] || status=1; \
 	  spread=$$(awk -F, '/3sigma/ {value[++n] = $$(NF-2)} END {if (n >= 2) printf "%.4g, %.4g", (value[1] + value[2]) / 2, (value[2] - value[1]) / 6}' $(SWAP)/$$case.csv 2>/dev/null); \
 	  printf '%-18s %-34s %s\n' "$$case" "$${figure:-no figure}" "$$spread" | tee -a $(SWAP)/table.txt; \
 	done; \
