@@ -55,6 +55,7 @@ FIGURE ?= decision_ns
 CORNER ?= ss
 AT ?=
 SAMPLES ?=
+JOBS ?= 2
 comma := ,
 SWAP = build/leaf_swap/$(BENCH)_$(CORNER)$(if $(AT),_$(subst =,,$(subst $(comma),_,$(AT))))
 
@@ -66,7 +67,7 @@ leaf-swap: logic layout
 	  for leaf in $(LEAVES); do \
 	    if [ $$case = none ] || { [ $$case != every ] && [ $$case != $$leaf ]; }; then defines="$$defines -D $$leaf="; fi; \
 	  done; \
-	  signoff sim signoff/legramp.toml $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT)) \
+	  signoff sim signoff/legramp.toml $(BENCH) -j $(JOBS) --corner $(CORNER) $(if $(AT),--at $(AT)) \
 	    $(if $(SAMPLES),--samples $(SAMPLES)) $$defines > $(SWAP)/$$case.log 2>&1; \
 	  cp build/signoff/legramp.sim.$(BENCH)/spec/values.csv $(SWAP)/$$case.csv 2>/dev/null; \
 	  figure=$$(sed -n 's/^$(BENCH) .*[:,] $(FIGURE)=\([^,]*\).*/\1/p' $(SWAP)/$$case.log | head -1); \

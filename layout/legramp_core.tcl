@@ -239,6 +239,14 @@ proc sample_layout {} {
     set plate_edge [expr {[lindex $columns 1] + 3.43}]
     sample_paint m2 [expr {[lindex $columns 1] + 2.8}] 0.4 [expr {$plate_edge + 0.23}] [expr {$cy_top + 0.2}]
 
+    # The neighbour's bottom plates face this column's top plates across the strip edge, so a vss
+    # wall on metal4 runs along the right edge over the capacitor columns, taken to the lid at the
+    # top dummies; the strip to the right sees it at its left edge.
+    set wall_top [expr {$cy_top + 2.0}]
+    sample_paint m4 19.2 [expr {$cy0 - 2.0}] 19.5 $wall_top
+    sample_paint m4 16.65 [expr {$cy_top + 1.6}] 19.5 $wall_top
+    sample_stack 16.8 [expr {$cy_top + 1.8}] 3 4
+
     # x on metal4: a spine over the top plates of each column, joined in the gap above the bottom
     # dummies, which also takes x to the right of the channel and down to the first stage
     set gap [expr {$cy0 + $pitch / 2.0}]
