@@ -747,3 +747,153 @@ the drawn bank flips later than that, which the controller's pairing lead still 
 code, so all three runs found no flip and the row gave no value (clean-clone CI run, 2026-12-23).
 The runs now cover two steps. The bench then read 0.0026 mV at ss and 0.0020 mV at tt
 (``signoff sim``, kickback bench, 2026-12-23).
+
+Phase coupling onto the sampled bottom plate
+--------------------------------------------
+
+With every leaf of the strip extracted, the decision at 2 mV took 90.4 ns at ss, and the sampling
+network alone extracted took 76.9 ns against 37.5 ns with every leaf on its schematic (leaf swap
+below). The extracted sampling network held 0.786 fF from az to bp. The az pin came down the
+device row 0.43 um from the ramp gate's bp ear, and the az line then ran the length of the
+capacitor columns 0.43 um from the edge of their bottom plates. The coupling rows read the phase
+nets onto x only, so none of them saw it.
+
+A phase edge on bp matters twice. When az falls, x is held while bp is pulled down, and bp's
+return to vin through the input gate is carried onto x as offset (see "Mean offset on the drawn
+strip"). When smp falls, bp moves again after x is held, so x sits off V_QP by alpha times that
+step at compare start, and y starts A times further away from NAND1's threshold. At ss the first
+stage then decides from 0.650 V on y against V_QP at 0.581 V. smp and smp_b pull bp in opposite
+directions, so only their difference counts. On the decision bench at ss, with one capacitor
+deleted at a time from the extracted netlist of the sampling network, removing smp to bp took the
+decision from 62.8 to 53.6 ns, removing smp_b to bp took it to 70.0 ns, and removing az to bp
+(0.130 fF at that step) took it to 57.4 ns.
+
+The coupling bench now sums every phase net onto bp as well as onto x, and the coupling_sample_bp
+row holds the sum to 0.1 fF. The steps, each extracted with the coupling_sample bench's Magic
+extraction and timed on the decision bench at ss with every leaf extracted:
+
+===================================================  =========  ==========  =========  ========
+Layout                                               az to bp   az_b to bp  Sum (fF)   Decision
+===================================================  =========  ==========  =========  ========
+as drawn                                             0.786      0.028       1.206      90.4 ns
+az over az_b on metal3 at its pin, own line at right 0.569      0.065       1.025      80.2 ns
+right column's vss line widened past the plate edge  0.130      0.028       0.549      63.6 ns
+vss walls joined past the top plates, metal3 piece   0.006      0.024       0.421      57.6 ns
+vdd wall between the smp pin and the input gate      0.006      0.024       0.406      56.6 ns
+===================================================  =========  ==========  =========  ========
+
+The last two rows include the gain stage of "n1 in the gain stage". Running az on metal1 under the
+lid, below the plates' level, read 0.500 fF from az to bp and was dropped. The remaining
+0.376 fF is smp 0.123, smp_b 0.109, cmp 0.065 and cmp_b 0.079 fF. On a copy with the smp line cut
+beside the input gate, 0.098 fF stayed on the gate's side, so most of it lies in the two
+transmission gates' own contacts, where each gate pad faces a bp diffusion contact. The row is
+listed in signoff/pending with its best figure. Redrawing both gates with bp on li and their gate
+contacts raised away from it, as was done for xfb in the first stage, is the open step.
+
+The decision bench then reads, with every leaf extracted:
+
+======  ==========  ==========
+corner  before      after
+======  ==========  ==========
+tt      45.9 ns     31.9 ns
+ss      90.4 ns     56.6 ns
+ff      62.7 ns     51.2 ns
+fs      51.1 ns     24.9 ns
+sf      70.3 ns     55.8 ns
+======  ==========  ==========
+
+The decision_time_budget row holds the plan's 60 ns at every corner. DRC (KLayout and Magic) and
+LVS of every leaf pass on the core configuration, and the strip stays 20 um wide.
+
+n1 in the gain stage
+--------------------
+
+n1 is NAND1's output, pulled up by two series 0.42/2 pfets gated by y near threshold. In the first
+drawing it crossed the gap between the device rows three times: from the cmp nfet's drain up to a
+metal2 line between the rows, from the cmp pfet's drain down to it, and on NAND2's gate line. The
+first rise ran 0.6 um beside the cmp gate line for 5.4 um, and n2 came down 0.6 um from NAND2's
+gate line on both sides. The extracted leaf held 3.91 fF on n1 (0.81 fF to n2, 0.55 fF to cmp,
+1.15 fF to vss, 0.89 fF to vdd).
+
+n1 now crosses only on NAND2's gate line, with a metal2 hop to it from the pfet row and a metal3
+hop from the nfet row, and n2 crosses on its own metal2 line 1.2 um right of that gate line. n1
+reads 3.26 fF (0.31 fF to n2, 0.43 fF to cmp), and the decision bench at ss moved from 63.6 to
+62.8 ns (every leaf extracted), a smaller gain than the wiring suggested. With one net's
+capacitors deleted at a time from the extracted leaf, the decision at ss read 59.4 ns without
+n1's, 59.0 ns without y's, 60.8 ns without m1's (the node between NAND1's two nfets, 2.1 fF, which
+n1 charges through the cmp nfet) and 61.1 ns without n2's, against 62.8 ns. The wiring of the leaf
+is spread over its nodes, and no one of them sets the time. NAND1's devices were not resized, so
+nand1_threshold and nand1_margin hold as before.
+
+Leaf swap
+---------
+
+``make leaf-swap BENCH=decision CORNER=ss`` runs one bench at one corner with every leaf extracted,
+with every leaf on its schematic, and with each leaf alone extracted, and prints a table (FIGURE,
+AT and SAMPLES select the figure, a parameter and mismatch runs). Each leaf's layout in
+signoff/legramp.toml is a variable, and an empty one puts that leaf back on its schematic.
+The decision bench at ss, before and after the changes above:
+
+=================  ==========  ==========
+leaf extracted     before      after
+=================  ==========  ==========
+every leaf         90.4 ns     56.6 ns
+none               37.5 ns     37.5 ns
+legramp_testmux    37.7 ns     37.7 ns
+legramp_phases     45.3 ns     45.3 ns
+legramp_sample     76.9 ns     42.6 ns
+legramp_stage1     40.5 ns     40.5 ns
+legramp_bias       38.5 ns     38.5 ns
+legramp_gain       47.7 ns     46.8 ns
+=================  ==========  ==========
+
+The phase inverters alone still add 7.8 ns and the gain stage 9.4 ns.
+
+Mean offset on the drawn strip
+------------------------------
+
+The mean offset at ss -20 C read 0.675 mV with every leaf of the strip extracted, against 0.424 mV
+with every leaf on its schematic. The leaf swap on the offset bench (ss, -20 C, 40 samples, means
+of the 40 runs) found the rise in the sampling network alone:
+
+=================  ==========  ==========
+leaf extracted     before      after
+=================  ==========  ==========
+every leaf         0.675 mV    0.403 mV
+none               0.424 mV    0.424 mV
+legramp_testmux    0.424 mV    0.424 mV
+legramp_phases     0.433 mV    0.433 mV
+legramp_sample     0.678 mV    0.398 mV
+legramp_stage1     0.397 mV    0.397 mV
+legramp_bias       0.436 mV    not run
+legramp_gain       0.453 mV    not run
+=================  ==========  ==========
+
+The "after" column was run before the metal4 wall of the next section, and the swap was stopped
+after six cases. The cause was the az coupling to bp of "Phase coupling onto the sampled bottom
+plate". az falls while smp still conducts, and by charge sharing 0.786 fF against about 0.83 pF on
+bp pulls it down by about 1.5 mV as the feedback switch opens. bp then returns to vin through the input gate while x is held, and
+that return stays on x as offset. With az on its own line behind the walls and the metal4 wall
+drawn, the offset bench (every leaf extracted, ss, 40 samples) reads:
+
+======  =============================  =============================
+temp    before: mean, sigma, worst     after: mean, sigma, worst
+======  =============================  =============================
+-20 C   0.675, 0.043, 0.805 mV         0.403, 0.027, 0.483 mV
+85 C    0.570, 0.030, 0.660 mV         0.389, 0.031, 0.482 mV
+======  =============================  =============================
+
+Worst is the absolute mean plus 3 sigma, which the offset_budget row holds to 0.5 mV. The rest of
+the mean is the strip's own: every leaf on its schematic reads 0.424 mV at -20 C.
+
+Neighbour's bottom plate behind a wall
+--------------------------------------
+
+A vss wall on metal4, 0.3 um wide, now runs along the right edge of the sampling network over the
+capacitor columns, inside the strip's 0.5 um side margin, and joins the vss lid over the az channel
+at the top dummies. The strips of a bank are placed unmirrored, so each edge between two columns
+has one wall. The coupling_bank bench on the drawn bank reads no extracted capacitance left between
+the far-end column's hold node and its neighbour, against 0.562 fF before (0.555 fF of it from the
+neighbour's bp), and 0.066 fF from the phase nets to the hold node, against 0.068 fF. The hold
+node gains 1.7 fF to vss. The sampling network's outline grows from 18.9 to 19.0 um, and the strip
+stays 20 um wide (strip_size bench). DRC and LVS of the bank pass on the bank configuration.
