@@ -776,7 +776,7 @@ extraction and timed on the decision bench at ss with every leaf extracted:
 Layout                                               az to bp   az_b to bp  Sum (fF)   Decision
 ===================================================  =========  ==========  =========  ========
 as drawn                                             0.786      0.028       1.206      90.4 ns
-az over az_b on metal3 at its pin, own line at right 0.569      0.065       1.025      80.2 ns
+az over az_b at its pin, then its own line at right  0.569      0.065       1.025      80.2 ns
 right column's vss line widened past the plate edge  0.130      0.028       0.549      63.6 ns
 vss walls joined past the top plates, metal3 piece   0.006      0.024       0.421      57.6 ns
 vdd wall between the smp pin and the input gate      0.006      0.024       0.406      56.6 ns
