@@ -1209,6 +1209,7 @@ proc gain_layout {} {
     leaf_bridge $xn2n $xn2e
     leaf_pair_gate $xn2n $xp2n
     leaf_pair_gate $xn2e $xp2e
+
     # n2 crosses the gap right of n1's gate line, 1.2 um off it
     set n2_line [expr {$xc + 1.175}]
     lassign [leaf_ear $xn2n -1] left low
