@@ -234,6 +234,19 @@ proc sample_layout {} {
         sample_stack [expr {$cx + 2.6}] 0.6 1 2
     }
 
+    # The right column's bottom plates end 0.43 um short of the az line, so its vss line is widened
+    # on metal2 out past the plates' edge to stand between them.
+    set plate_edge [expr {[lindex $columns 1] + 3.43}]
+    sample_paint m2 [expr {[lindex $columns 1] + 2.8}] 0.4 [expr {$plate_edge + 0.23}] [expr {$cy_top + 0.2}]
+
+    # The neighbour's bottom plates face this column's top plates across the strip edge, so a vss
+    # wall on metal4 runs along the right edge over the capacitor columns, taken to the lid at the
+    # top dummies; the strip to the right sees it at its left edge.
+    set wall_top [expr {$cy_top + 2.0}]
+    sample_paint m4 19.2 [expr {$cy0 - 2.0}] 19.5 $wall_top
+    sample_paint m4 16.65 [expr {$cy_top + 1.6}] 19.5 $wall_top
+    sample_stack 16.8 [expr {$cy_top + 1.8}] 3 4
+
     # x on metal4: a spine over the top plates of each column, joined in the gap above the bottom
     # dummies, which also takes x to the right of the channel and down to the first stage
     set gap [expr {$cy0 + $pitch / 2.0}]
@@ -255,12 +268,33 @@ proc sample_layout {} {
     sample_paint m2 17.0 0 17.3 1.7
     sample_stack 17.15 1.45 2 3
     sample_stack 17.15 0.6 1 2
-    sample_paint m2 14.8 [expr {$base + 1.25}] 16.2 [expr {$base + 1.55}]
-    sample_paint m2 15.9 0 16.2 [expr {$base + 1.55}]
-    sample_port az m2 14.8 [expr {$base + 1.25}] 15.2 $height
     sample_paint m2 15.8 [expr {$base + 2.05}] 16.75 [expr {$base + 2.35}]
     sample_paint m2 16.45 0 16.75 [expr {$base + 2.35}]
     sample_port az_b m2 15.8 [expr {$base + 2.05}] 16.2 $height
+
+    # The az pin lies beside the ramp gate's bp ear, and az falling there pulled bp down just
+    # before smp opens, so az leaves the pin at once over az_b on metal3 and runs down its own
+    # line at the strip's right, 3.4 um clear of the ear.
+    set az_line 17.9
+    set az_turn [expr {$base + 1.4}]
+    sample_port az m2 14.8 [expr {$height - 0.7}] 15.2 $height
+    sample_stack 15.0 [expr {$height - 0.5}] 2 3
+    sample_paint m3 14.8 [expr {$height - 0.7}] [expr {$az_line + 0.2}] [expr {$height - 0.3}]
+    sample_stack $az_line [expr {$height - 0.5}] 2 3
+    sample_paint m2 [expr {$az_line - 0.15}] $az_turn [expr {$az_line + 0.15}] [expr {$height - 0.5}]
+    sample_stack $az_line $az_turn 2 3
+    sample_paint m3 16.05 [expr {$az_turn - 0.2}] $az_line [expr {$az_turn + 0.2}]
+    sample_stack 16.05 $az_turn 2 3
+    sample_paint m2 15.9 0 16.2 $az_turn
+
+    # vss wall on metal2 between the ramp gate's bp ear and the az_b pin, joined to the wall beside
+    # the plates, with a metal3 piece between the ear and az's turn
+    sample_paint m2 14.85 [expr {$base + 0.35}] 15.15 [expr {$height - 1.1}]
+    sample_paint m2 14.85 [expr {$cy_top - 0.3}] [expr {$plate_edge + 0.23}] [expr {$base + 0.35}]
+    sample_stack 15.0 [expr {$base + 0.5}] 1 2
+    sample_stack 15.0 [expr {$base + 1.6}] 2 3
+    sample_paint m3 14.75 [expr {$base + 0.4}] 15.25 [expr {$base + 2.4}]
+
     foreach {name x} {az 16.05 az_b 16.6} {
         box values [expr {$x - 0.15}]um 0um [expr {$x + 0.15}]um 0.5um
         label $name center m2
@@ -278,6 +312,11 @@ proc sample_layout {} {
     sample_phase smp_b 10.0 5.6 $input_p $height
     sample_phase cmp 11.0 13.6 $ramp_n $height
     sample_phase cmp_b 12.0 13.6 $ramp_p $height
+
+    # The smp pin runs down the whole row beside the input gate's bp ear, so a vdd wall on metal2
+    # stands between them; it meets the rail above, since the bp line runs along the rail below.
+    sample_paint m2 7.3 [expr {$base + 0.85}] 7.6 [expr {$height - 0.3}]
+    sample_stack 7.45 [expr {$base + 9.5}] 1 2
 
     # vs straight down onto the input gate's upper left stack
     sample_paint m2 4.8 [expr {$base + 8.0}] 5.2 $height
@@ -1094,7 +1133,7 @@ proc draw_phases {} {
 # GAIN STAGE
 # Slots from the left: output inverter, the y pair of NAND1 (n device and its pull-up), the second
 # y pull-up alone, the cmp pair, and NAND2's n1 and ramp_en pairs. Between the rows, y runs on
-# metal2 at level upper, n1 there too, n2 at level lower on metal3 back to the output inverter.
+# metal2 at level upper, n2 at level lower on metal3 back to the output inverter.
 proc gain_layout {} {
     set xe 2.925
     set xa 6.0
@@ -1139,17 +1178,24 @@ proc gain_layout {} {
     leaf_hline m2 $upper $xa $xs
     leaf_vline m2 $xs $upper $height
 
-    # n1 from the second pull-up and the cmp pair to NAND2's first gate
+    # n1 from the second pull-up and the cmp pair to NAND2's first gate line. NAND1's series
+    # pull-ups are weak near threshold, so n1 crosses the gap between the rows only on that gate
+    # line, with short hops to it from each row: metal2 by the pfets and metal3 by the nfets.
+    set n1_low 4.5
+    set n1_high 9.9
     leaf_tie $xp1c 1
     leaf_bridge $xp1b $xp1c
     lassign [leaf_ear $xp1c -1] x high
-    leaf_vline m2 $x $high $upper
+    leaf_vline m2 $x $high $n1_high
+    leaf_hline m2 $n1_high $x $xc
+    leaf_stack $xc $n1_high 1 2
     lassign [leaf_ear $xn1c 1] x low
-    leaf_vline m2 $x $low $upper
+    leaf_vline m2 $x $low $n1_low
+    leaf_stack $x $n1_low 2 3
+    leaf_hline m3 $n1_low $x $xc
+    leaf_stack $xc $n1_low 1 3
     leaf_pair_gate $xn1c $xp1c
-    leaf_hline m2 $upper [expr {$xb - 0.6}] $xc
-    leaf_stack $xc $upper 1 2
-    box values [expr {$xb + 1.0}]um [expr {$upper - 0.15}]um [expr {$xb + 1.3}]um [expr {$upper + 0.15}]um
+    box values [expr {$xb + 1.0}]um [expr {$n1_high - 0.15}]um [expr {$xb + 1.3}]um [expr {$n1_high + 0.15}]um
     label n1 center m2
     port make
     leaf_stack $xb $top 1 3
@@ -1163,12 +1209,15 @@ proc gain_layout {} {
     leaf_bridge $xn2n $xn2e
     leaf_pair_gate $xn2n $xp2n
     leaf_pair_gate $xn2e $xp2e
+
+    # n2 crosses the gap right of n1's gate line, 1.2 um off it
+    set n2_line [expr {$xc + 1.175}]
     lassign [leaf_ear $xn2n -1] left low
     lassign [leaf_ear $xp2n 1] right high
-    leaf_vline m2 $left $low $lower
-    leaf_vline m2 $right $high $lower
-    leaf_hline m2 $lower $left $right
-    leaf_stack $left $lower 2 3
+    leaf_hline m2 $low $left $n2_line
+    leaf_hline m2 $high $right $n2_line
+    leaf_vline m2 $n2_line $low $high
+    leaf_stack $n2_line $lower 2 3
     leaf_stack $xd $lower 1 3
     leaf_vline m3 $xd $lower $ramp_en
 
@@ -1178,7 +1227,7 @@ proc gain_layout {} {
     leaf_tie $xp3 -1
     leaf_pair_gate $xn3 $xp3
     leaf_stack $xe $lower 1 3
-    leaf_hline m3 $lower $xe $left
+    leaf_hline m3 $lower $xe $n2_line
     lassign [leaf_ear $xn3 1] x low
     lassign [leaf_ear $xp3 1] x high
     leaf_vline m2 $x 1.3 $high
