@@ -747,3 +747,90 @@ the drawn bank flips later than that, which the controller's pairing lead still 
 code, so all three runs found no flip and the row gave no value (clean-clone CI run, 2026-12-23).
 The runs now cover two steps. The bench then read 0.0026 mV at ss and 0.0020 mV at tt
 (``signoff sim``, kickback bench, 2026-12-23).
+
+First stage with a gated y load
+-------------------------------
+
+A bounded stage must meet two figures that pull against each other. The compare-phase noise goes as
+the square root of kT over the y capacitance at the quiescent point, and the decision from the rail
+goes as the y capacitance over gm. We kept the bounded stage of "First stage bounded by its cascode
+bias" (triode pfet input 8/1.3, copies of the bias generator's vbp diode as the current source,
+nfet input 5.4/0.6 low-threshold in weak inversion) and made y heavy only near the trip. A small
+nfet joins a MIM load to y, and its gate sits on a per-column reference. While y rises towards its
+rail the switch carries the load only up to its own threshold and then leaves it behind, so the
+swing from the rail sees about 8 fF. Once y falls below that level again the switch joins the load,
+so the last part of the approach to NAND1's threshold, and the .noise operating point, see the
+whole load. The load draws no DC current, adds no offset and does not lower the gain, which is
+why it was preferred to the clamp. The clamp would have needed its current at the trip (a few nA),
+its release in auto-zero and a cap on its held current.
+
+The reference is a 0.42/14.4 copy of the vbp diode (about 0.2 uA) feeding a 0.42/2 nfet diode over a
+0.42/1.35 low-threshold nfet diode. The lower diode runs at about the input nfet's current density
+and sits near V_QP, and the upper one is the switch's kind, so the join level follows V_QP and the
+switch's threshold together. With a 42 fF load the y capacitance (AC sweep of the stage with y
+forced, schematic) read as follows.
+
+=====  ========  ========  ========  ========  ========
+y      0.50 V    0.60 V    0.65 V    0.70 V    0.90 V
+=====  ========  ========  ========  ========  ========
+tt     51.4 fF   49.2 fF   38.0 fF   13.1 fF   7.5 fF
+ss     58.2 fF   56.9 fF   49.4 fF   17.0 fF   7.7 fF
+=====  ========  ========  ========  ========  ========
+
+A pfet varactor from y to a diode-stack reference was tried first. Its capacitance changed only from
+28 fF at 0.5 V to 15 fF at 0.9 V (tt), because the inversion charge grows slowly in weak inversion,
+and its reference moved 0.22 V between tt and ss where V_QP moved 0.04 V. It was dropped.
+
+The attempts, all on the schematic with the bias generator of the earlier bounded stage (two vbp
+diode devices at 1 uA each and about 2 pF of vbp decoupling) and the landed gain stage:
+
+- Nine copies, 42 fF load: noise 0.423 mV at ff 85 C (0.260 mV sampled, 0.334 mV compare phase),
+  and 88.3 ns of decision time at 2 mV at ss.
+- Nine copies, 3.4 by 3.4 um load (about 24 fF): noise 0.436 to 0.453 mV at 85 C over the five
+  corners, and decision times of 37.4, 72.9, 4.1, 35.7 and 69.7 ns at tt, ss, ff, fs and sf.
+- Nine copies, 3 by 3 um load: 67.7 ns at ss and 64.9 ns at sf.
+- Ten copies, 2.8 by 2.8 um load: the figures below.
+
+The waveforms of the decision bench at ss show why the load size barely moves the slow corners. y
+starts at V_QP (0.605 V) and out rises only once y is near 0.50 V, so y must fall about 105 mV,
+which is the NAND1 margin of 88 mV plus the overdrive that NAND1's weak pull-up needs. Ten copies
+raise gm, but also V_QP and with it M, so the ss figure stayed at 67.9 ns.
+
+Ten copies with the 2.8 um load (first_stage, noise at 85 C and decision benches, schematic):
+
+======  =======  =======  ======  =====  =======  ========  ========
+corner  current  V_QP     alpha   gain   M        noise     decision
+======  =======  =======  ======  =====  =======  ========  ========
+tt      8.78 uA  0.568 V  0.389   1074   60.1 mV  0.466 mV  35.1 ns
+ss      7.40 uA  0.609 V  0.393   1208   88.2 mV  0.465 mV  67.9 ns
+ff      9.42 uA  0.519 V  0.385   838    36.6 mV  0.464 mV  2.1 ns
+fs      8.03 uA  0.623 V  0.392   1192   64.7 mV  0.468 mV  31.5 ns
+sf      8.20 uA  0.500 V  0.386   750    91.0 mV  0.477 mV  63.9 ns
+======  =======  =======  ======  =====  =======  ========  ========
+
+At ss the same design read a transition shift of -0.954 mV into code 155 (agreement bench, model
+within 0.555 mV), the mid-steps of codes 13, 156 and 244 converted to exactly their codes (convert
+bench, ten mismatch samples each), the auto-zero loop had 95.6 degrees of phase margin (stability
+bench), and the bias started within 4.66 us at sf (startup bench, against 5 us). The convert bench
+read 24.3 uW at tt, vin 0.80 V, against the 20 uW budget. With the landed bias generator (one vbp
+diode device, no decoupling) in place of the doubled one, auto-zero settled in 204 ns at ss.
+
+Two failures keep this stage off the drawn strip.
+
+- At ff the agreement bench stops: from compare start the columns at 5 mV of overdrive and above
+  read out high within 0.24 ns and never low again, so their decision merges with the compare-start
+  glitch, and model_agreement and transition_shift get no value. M is 36.6 mV there, so a few
+  millivolts of overdrive take y through NAND1's threshold within the glitch. The landed gain
+  stage's NAND1 pull-up is a strong-inversion pfet pair on y that follows vdd, while this stage's
+  current is set by the bias, so M runs from 37 mV at ff to 91 mV at sf. Raising M at ff raises it
+  at ss and sf, where it already sets the decision time. A NAND1 pull-up from a copy of vbp, as the
+  earlier bounded stage had (M 44 to 72 mV), would narrow the spread, and it is a change to the
+  gain stage.
+- The decision at 2 mV is 63.9 to 67.9 ns at sf and ss on the schematic, over the plan's 60 ns
+  budget before any extraction. The landed stage reads 90.4 ns at ss extracted (decision bench).
+
+The stage was not drawn. With ten copies in rows of two beside the 8 um triode pfet the stage is
+13.15 um wide in its frame, 0.15 um more than leaves room for the vbn riser beside the vss strap,
+and a narrower gap between the pfet rings breaks the tap spacing rule. The join switch, the load
+and the three reference devices still had to be placed. The channel therefore keeps the landed
+stage, which meets every locked row, and stage1_current and supply_power_budget stay open.
