@@ -34,7 +34,7 @@ XMC vbn vbn nb vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 XSW y g c vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCY c vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * about 0.5 uA (0.33 uA at ss) from a long copy of the vbp diode into the switch's gate reference
-XRS g vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=7.2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRS g vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=6.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * the switch's kind and length, at eight times its current density, adds the switch's threshold to q
 XRG g g q vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * the stage input's kind near its current density puts q 9 to 18 mV under V_QP

@@ -1231,7 +1231,7 @@ proc bias_layout {} {
     set xrq [leaf_mos sky130_fd_pr__nfet_01v8_lvt 17.0 $mrail 0.42 1.2]
     set xmpk [leaf_mos sky130_fd_pr__pfet_01v8 5.0 $prail 0.42 3.6]
     set xmpf [leaf_mos sky130_fd_pr__pfet_01v8 14.5 $prail 0.42 3.6]
-    set xrs [leaf_mos sky130_fd_pr__pfet_01v8 5.2 $prail2 0.42 7.2]
+    set xrs [leaf_mos sky130_fd_pr__pfet_01v8 5.6 $prail2 0.42 6.4]
     set xmpk2 [leaf_mos sky130_fd_pr__pfet_01v8 15.0 $prail2 0.42 3.6]
     set xcbp [leaf_mos sky130_fd_pr__pfet_01v8 10.0 $prail3 16 16]
     leaf_unpark
@@ -1244,7 +1244,8 @@ proc bias_layout {} {
         leaf_rect m1 0.5 [expr {$rail - 0.3}] 19.5 [expr {$rail + 0.3}]
         leaf_stack 19.0 $rail 1 2
     }
-    leaf_rect nwell 0.5 [expr {[lindex [dict get $xmpk ring] 1] - 0.265}] 19.5 [expr {$prail3 + 0.265}]
+    # 0.64 um in from each side edge, so that the nwells of neighbouring columns keep 1.27 um apart
+    leaf_rect nwell 0.64 [expr {[lindex [dict get $xmpk ring] 1] - 0.265}] 19.36 [expr {$prail3 + 0.265}]
 
     # INPUT MIRROR
     # ibias on the diode's drain and both gates
@@ -1338,7 +1339,7 @@ proc bias_layout {} {
     lassign [leaf_ear $xrs 1] xg yg
     set pad [leaf_mid [dict get $xrs pad]]
     leaf_gate $xrs $pad
-    leaf_hline m1 $pad 5.2 $xp
+    leaf_hline m1 $pad 5.6 $xp
     leaf_stack $xp $pad 1 2
     bias_stack $xg $yg
     set gate [expr {[leaf_mid [dict get $xsw pad]] + 0.1}]
