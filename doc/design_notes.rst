@@ -752,85 +752,97 @@ First stage with a gated y load
 -------------------------------
 
 A bounded stage must meet two figures that pull against each other. The compare-phase noise goes as
-the square root of kT over the y capacitance at the quiescent point, and the decision from the rail
+the square root of kT over the y capacitance at the quiescent point, and a decision from the rail
 goes as the y capacitance over gm. We kept the bounded stage of "First stage bounded by its cascode
-bias" (triode pfet input 8/1.3, copies of the bias generator's vbp diode as the current source,
-nfet input 5.4/0.6 low-threshold in weak inversion) and made y heavy only near the trip. A small
+bias" (triode pfet input on x, copies of the bias generator's vbp diode as the current source, a
+5.4/0.6 low-threshold nfet input in weak inversion) and made y heavy only near the trip. A short
 nfet joins a MIM load to y, and its gate sits on a per-column reference. While y rises towards its
-rail the switch carries the load only up to its own threshold and then leaves it behind, so the
-swing from the rail sees about 8 fF. Once y falls below that level again the switch joins the load,
-so the last part of the approach to NAND1's threshold, and the .noise operating point, see the
-whole load. The load draws no DC current, adds no offset and does not lower the gain, which is
-why it was preferred to the clamp. The clamp would have needed its current at the trip (a few nA),
-its release in auto-zero and a cap on its held current.
+rail the switch carries the load up to its own threshold and then leaves it behind. Once y falls
+back within about 0.2 V of V_QP the switch joins the load again, so the approach to NAND1's
+threshold and the .noise operating point see the whole load. The load draws no DC current, adds no
+offset and does not lower the gain. That is why it was tried before the clamp, which would have
+needed its current at the trip held to a few nA, its release in auto-zero and a cap on its held
+current.
 
-The reference is a 0.42/14.4 copy of the vbp diode (about 0.2 uA) feeding a 0.42/2 nfet diode over a
-0.42/1.35 low-threshold nfet diode. The lower diode runs at about the input nfet's current density
-and sits near V_QP, and the upper one is the switch's kind, so the join level follows V_QP and the
-switch's threshold together. With a 42 fF load the y capacitance (AC sweep of the stage with y
-forced, schematic) read as follows.
+The reference is a long copy of the vbp diode feeding two diodes in series: a low-threshold nfet of
+the stage input's kind near its current density, which sits 9 to 18 mV under V_QP, and above it a
+nfet of the switch's kind and length at eight times the switch's current density. The switch's
+gate then sits at V_QP plus its own threshold plus about 50 mV, and the switch is firmly on at V_QP.
 
-=====  ========  ========  ========  ========  ========
-y      0.50 V    0.60 V    0.65 V    0.70 V    0.90 V
-=====  ========  ========  ========  ========  ========
-tt     51.4 fF   49.2 fF   38.0 fF   13.1 fF   7.5 fF
-ss     58.2 fF   56.9 fF   49.4 fF   17.0 fF   7.7 fF
-=====  ========  ========  ========  ========  ========
+Attempts
+~~~~~~~~
 
-A pfet varactor from y to a diode-stack reference was tried first. Its capacitance changed only from
-28 fF at 0.5 V to 15 fF at 0.9 V (tt), because the inversion charge grows slowly in weak inversion,
-and its reference moved 0.22 V between tt and ss where V_QP moved 0.04 V. It was dropped.
+All on the schematic with ``signoff sim --schematic``, unless marked extracted. The bias generator
+had the doubled vbp diode and about 2 pF of vbp decoupling of the earlier bounded stage, and the
+gain stage was the landed one.
 
-The attempts, all on the schematic with the bias generator of the earlier bounded stage (two vbp
-diode devices at 1 uA each and about 2 pF of vbp decoupling) and the landed gain stage:
+- A pfet varactor from y to a diode-stack reference. Its capacitance changed only from 28 fF at
+  y = 0.5 V to 15 fF at 0.9 V at tt (an AC sweep of the stage with y forced), because the inversion
+  charge grows slowly in weak inversion. Its reference moved 0.22 V between tt and ss where V_QP
+  moved 0.04 V. It was dropped.
+- Nine copies and a 0.42/0.5 switch onto a 42 fF MIM. The y capacitance read 51 fF at 0.5 V, 13 fF
+  at 0.7 V and 7.5 fF at 0.9 V at tt. Noise 0.423 mV at ff 85 C, but 88.3 ns of decision time at
+  2 mV at ss. A 3.4 um MIM gave 37.4, 72.9, 4.1, 35.7 and 69.7 ns at tt, ss, ff, fs and sf with
+  0.436 to 0.453 mV of noise.
+- Ten copies (7.40 to 9.42 uA, M 36.6 to 91.0 mV) and a 2.8 um MIM. At ss the transition into code
+  155 lay -0.954 mV from its ideal level (agreement bench) and the mid-steps of codes 13, 156 and 244
+  converted exactly (convert bench). At ff the agreement bench stopped, because from compare start
+  the columns at 2.7 mV of overdrive and above read out high within 0.24 ns and never low again.
+  The decision waveform showed why. When cmp rises, n1 falls by 1 V and its pfet pair on y kicks y
+  down 50 mV at once, and the weak switch (c lagging y by 50 mV for 5 ns) left only y's own 8 fF to
+  take the kick, against an M of 37 mV. The switch is now 4/0.15 with the reference above, and the
+  same case took 1 ns to spread the kick onto the load. The agreement bench then read -1.396 mV at
+  ff (model within 0.573 mV).
+- The same with a 2 um MIM (about 9.5 fF): 34.9, 64.3, 9.9, 31.3 and 63.1 ns of decision time and
+  0.461 to 0.485 mV of noise at 85 C over the five corners. The ss and sf figures stay over the
+  plan's 60 ns because y must fall about 105 mV there, M of 88 to 91 mV plus what NAND1's weak
+  pull-up needs. M runs from 37 mV at ff to 91 mV at sf, since NAND1's pull-up is a
+  strong-inversion pfet pair that follows vdd while this stage's current is set by the bias.
+- Without the vbp decoupling and the second diode the noise bench read 0.71 to 0.76 mV at 85 C
+  (ss, sf, ff), so both stay.
 
-- Nine copies, 42 fF load: noise 0.423 mV at ff 85 C (0.260 mV sampled, 0.334 mV compare phase),
-  and 88.3 ns of decision time at 2 mV at ss.
-- Nine copies, 3.4 by 3.4 um load (about 24 fF): noise 0.436 to 0.453 mV at 85 C over the five
-  corners, and decision times of 37.4, 72.9, 4.1, 35.7 and 69.7 ns at tt, ss, ff, fs and sf.
-- Nine copies, 3 by 3 um load: 67.7 ns at ss and 64.9 ns at sf.
-- Ten copies, 2.8 by 2.8 um load: the figures below.
+Drawn and extracted
+~~~~~~~~~~~~~~~~~~~
 
-The waveforms of the decision bench at ss show why the load size barely moves the slow corners. y
-starts at V_QP (0.605 V) and out rises only once y is near 0.50 V, so y must fall about 105 mV,
-which is the NAND1 margin of 88 mV plus the overdrive that NAND1's weak pull-up needs. Ten copies
-raise gm, but also V_QP and with it M, so the ss figure stayed at 67.9 ns.
+The stage leaf was drawn from its size table with ten copies in rows of two beside an 8 um triode
+pfet of one finger. With L = 1.3 the frame was 13.15 um wide, 0.15 um more than leaves room for the
+vbn riser, and a narrower gap between the pfet rings broke the tap spacing rule, so the triode pfet
+became 8/1. Its gate hop on metal2 then met a cascode source line (met2.2) and moved to metal3. The
+y load and its reference went into the bias leaf, which y already crosses, and the leaf grew to
+39.8 um for the second diode, the 16/16 decoupling pfet with the MIM over it, the switch and the
+reference. The MIM was first drawn after the other devices, and the selection that moved it from
+the origin took the rails and the input mirror with it, so it is now drawn first. The bank's DRC
+then found the bias leaf's nwell 1.0 um from its neighbour's (nwell.2a), so it stops 0.64 um inside
+each side edge. Both leaves passed DRC, LVS and extraction in the core and bank configurations, and
+the strip stayed 20 um wide (strip_size bench, 229.4 um tall).
 
-Ten copies with the 2.8 um load (first_stage, noise at 85 C and decision benches, schematic):
+Extracted, the stage drew 7.60 to 9.38 uA and the supply power was 25.4 uW at tt (convert bench,
+vin 0.80 V), but several rows failed.
 
-======  =======  =======  ======  =====  =======  ========  ========
-corner  current  V_QP     alpha   gain   M        noise     decision
-======  =======  =======  ======  =====  =======  ========  ========
-tt      8.78 uA  0.568 V  0.389   1074   60.1 mV  0.466 mV  35.1 ns
-ss      7.40 uA  0.609 V  0.393   1208   88.2 mV  0.465 mV  67.9 ns
-ff      9.42 uA  0.519 V  0.385   838    36.6 mV  0.464 mV  2.1 ns
-fs      8.03 uA  0.623 V  0.392   1192   64.7 mV  0.468 mV  31.5 ns
-sf      8.20 uA  0.500 V  0.386   750    91.0 mV  0.477 mV  63.9 ns
-======  =======  =======  ======  =====  =======  ========  ========
+======  =======  =====  =======  ========  ========
+corner  current  gain   M        decision  noise
+======  =======  =====  =======  ========  ========
+tt      8.80 uA  1034   61.9 mV  70.3 ns   0.433 mV
+ss      7.60 uA  1129   90.9 mV  132.6 ns  0.409 mV
+ff      9.38 uA  813    38.1 mV  57.1 ns   0.445 mV
+fs      8.18 uA  1128   66.9 mV  81.9 ns   0.415 mV
+sf      8.28 uA  716    93.5 mV  117.6 ns  0.435 mV
+======  =======  =====  =======  ========  ========
 
-At ss the same design read a transition shift of -0.954 mV into code 155 (agreement bench, model
-within 0.555 mV), the mid-steps of codes 13, 156 and 244 converted to exactly their codes (convert
-bench, ten mismatch samples each), the auto-zero loop had 95.6 degrees of phase margin (stability
-bench), and the bias started within 4.66 us at sf (startup bench, against 5 us). The convert bench
-read 24.3 uW at tt, vin 0.80 V, against the 20 uW budget. With the landed bias generator (one vbp
-diode device, no decoupling) in place of the doubled one, auto-zero settled in 204 ns at ss.
+- The decision at 2 mV took 132.6 ns at ss and 117.6 ns at sf, over the specification's 100 ns.
+- The mid-steps of codes 13, 156 and 244 read one code high at ss and ff, so the agreement bench found
+  no transition to measure there.
+- Auto-zero settled in 411 ns at ff, over the 400 ns limit (329 ns at ss).
 
-Two failures keep this stage off the drawn strip.
+The extraction adds about 18 fF to y where the swing from the rail is decided: the sweep with y
+forced read 29 fF at 0.9 V extracted against 11 fF on the schematic at ss, and 51 fF against 29 fF
+at 0.6 V. Most of it is wiring beside vss, vbp and vbn in the stage and bias leaves. At ss the
+extracted decision also started 70 mV above V_QP, because x fell 0.45 mV when az opened and y
+climbed for the 100 ns before compare start, as in the landed stage's R24 case.
 
-- At ff the agreement bench stops: from compare start the columns at 5 mV of overdrive and above
-  read out high within 0.24 ns and never low again, so their decision merges with the compare-start
-  glitch, and model_agreement and transition_shift get no value. M is 36.6 mV there, so a few
-  millivolts of overdrive take y through NAND1's threshold within the glitch. The landed gain
-  stage's NAND1 pull-up is a strong-inversion pfet pair on y that follows vdd, while this stage's
-  current is set by the bias, so M runs from 37 mV at ff to 91 mV at sf. Raising M at ff raises it
-  at ss and sf, where it already sets the decision time. A NAND1 pull-up from a copy of vbp, as the
-  earlier bounded stage had (M 44 to 72 mV), would narrow the spread, and it is a change to the
-  gain stage.
-- The decision at 2 mV is 63.9 to 67.9 ns at sf and ss on the schematic, over the plan's 60 ns
-  budget before any extraction. The landed stage reads 90.4 ns at ss extracted (decision bench).
-
-The stage was not drawn. With ten copies in rows of two beside the 8 um triode pfet the stage is
-13.15 um wide in its frame, 0.15 um more than leaves room for the vbn riser beside the vss strap,
-and a narrower gap between the pfet rings breaks the tap spacing rule. The join switch, the load
-and the three reference devices still had to be placed. The channel therefore keeps the landed
-stage, which meets every locked row, and stage1_current and supply_power_budget stay open.
+The channel therefore keeps the landed stage and bias generator, which meet every locked row, and
+stage1_current and supply_power_budget stay open. The bounded stage with its gated load, its
+drawing and its extraction are in the history of the channel. What would close the rows is an M
+that follows the bias rather than vdd (NAND1's pull-up from a copy of vbp, a gain-stage change,
+which took M to 44 to 72 mV in the earlier bounded stage), and a y that swings less from the rail
+or carries less wiring.
