@@ -765,7 +765,7 @@ needed its current at the trip held to a few nA, its release in auto-zero and a 
 current.
 
 The reference is a long copy of the vbp diode feeding two diodes in series: a low-threshold nfet of
-the stage input's kind near its current density, which sits 9 to 18 mV under V_QP, and above it a
+the stage input's kind near its current density, which sits 9 to 18 mV under V_QP, and above it an
 nfet of the switch's kind and length at eight times the switch's current density. The switch's
 gate then sits at V_QP plus its own threshold plus about 50 mV, and the switch is firmly on at V_QP.
 
@@ -787,7 +787,7 @@ gain stage was the landed one.
 - Ten copies (7.40 to 9.42 uA, M 36.6 to 91.0 mV) and a 2.8 um MIM. At ss the transition into code
   155 lay -0.954 mV from its ideal level (agreement bench) and the mid-steps of codes 13, 156 and 244
   converted exactly (convert bench). At ff the agreement bench stopped, because from compare start
-  the columns at 2.7 mV of overdrive and above read out high within 0.24 ns and never low again.
+  the columns at 1.0 mV of overdrive and above read out high within 0.24 ns and never low again.
   The decision waveform showed why. When cmp rises, n1 falls by 1 V and its pfet pair on y kicks y
   down 50 mV at once, and the weak switch (c lagging y by 50 mV for 5 ns) left only y's own 8 fF to
   take the kick, against an M of 37 mV. The switch is now 4/0.15 with the reference above, and the
