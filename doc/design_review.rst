@@ -6,14 +6,19 @@ plan, and later by a second reading of the plan (R1 to R8, S1, S2). The first cu
 was then reviewed on its schematic (R9 to R13), and the drawn core as one column of a bank (R14 to
 R18). The changed plan for a bank (a settle interval after compare start, a first stage bounded
 by its cascode bias, a 16-column bank bench) was reviewed from the specification and the plan
-alone, with hand calculations and small decks of the reviewer's own (R19 to R23). Each finding below is a failing case they showed,
-how the plan or the design answers it, and the bench or run that covers it. "Run" means the bench
-ran in the sign-off configuration, with the drawn column extracted; "open" means the item stands
-in ``signoff/pending``. The runs are ``signoff run`` of signoff/legramp.toml,
-signoff/legramp_core.toml and signoff/legramp_bank.toml in the clean-clone CI run of 2026-12-23,
-and ``make crossings`` of the same day, repeated on the drawn strip with every leaf extracted. The
-drawn strip and bank were reviewed last (R26 and R27 here), and the runs for them are the bank
-sweeps outside CI (``make segments``, ``make settle`` and ``make transitions``, 2026-12-23).
+alone, with hand calculations and small decks of the reviewer's own (R19 to R23). The drawn strip
+and bank were reviewed next, with the decision bench run at ss on each leaf in turn (R24 to R27).
+The first stage at a bounded current, with a clamp on y, was reviewed from the specification and
+the plan alone before it was built, with single kit devices run at the five corners and a stand-in
+stage of the reviewer's own (R28 to R36).
+
+Each finding below is a failing case the reviewers showed, how the plan or the design answers it,
+and the bench or run that covers it. "Run" means the bench ran in the sign-off configuration, with
+the drawn strip extracted; "open" means the item stands in ``signoff/pending``. The runs are
+``signoff run`` of signoff/legramp.toml, signoff/legramp_core.toml and signoff/legramp_bank.toml
+in the clean-clone CI run of 2026-12-23, ``make crossings`` of the same day on the drawn strip with
+every leaf extracted, the bank sweeps outside CI (``make segments``, ``make settle`` and
+``make transitions``) and the leaf swap (``make leaf-swap``), all of 2026-12-23.
 
 .. list-table::
    :header-rows: 1
@@ -231,6 +236,27 @@ sweeps outside CI (``make segments``, ``make settle`` and ``make transitions``, 
      - the interval was set on the bank bench at ss: the far column recovers in 146 ns, 58% of
        the five clocks
      - bank_dark_in_bright at every corner (run)
+   * - R24
+     - the az line coupled 0.786 fF onto the sampled bottom plate in the sampling leaf, where the
+       az pin ran beside the ramp gate's bp ear; at ss the decision at 2 mV took 90.4 ns with every
+       leaf extracted against 37.5 ns with every leaf on its schematic, and the mean offset at
+       ss -20 C rose from 0.42 to 0.68 mV
+     - degrades decision time (9.6% margin) and offset
+     - az runs down its own line at the strip's right behind vss walls; the coupling bench sums
+       every phase net onto bp as well as onto x; the offset's rise had the same cause (the offset
+       leaf swap at ss -20 C raised the mean only with the sampling leaf extracted)
+     - decision_time_budget (60 ns) at every corner, offset_budget (0.5 mV) at ss -20 and 85 C,
+       coupling_sample_bp (run; the bp sum is listed below while it stands open); leaf swap of the
+       decision bench at ss before and after (run, design notes)
+   * - R25
+     - NAND1's weak pull-up drove about 4.7 fF of n1 wiring in the gain leaf, about 10 ns of the
+       decision at ss
+     - degrades decision time
+     - n1 crosses between the rows only on NAND2's gate line and n2 has its own line 1.2 um off
+       it; n1 fell from 3.91 to 3.26 fF, which bought 0.8 ns, because the rest of the leaf's load
+       is spread over y, n1, m1 and n2; NAND1 was not resized, so its margin rows are unchanged
+     - leaf swap of the decision bench at ss (run, gain leaf alone 47.7 then 46.8 ns);
+       decision_time_budget (run)
    * - R26
      - the datasheet's segment table promised 32 and 64 columns that nothing measured on the drawn
        strip supports, and its recovery figures came from the two-cell core
@@ -249,3 +275,66 @@ sweeps outside CI (``make segments``, ``make settle`` and ``make transitions``, 
        below the near column's at the mid-step of code 156, and 0.267 mV at ff a quarter LSB above
        the transition into it; every flip lies inside the window that reads its own count
      - transitions sweep at tt, ss and ff, 0.1 LSB at most (run, outside CI)
+   * - R28
+     - a clamp at a fixed level 0.1 to 0.2 V above the trip cannot hold the stage's full current and
+       keep the gain: at sf 1.62 V 85 C and 2 uA it carries about 100 nA at the trip and A is at
+       most 24; a clamp that keeps A at 1000 climbs with its held current, 0.25 to 0.37 V above the
+       trip for a bright input
+     - blocks the clamp as planned
+     - no clamp was built; the stage was tried with a y load that a gated switch joins only within
+       about 0.2 V of V_QP, which draws no current and leaves the gain alone
+     - first_stage prints the gain at every corner (run); the gated-load attempts in the design
+       notes (schematic and extracted)
+   * - R29
+     - the band in which a clamp keeps A at 1000 and the swing under 0.2 V is 61 to 96 mV wide,
+       while M alone spans 30 to 100 mV and the clamp device's Vgs drifts 217 mV against V_QP over
+       the corners
+     - blocks a V_QP-referenced clamp
+     - the gated load's switch reference is a per-column diode stack of the stage input's kind and
+       the switch's kind, so it follows V_QP plus the switch's own threshold
+     - first_stage at every corner on the gated-load stage (design notes, extracted)
+   * - R30
+     - a clamp left on in auto-zero stores x where the stage balances the clamp's current, and
+       adds up to 1.66 mV of offset at ss -20 C with M of 100 mV
+     - blocks residual offset
+     - the gated load carries no DC current, so it adds no offset term
+     - residual_offset and offset_budget (run on the landed stage)
+   * - R31
+     - a clamp that returns its current into a reference node makes that node carry the bank's
+       image-dependent current, about 320 uA for 16 bright columns
+     - blocks a shared current-returning clamp
+     - the gated load's reference carries only its own diode current and sits in each column
+     - bank_dark_in_bright and bank_neighbours (run on the landed stage)
+   * - R32
+     - a gate reference shared by a bank is kicked by every column's y step, 26 mV on 1 pF for a
+       flat field deciding together
+     - degrades to blocks
+     - one reference per column, in the column's bias leaf
+     - kickback bench (run on the landed stage)
+   * - R33
+     - the plan's 60 ns at 2 mV does not hold with M near 100 mV and a 42 fF y at the low end of the
+       current bound: 99 ns for y alone at sf 85 C and 2 uA
+     - blocks the decision budget
+     - measured: the extracted gated-load stage, with M of 38 to 93 mV, took 132.6 ns at ss and
+       117.6 ns at sf, and was set aside; the landed stage meets 60 ns at every corner after R24
+     - decision_time_budget (run); gated-load figures in the design notes (extracted)
+   * - R34
+     - a fivefold spread of the stage current becomes a fivefold spread of the decision time from
+       the clamp, which cannot sit inside the pairing window at both ends, and fails at gain x4
+     - blocks the x4 mode, degrades x1
+     - the stage current is set by copies of the bias diode (7.6 to 9.4 uA extracted for the gated
+       load), not allowed its fivefold spread; the x4 mode is not built yet
+     - transition_shift at every corner (run on the landed stage)
+   * - R35
+     - a clamp turns the state before the trip from leakage into conduction: up to 4.5 times the
+       stage current in the clamp, and a full ramp at vin 1.25 V averages 20 uW for the stage alone
+     - degrades power
+     - no clamp; the gated load draws nothing
+     - supply_power_budget (run, open)
+   * - R36
+     - no single clamp device reaches every corner from the rails: the pfet with its well at vdd
+       needs its gate below ground at -20 C, and the own-well pfet has the worst slope and 2 to
+       2.9 fF of coupling into its reference
+     - blocks the clamp as planned
+     - the plan's alternative was taken, a topology chosen by measurement (the gated y load)
+     - the gated-load attempts in the design notes
