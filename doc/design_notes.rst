@@ -704,7 +704,8 @@ follows the neighbour's input through sampling and the ramp in compare, so it ad
 0.555 fF / 0.7 pF, about 8e-4, of the difference of the two inputs to the victim's trip: 0.74 mV
 for a dark column beside a full-scale one, which the dark-in-bright row absorbs within its half LSB
 (coupling_bank, 2026-12-23). A grounded metal4 wall along each strip edge over the capacitor columns
-would cut it; it is not drawn yet.
+would cut it. It is now drawn along the strip's right edge (see "Neighbour's bottom plate behind a
+wall").
 
 Decision time on the drawn strip
 --------------------------------
@@ -716,7 +717,8 @@ only 9.6% margin. The extracted load on y grew from 6.8 fF in the first stage pl
 to 8.9 fF in the first stage, 2.2 fF in the bias generator that y passes through and 4.1 fF in the
 gain stage, and the x-to-y coupling is 0.24 fF against 0.22 fF. Neither accounts for a doubling at
 every corner. 10 fF added on vbn and on vbp changed the decision time by nothing (decision bench,
-ss, 2026-12-23), so the column's bias lines are not the cause. The cause has not been found yet.
+ss, 2026-12-23), so the column's bias lines are not the cause. The cause was found later with the leaf swap: az
+coupled 0.786 fF onto bp in the sampling leaf (see "Phase coupling onto the sampled bottom plate").
 
 Bias generator leaf
 -------------------
