@@ -440,10 +440,10 @@ proc stage1_port {name layer x0 y0 x1 y1} {
 # as circuits/legramp_stage1.spice gives them, w in total; the cascode pfet is count parallel
 # devices, drawn in rows of per_row fingers with any remainder in the top row
 set stage1_sizes {
-    mn1 {type nfet_01v8_lvt w 5.4 l 0.6 nf 1}
-    mnc {type nfet_01v8 w 3 l 1 nf 1}
-    mp1 {type pfet_01v8_lvt w 8 l 1 nf 1}
-    mpc {type pfet_01v8 w 0.42 l 3.6 count 10 per_row 2}
+    mn1 {type nfet_01v8_lvt w 12 l 0.5 nf 2}
+    mnc {type nfet_01v8 w 12 l 1 nf 2}
+    mp1 {type pfet_01v8_lvt w 3.2 l 2 nf 1}
+    mpc {type pfet_01v8_lvt w 6 l 1 count 2 per_row 2}
 }
 
 # Ringed device with its ring's left edge at left and its diffusion (anchor diff) or ring
@@ -566,7 +566,7 @@ proc stage1_draw {} {
     }
     stage1_unpark
 
-    set ptop [expr {max($bottom, [lindex [dict get $pin ring] 3])}]
+    set ptop $bottom
     set pright [lindex [dict get [lindex $rows 0] ring] 2]
     set nright [lindex [dict get $ncas ring] 2]
     set width [expr {ceil(20.0 * (max($pright + 0.265, $nright + 0.115) + 0.3)) / 20.0}]
@@ -625,10 +625,10 @@ proc stage1_draw {} {
     stage1_via2 4.35 2.6
     set pad [stage1_mid [dict get $pin pad]]
     stage1_rect m3 4.185 2.435 4.515 [expr {$pad + 0.165}]
+    stage1_via2 4.35 $pad
     set gate [expr {min([lindex [dict get $pin gates] end], 4.35 - 0.6)}]
-    stage1_rect m3 [expr {$gate - 0.165}] [expr {$pad - 0.165}] 4.515 [expr {$pad + 0.165}]
+    stage1_rect m2 [expr {$gate - 0.16}] [expr {$pad - 0.14}] 4.535 [expr {$pad + 0.14}]
     stage1_via1 $gate $pad
-    stage1_via2 $gate $pad
 
     # a vss line on metal3 beside the riser keeps it from the cascode pfet's drains (0.05 fF
     # less from x to y)
@@ -1248,53 +1248,28 @@ proc draw_gain {} {
 
 # BIAS GENERATOR
 # Each column keeps its own generator, because bank-wide vbn and vbp lines were kicked by about
-# 100 mV when the columns' first stages swung together. Rows from the bottom: the input mirror, the
-# y load's switch and the vbn cascode replica; the long vbn bottom device between the switch
-# reference's two diodes; the vbp diode and its copy; the second diode and the reference's current
-# source; the vbp decoupling, with the y load's MIM over it. y passes through on metal2 at x = 10
-# from the first stage above to the gain stage below; ibias comes in on metal4.
+# 100 mV when the columns' first stages swung together. Rows from the bottom: the input mirror and
+# the vbn cascode replica, the long vbn bottom device, the two long pfets. y passes through on
+# metal2 at x = 10 from the first stage above to the gain stage below; ibias comes in on metal4.
 proc bias_layout {} {
     set nrail 1.5
     set mrail 12.0
     set prail 18.4
-    set prail2 21.25
-    set prail3 39.2
-    set height 39.8
+    set height 19.0
 
     # DEVICES
-    # the MIM first, while the origin is still clear
-    set cx 14.0
-    set cy 31.0
-    device sky130_fd_pr__cap_mim_m3_1 {w 2 l 2}
-    box values -5um -5um 5um 5um
-    select area
-    move e [expr {$cx + 100}]um
-    move n ${cy}um
-    select clear
     set xmn0 [leaf_mos sky130_fd_pr__nfet_01v8 2.6 $nrail 8 2]
-    set xmn1 [leaf_mos sky130_fd_pr__nfet_01v8 6.9 $nrail 8 2]
-    set xsw [leaf_mos sky130_fd_pr__nfet_01v8 10.7 $nrail 4 0.15]
+    set xmn1 [leaf_mos sky130_fd_pr__nfet_01v8 6.9 $nrail 4 2]
     set xmc [leaf_mos sky130_fd_pr__nfet_01v8 15.0 $nrail 2 1]
-    set xrg [leaf_mos sky130_fd_pr__nfet_01v8 3.0 $mrail 0.5 0.15]
     set xmb [leaf_mos sky130_fd_pr__nfet_01v8 10.0 $mrail 0.5 8]
-    set xrq [leaf_mos sky130_fd_pr__nfet_01v8_lvt 17.0 $mrail 0.42 1.2]
     set xmpk [leaf_mos sky130_fd_pr__pfet_01v8 5.0 $prail 0.42 3.6]
     set xmpf [leaf_mos sky130_fd_pr__pfet_01v8 14.5 $prail 0.42 3.6]
-    set xrs [leaf_mos sky130_fd_pr__pfet_01v8 5.6 $prail2 0.42 6.4]
-    set xmpk2 [leaf_mos sky130_fd_pr__pfet_01v8 15.0 $prail2 0.42 3.6]
-    set xcbp [leaf_mos sky130_fd_pr__pfet_01v8 10.0 $prail3 16 16]
     leaf_unpark
-    leaf_supplies $height [list $xmn0 $xmn1 $xsw $xmc $xrg $xmb $xrq] [list $xmpk $xmpf $xrs $xmpk2 $xcbp]
+    leaf_supplies $height [list $xmn0 $xmn1 $xmc $xmb] [list $xmpk $xmpf]
     leaf_rect m1 0.5 [expr {$mrail - 0.3}] 19.5 [expr {$mrail + 0.3}]
     # the lower vss rail runs edge to edge and joins the neighbouring columns' rails
     leaf_rect m1 0 [expr {$nrail - 0.3}] 20 [expr {$nrail + 0.3}]
     leaf_stack 1.0 $mrail 1 2
-    foreach rail [list $prail2 $prail3] {
-        leaf_rect m1 0.5 [expr {$rail - 0.3}] 19.5 [expr {$rail + 0.3}]
-        leaf_stack 19.0 $rail 1 2
-    }
-    # 0.64 um in from each side edge, so that the nwells of neighbouring columns keep 1.27 um apart
-    leaf_rect nwell 0.64 [expr {[lindex [dict get $xmpk ring] 1] - 0.265}] 19.36 [expr {$prail3 + 0.265}]
 
     # INPUT MIRROR
     # ibias on the diode's drain and both gates
@@ -1302,17 +1277,17 @@ proc bias_layout {} {
     leaf_tie $xmn1 -1
     lassign [leaf_ear $xmn0 1] xi yi
     leaf_gate $xmn0 10.25
-    leaf_gate $xmn1 10.25
     leaf_stack 2.6 10.25 1 2
-    leaf_stack 6.9 10.25 1 2
-    leaf_hline m2 10.25 2.6 6.9
+    leaf_hline m2 10.25 2.6 $xi
     leaf_vline m2 $xi $yi 10.25
+    leaf_stack 6.9 6.25 1 2
+    leaf_hline m2 6.25 $xi 6.9
     sample_stack $xi 8.2 2 4
     leaf_rect m3 [expr {$xi - 0.2}] 7.85 [expr {$xi + 0.2}] 8.55
     leaf_port ibias m4 [expr {$xi - 0.5}] 7.7 [expr {$xi + 0.5}] 8.7
 
     # VBP
-    # mirror drain up to the diode pfets and across on metal3 to the copy's gate, clear of y
+    # mirror drain up to the diode pfet and across on metal3 to the copy's gate, clear of y
     lassign [leaf_ear $xmn1 1] xp yp
     leaf_vline m2 $xp $yp $height
     leaf_tie $xmpk -1
@@ -1322,28 +1297,9 @@ proc bias_layout {} {
     leaf_vline m2 $xk $yk 17.185
     leaf_stack $xp 17.185 2 3
     leaf_stack 14.5 17.185 1 3
-    leaf_hline m3 17.185 $xp 15.0
+    leaf_hline m3 17.185 $xp 14.5
     leaf_port vbp m2 [expr {$xp - 0.2}] [expr {$height - 0.5}] [expr {$xp + 0.2}] $height
     bias_riser $xp $height
-
-    # second diode: gate and drain joined on metal1 under the diffusion, and down to the line
-    leaf_tie $xmpk2 -1
-    lassign [leaf_ear $xmpk2 1] xd2 yd2
-    lassign [dict get $xmpk2 pad] p0 p1
-    leaf_gate $xmpk2 $p0
-    leaf_rect m1 15.0 $p0 [expr {$xd2 + 0.165}] $p1
-    leaf_rect m1 [expr {15.0 + [dict get $xmpk2 inner]}] $p0 [expr {$xd2 + 0.165}] $yd2
-    leaf_stack 15.0 [leaf_mid [dict get $xmpk2 pad]] 1 3
-    leaf_vline m3 15.0 17.185 [leaf_mid [dict get $xmpk2 pad]]
-    leaf_rect m3 14.3 16.985 15.15 17.385
-
-    # decoupling gate over to the line; sources and drains to vdd
-    leaf_tie $xcbp -1
-    leaf_tie $xcbp 1
-    set pad [leaf_mid [dict get $xcbp pad]]
-    leaf_gate $xcbp $pad
-    leaf_hline m1 $pad $xp 10.0
-    leaf_stack $xp $pad 1 2
 
     # VBN
     # copy pfet's drain down to the replica's drain and gate and to the bottom device's gate
@@ -1369,65 +1325,9 @@ proc bias_layout {} {
     leaf_stack $xb $yb 2 3
     leaf_rect m3 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
 
-    # Y LOAD
-    # switch drain on the y line, source up on metal4 to the MIM over the decoupling
-    lassign [leaf_ear $xsw -1] xy yy
-    lassign [leaf_ear $xsw 1] xc yc
-    bias_stack $xc $yc
-    leaf_rect m4 [expr {$xc - 0.2}] [expr {$yc - 0.2}] 12.05 [expr {$yc + 0.2}]
-    leaf_vline m4 11.9 $yc $cy
-    leaf_hline m4 $cy 11.9 $cx
-    # The bottom plate's metal3 reaches 1.4 um past the MIM, since capm.11 keeps other metal3
-    # 1.34 um away, and runs to the vss strap.
-    leaf_rect m3 [expr {$cx - 2.4}] [expr {$cy - 2.4}] [expr {$cx + 2.4}] [expr {$cy + 2.4}]
-    leaf_hline m3 [expr {$cy - 2.25}] 1.0 $cx
-    leaf_stack 1.0 [expr {$cy - 2.25}] 2 3
-
-    # reference: current source drain, both diodes' gates and the switch's gate on metal4
-    leaf_tie $xrs -1
-    lassign [leaf_ear $xrs 1] xg yg
-    set pad [leaf_mid [dict get $xrs pad]]
-    leaf_gate $xrs $pad
-    leaf_hline m1 $pad 5.6 $xp
-    leaf_stack $xp $pad 1 2
-    bias_stack $xg $yg
-    set gate [expr {[leaf_mid [dict get $xsw pad]] + 0.1}]
-    leaf_gate $xsw $gate
-    leaf_stack 10.7 $gate 1 2
-    bias_stack 10.7 $gate
-    leaf_vline m4 $xg $gate $yg
-    leaf_hline m4 $gate $xg 10.7
-
-    # upper diode: gate and drain to the metal4 line, source to the lower diode on metal3
-    lassign [leaf_ear $xrg 1] xr yr
-    lassign [dict get $xrg pad] p0 p1
-    leaf_gate $xrg $p1
-    leaf_rect m1 3.0 $p0 [expr {$xr + 0.165}] $p1
-    leaf_rect m1 [expr {3.0 + [dict get $xrg inner]}] [expr {$yr - 0.16}] [expr {$xr + 0.165}] $p1
-    bias_stack $xr $yr
-    leaf_hline m4 $yr $xr $xg
-    lassign [leaf_ear $xrg -1] xq yq
-    lassign [leaf_ear $xrq -1] xl yl
-    leaf_tie $xrq 1
-    lassign [dict get $xrq pad] p0 p1
-    leaf_gate $xrq $p1
-    leaf_rect m1 17.0 $p0 [expr {$xl - 0.165}] $p1
-    leaf_rect m1 [expr {$xl - 0.165}] [expr {$yl - 0.16}] [expr {17.0 - [dict get $xrq inner]}] $p1
-    leaf_stack $xq $yq 2 3
-    leaf_stack $xl $yl 2 3
-    leaf_vline m3 $xq $yq 14.6
-    leaf_vline m3 $xl $yl 14.6
-    leaf_hline m3 14.6 $xq $xl
-
     # Y
     leaf_port y m2 9.8 0 10.2 $height
     leaf_check $height
-}
-
-# metal2 to metal4 stack, its metal3 pad grown to the minimum area
-proc bias_stack {x y} {
-    sample_stack $x $y 2 4
-    leaf_rect m3 [expr {$x - 0.2}] [expr {$y - 0.35}] [expr {$x + 0.2}] [expr {$y + 0.35}]
 }
 
 # metal2 bias line up to the first stage's metal4 riser at the top edge
