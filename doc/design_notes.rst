@@ -1150,7 +1150,7 @@ the far-end column's hold node and its neighbour, against 0.562 fF before (0.555
 neighbour's bp), and 0.066 fF from the phase nets to the hold node, against 0.068 fF. The hold
 node gains 1.7 fF to vss. The sampling network's outline grows from 18.9 to 19.0 um, and the strip
 stays 20 um wide (strip_size bench). DRC and LVS of the bank pass on the bank configuration.
-=======
+
 First stage with a gated y load
 -------------------------------
 
@@ -1249,3 +1249,63 @@ drawing and its extraction are in the history of the channel. What would close t
 that follows the bias rather than vdd (NAND1's pull-up from a copy of vbp, a gain-stage change,
 which took M to 44 to 72 mV in the earlier bounded stage), and a y that swings less from the rail
 or carries less wiring.
+
+Bounded stage on the repaired strip
+-----------------------------------
+
+The bounded stage of "First stage with a gated y load" was run again, with its stage and bias
+leaves as drawn there, over the sampling network of "Phase coupling onto the sampled bottom plate"
+and the gain stage of "n1 in the gain stage". With every leaf extracted the benches read:
+
+======  =======  =====  =======  ========
+corner  current  gain   M        decision
+======  =======  =====  =======  ========
+tt      8.80 uA  1034   61.9 mV  not run
+ss      7.60 uA  1129   90.9 mV  102.2 ns
+ff      9.38 uA  813    38.1 mV  not run
+fs      8.18 uA  1128   66.9 mV  not run
+sf      8.28 uA  716    93.5 mV  103.6 ns
+======  =======  =====  =======  ========
+
+Current, gain and M are from the first_stage bench and did not change. The decision is at 2 mV on
+the decision bench.
+
+- The repair took the decision from 132.6 to 102.2 ns at ss and from 117.6 to 103.6 ns at sf, still
+  over the specification's 100 ns and the plan's 60 ns.
+- The mid-steps of codes 13, 156 and 244 still read 14, 157 and 245 at ss and at ff (convert bench).
+  Over the mismatch runs only code 13 at ss read right in some samples.
+- Auto-zero still settled in 411 ns at ff and 328 ns at ss (autozero bench).
+- The supply power read 25.4 uW at tt, vin 0.80 V (convert bench), 20.2 uW at ss and 29.9 uW at ff
+  at the mid-steps.
+
+With the stage and bias leaves on their schematics and every other leaf extracted, the decision
+read 85.0 ns at ss and 84.3 ns at sf. The drawn stage and bias leaves thus add about 17 to 19 ns,
+and the rest lies in the stage itself.
+
+We then took NAND1's pull-up from a copy of vbp, the steered copy of "First stage bounded by its
+cascode bias". A 0.42/3.6 copy of one vbp diode device feeds a 0.42/0.35 low-threshold pfet on y
+and, beside it, a 0.42/0.35 pfet on vbn that takes the copy's current while y is high, against a
+low-threshold y pull-down of L = 0.6. The gain stage gains vbn and vbp as ports. It was run with the
+gain leaf on its schematic and every other leaf extracted (M from the first_stage bench, decision at
+2 mV from the decision bench):
+
+===========  =======  =======  =======  ===========  ===========
+y pull-down  M at ss  M at sf  M at ff  decision ss  decision sf
+===========  =======  =======  =======  ===========  ===========
+2/0.6        51.4 mV  69.0 mV  80.4 mV  60.6 ns      77.9 ns
+1.5/0.6      35.5 mV  53.4 mV  65.1 mV  49.8 ns      63.5 ns
+1.2/0.6      21.8 mV  40.7 mV  52.8 mV  41.4 ns      53.7 ns
+===========  =======  =======  =======  ===========  ===========
+
+The landed gain stage on its schematic read 87.8 ns at ss and 90.2 ns at sf in the same setup, so
+the copy removes most of the excess at ss. M now spreads from 35 mV at ss to 65 mV at ff, and sf
+sets the decision. Only 1.5/0.6 holds nand1_margin's 30 to 100 mV, and it reads 63.5 ns at sf
+before the gain leaf's own wiring, which added 13.4 ns at sf and 14.4 ns at ss to the landed gain
+stage with this first stage. The steered gain stage was therefore not drawn, and its noise,
+conversion and agreement figures were not run.
+
+The channel keeps the landed stage, bias generator and gain stage, whose decision bench reads
+56.6 ns at ss and 55.8 ns at sf (every leaf extracted). stage1_current and supply_power_budget stay
+open in signoff/pending with these figures. Closing them still needs M at sf near the 35 mV that
+the steered copy gives at ss, together with a y that carries less wiring, and an auto-zero that
+settles within 400 ns at ff.
