@@ -1027,7 +1027,7 @@ The coupling bench now sums every phase net onto bp as well as onto x, and the c
 row holds the sum to 0.1 fF. The steps, each extracted with the coupling_sample bench's Magic
 extraction and timed on the decision bench at ss with every leaf extracted:
 
-===================================================  =========  ==========  =========  =
+===================================================  =========  ==========  =========  ========
 Layout                                               az to bp   az_b to bp  Sum (fF)   Decision
 ===================================================  =========  ==========  =========  ========
 as drawn                                             0.786      0.028       1.206      90.4 ns
