@@ -78,27 +78,6 @@ proc sample_port {name layer x1 y1 x2 y2} {
     port make
 }
 
-# transistor with its guard ring, gate contact on one side only (up or down);
-# returns the source/drain strip span in y, the gate pad span and the strip's inner x
-proc sample_mos {name x y w l gate} {
-    set n [string match *nfet* $name]
-    if {$gate eq "up"} {
-        sample_device $name $x $y [list w $w l $l topc 1 botc 0]
-    } else {
-        sample_device $name $x $y [list w $w l $l topc 0 botc 1]
-    }
-    set h [expr {$w / 2.0}]
-    if {$gate eq "up"} {
-        set shift [expr {$n ? -0.155 : -0.18}]
-        set pad [list [expr {$y + $h + ($n ? 0.005 : 0.025)}] [expr {$y + $h + ($n ? 0.235 : 0.255)}]]
-    } else {
-        set shift [expr {$n ? 0.155 : 0.18}]
-        set pad [list [expr {$y - $h - ($n ? 0.235 : 0.255)}] [expr {$y - $h - ($n ? 0.005 : 0.025)}]]
-    }
-    return [dict create sd [list [expr {$y - $h + $shift}] [expr {$y + $h + $shift}]] \
-        pad $pad inner [expr {$l / 2.0 + 0.03}] outer [expr {$l / 2.0 + 0.26}]]
-}
-
 # source/drain ear to one side (side -1 or 1), via stack up to level top at x +- 0.6
 proc sample_ear {x device side top} {
     set mid [expr {([lindex [dict get $device sd] 0] + [lindex [dict get $device sd] 1]) / 2.0}]
@@ -109,31 +88,125 @@ proc sample_ear {x device side top} {
     return $mid
 }
 
-# guard-ring contacts under a rail strip
-proc sample_tap {x y1 y2} {
-    sample_paint viali [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+# li pad with a contact up to metal1 and a via stack on to metal3
+proc sample_li_stack {x y} {
+    sample_square li $x $y 0.33
+    sample_square viali $x $y 0.17
+    sample_stack $x $y 1 3
 }
 
-# transmission gate in the device row starting at base; the outer terminal on the left strips,
-# bp on the right, both on metal3, the bp line reaching down to the bp line of the row;
-# returns the n and p gate pad spans
-proc sample_gate {x base w} {
-    set n [sample_mos sky130_fd_pr__nfet_01v8_lvt $x [expr {$base + $w / 2.0 + 1.4}] $w 0.15 up]
-    set p [sample_mos sky130_fd_pr__pfet_01v8_lvt $x [expr {$base + 8.575 - $w / 2.0}] $w 0.35 down]
-    sample_tap $x [expr {$base + 0.685}] [expr {$base + 0.855}]
-    sample_tap $x [expr {$base + 9.145}] [expr {$base + 9.315}]
-    set low [sample_ear $x $n -1 3]
-    set high [sample_ear $x $p -1 3]
-    sample_paint m3 [expr {$x - 0.77}] [expr {$low - 0.2}] [expr {$x - 0.43}] [expr {$high + 0.2}]
-    sample_ear $x $n 1 3
-    sample_ear $x $p 1 3
-    sample_paint m3 [expr {$x + 0.43}] [expr {$base + 0.3}] [expr {$x + 0.77}] [expr {$high + 0.2}]
-    sample_stack [expr {$x + 0.6}] [expr {$base + 0.5}] 2 3
+# Bare gate extended from the diffusion edge at edge (dir 1 up, -1 down) and contacted 0.54 um
+# past it, with a grounded li shield between the contact and the diffusion contacts; returns the
+# metal1 pad span in y
+proc sample_gate_contact {x edge dir l} {
+    set half [expr {max($l, 0.33) / 2.0}]
+    set y0 [expr {$edge + $dir * 0.46}]
+    set y1 [expr {$edge + $dir * 0.79}]
+    sample_paint poly [expr {$x - $l / 2.0}] [expr {min($edge, $y1)}] [expr {$x + $l / 2.0}] [expr {max($edge, $y1)}]
+    sample_paint poly [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
+    set c0 [expr {$edge + $dir * 0.54}]
+    set c1 [expr {$edge + $dir * 0.71}]
+    foreach layer {li pc viali} {
+        set h [expr {$layer eq "li" ? 0.165 : 0.085}]
+        sample_paint $layer [expr {$x - $h}] [expr {min($c0, $c1)}] [expr {$x + $h}] [expr {max($c0, $c1)}]
+    }
+    set m0 [expr {$edge + $dir * 0.51}]
+    set m1 [expr {$edge + $dir * 0.74}]
+    sample_paint m1 [expr {$x - 0.145}] [expr {min($m0, $m1)}] [expr {$x + 0.145}] [expr {max($m0, $m1)}]
+    return [list [expr {min($m0, $m1)}] [expr {max($m0, $m1)}]]
+}
 
-    # p gate pad grown downward, so that its metal1 meets the minimum area
-    set top [lindex [dict get $p pad] 1]
-    sample_paint m1 [expr {$x - 0.16}] [expr {$top - 0.32}] [expr {$x + 0.16}] $top
-    return [list [dict get $n pad] [dict get $p pad]]
+# Transmission gate in the device row starting at base, bp on one side (-1 left, 1 right) and the
+# outer terminal on the other, both on metal3. Each device is drawn bare; bp's diffusion is
+# contacted on li at its far end from the gate contact only and strapped out past that end, so that
+# no gate pad, phase line or bp contact strip runs beside the other. Returns the n and p gate pad
+# spans.
+proc sample_gate {x base w side reach} {
+    global sample_late
+    set outer [expr {-$side}]
+    set bare [expr {$side < 0 ? "viadrn" : "viasrc"}]
+    set nbottom [expr {$base + 1.8}]
+    set ntop [expr {$nbottom + $w}]
+    set ptop [expr {$base + 8.2}]
+    set pbottom [expr {$ptop - $w}]
+    sample_device sky130_fd_pr__nfet_01v8_lvt $x [expr {$nbottom + $w / 2.0}] \
+        [list w $w l 0.15 guard 0 topc 0 botc 0 $bare 0]
+    sample_device sky130_fd_pr__pfet_01v8_lvt $x [expr {$pbottom + $w / 2.0}] \
+        [list w $w l 0.35 guard 0 topc 0 botc 0 $bare 0]
+
+    # body taps under the rails
+    sample_paint psd [expr {$x - 1.0}] [expr {$base + 0.55}] [expr {$x + 1.0}] [expr {$base + 1.0}]
+    sample_paint psc [expr {$x - 0.7}] [expr {$base + 0.69}] [expr {$x + 0.7}] [expr {$base + 0.86}]
+    sample_paint li [expr {$x - 0.78}] [expr {$base + 0.69}] [expr {$x + 0.78}] [expr {$base + 0.86}]
+    sample_paint viali [expr {$x - 0.3}] [expr {$base + 0.69}] [expr {$x + 0.3}] [expr {$base + 0.86}]
+    sample_paint nsd [expr {$x - 1.0}] [expr {$base + 8.95}] [expr {$x + 1.0}] [expr {$base + 9.3}]
+    sample_paint nsc [expr {$x - 0.7}] [expr {$base + 9.04}] [expr {$x + 0.7}] [expr {$base + 9.21}]
+    sample_paint li [expr {$x - 0.78}] [expr {$base + 9.04}] [expr {$x + 0.78}] [expr {$base + 9.21}]
+    sample_paint viali [expr {$x - 0.3}] [expr {$base + 9.04}] [expr {$x + 0.3}] [expr {$base + 9.21}]
+
+    # outer terminal
+    set n [dict create sd [list $nbottom $ntop] inner 0.105]
+    set p [dict create sd [list $pbottom $ptop] inner 0.205]
+    set low [sample_ear $x $n $outer 3]
+    set high [sample_ear $x $p $outer 3]
+    sample_paint m3 [expr {$x + $outer * 0.77}] [expr {$low - 0.2}] [expr {$x + $outer * 0.43}] [expr {$high + 0.2}]
+
+    # bp: the kit's contact strip is replaced, once the devices are drawn, by one contact at the far
+    # end, strapped on li past that end to a riser down to the bp line of the row
+    set riser [expr {$x + $side * $reach}]
+    set nstrap [expr {$nbottom - 0.45}]
+    set pstrap [expr {$ptop + 0.45}]
+    foreach {l edge dir strap diff contact} [list 0.15 $nbottom 1 $nstrap ndiff ndiffc 0.35 $ptop -1 $pstrap pdiff pdiffc] {
+        set near [expr {$x + $side * ($l / 2.0 + 0.06)}]
+        set far [expr {$x + $side * ($l / 2.0 + 0.23)}]
+        set x0 [expr {min($near, $far)}]
+        set x1 [expr {max($near, $far)}]
+        set inside [expr {$edge + $dir * $w}]
+        set c0 [expr {$edge + $dir * 0.06}]
+        set c1 [expr {$edge + $dir * 0.23}]
+        set cover [expr {$edge + $dir * 0.31}]
+        lappend sample_late [list erase li $x0 [expr {min($edge, $inside) - 0.02}] $x1 [expr {max($edge, $inside) + 0.02}]]
+        lappend sample_late [list erase $contact $x0 [expr {min($edge, $inside)}] $x1 [expr {max($edge, $inside)}]]
+        lappend sample_late [list paint $diff $x0 [expr {min($edge, $inside)}] $x1 [expr {max($edge, $inside)}]]
+        lappend sample_late [list paint $contact $x0 [expr {min($c0, $c1)}] $x1 [expr {max($c0, $c1)}]]
+        lappend sample_late [list paint li $x0 [expr {min($cover, $strap)}] $x1 [expr {max($cover, $strap)}]]
+        sample_paint li [expr {min($x0, $riser)}] [expr {$strap - 0.165}] \
+            [expr {max($x1, $riser)}] [expr {$strap + 0.165}]
+        sample_li_stack $riser $strap
+    }
+    sample_paint m3 [expr {$riser - 0.17}] [expr {$base + 0.3}] [expr {$riser + 0.17}] [expr {$pstrap + 0.2}]
+    sample_stack $riser [expr {$base + 0.5}] 2 3
+
+    # Magic counts fringe from the riser onto any gate or phase line within 8 um that no metal
+    # covers, so a vdd plate on metal2 covers the gate from its outer stacks to the riser.
+    sample_paint m2 [expr {min($x + $outer * 0.26, $riser - $side * 0.34)}] [expr {$base + 1.2}] \
+        [expr {max($x + $outer * 0.26, $riser - $side * 0.34)}] [expr {$base + 9.36}]
+    sample_stack [expr {$riser - $side * 0.5}] [expr {$base + 9.2}] 1 2
+
+    # gate contacts, each behind a li shield tied to its tap along the outer side
+    set npad [sample_gate_contact $x $ntop 1 0.15]
+    set ppad [sample_gate_contact $x $pbottom -1 0.35]
+    foreach {l edge dir tap} [list 0.15 $ntop 1 [expr {$base + 0.69}] 0.35 $pbottom -1 [expr {$base + 9.21}]] {
+        set s0 [expr {$edge + $dir * 0.2}]
+        set s1 [expr {$edge + $dir * 0.37}]
+        set bpside [expr {$x + $side * ($l / 2.0 + 0.3)}]
+        set tie0 [expr {$x + $outer * ($l / 2.0 + 0.4)}]
+        set tie1 [expr {$x + $outer * ($l / 2.0 + 0.57)}]
+        sample_paint li [expr {min($bpside, $tie1)}] [expr {min($s0, $s1)}] [expr {max($bpside, $tie1)}] [expr {max($s0, $s1)}]
+        sample_paint li [expr {min($tie0, $tie1)}] [expr {min($s0, $s1, $tap)}] [expr {max($tie0, $tie1)}] [expr {max($s0, $s1, $tap)}]
+    }
+    return [list $npad $ppad]
+}
+
+# edits queued by sample_gate for after the devices are drawn
+proc sample_draw_late {} {
+    global sample_late
+    foreach entry $sample_late {
+        lassign $entry op layer x1 y1 x2 y2
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        $op $layer
+    }
+    set sample_late {}
 }
 
 # phase from a top-edge pin at pin down on metal2 to a gate pad at x, across on metal1
@@ -190,8 +263,9 @@ proc sample_check_map {map} {
 }
 
 proc sample_layout {} {
-    global sample_queue sample_map
+    global sample_queue sample_late sample_map
     set sample_queue {}
+    set sample_late {}
     sample_check_map $sample_map
     set active [llength $sample_map]
     set rows [expr {$active + 2}]
@@ -287,13 +361,13 @@ proc sample_layout {} {
     sample_stack 16.05 $az_turn 2 3
     sample_paint m2 15.9 0 16.2 $az_turn
 
-    # vss wall on metal2 between the ramp gate's bp ear and the az_b pin, joined to the wall beside
-    # the plates, with a metal3 piece between the ear and az's turn
+    # vss wall on metal2 between the ramp gate's bp riser and the az_b pin, joined to the wall beside
+    # the plates, with a metal3 wall beside the riser up to the az crossing
     sample_paint m2 14.85 [expr {$base + 0.35}] 15.15 [expr {$height - 1.1}]
     sample_paint m2 14.85 [expr {$cy_top - 0.3}] [expr {$plate_edge + 0.23}] [expr {$base + 0.35}]
     sample_stack 15.0 [expr {$base + 0.5}] 1 2
     sample_stack 15.0 [expr {$base + 1.6}] 2 3
-    sample_paint m3 14.75 [expr {$base + 0.4}] 15.25 [expr {$base + 2.4}]
+    sample_paint m3 14.75 [expr {$base + 0.4}] 15.25 [expr {$base + 9.3}]
 
     foreach {name x} {az 16.05 az_b 16.6} {
         box values [expr {$x - 0.15}]um 0um [expr {$x + 0.15}]um 0.5um
@@ -302,34 +376,32 @@ proc sample_layout {} {
     }
 
     # DEVICE ROW
-    # input gate under the vs pin, ramp gate right of the phase pins
+    # input gate under the vs pin with bp to its left, ramp gate right of the phase pins with bp
+    # to its right, so that no phase line crosses a bp riser
     sample_paint m1 0.6 $base 19.4 [expr {$base + 1.0}]
     sample_paint m1 0.6 [expr {$base + 9.0}] 19.4 [expr {$base + 10.0}]
-    sample_paint nwell 4.3 [expr {$base + 5.655}] 15.0 [expr {$base + 9.495}]
-    lassign [sample_gate 5.6 $base 1] input_n input_p
-    lassign [sample_gate 13.6 $base 2] ramp_n ramp_p
+    sample_paint nwell 4.3 [expr {$base + 5.655}] 15.0 [expr {$base + 9.6}]
+    lassign [sample_gate 5.6 $base 1 -1 1.2] input_n input_p
+    lassign [sample_gate 13.2 $base 2 1 1.0] ramp_n ramp_p
     sample_phase smp 9.0 5.6 $input_n $height
     sample_phase smp_b 10.0 5.6 $input_p $height
-    sample_phase cmp 11.0 13.6 $ramp_n $height
-    sample_phase cmp_b 12.0 13.6 $ramp_p $height
+    sample_phase cmp 11.0 13.2 $ramp_n $height
+    sample_phase cmp_b 12.0 13.2 $ramp_p $height
 
-    # The smp pin runs down the whole row beside the input gate's bp ear, so a vdd wall on metal2
-    # stands between them; it meets the rail above, since the bp line runs along the rail below.
-    sample_paint m2 7.3 [expr {$base + 0.85}] 7.6 [expr {$height - 0.3}]
-    sample_stack 7.45 [expr {$base + 9.5}] 1 2
-
-    # vs straight down onto the input gate's upper left stack
-    sample_paint m2 4.8 [expr {$base + 8.0}] 5.2 $height
+    # vs from its pin over the vdd rail to the input gate's riser
+    sample_paint m2 4.8 [expr {$base + 9.55}] 5.2 $height
+    sample_paint m2 4.8 [expr {$base + 9.55}] 6.4 [expr {$base + 9.95}]
+    sample_stack 6.2 [expr {$base + 9.75}] 2 3
+    sample_paint m3 6.03 [expr {$base + 7.5}] 6.37 [expr {$base + 9.95}]
     sample_port vs m2 4.8 [expr {$height - 0.5}] 5.2 $height
 
-    # bp across the row to both columns' bp lines
-    sample_port bp m2 [expr {[lindex $columns 0] + 1.85}] [expr {$base + 0.3}] \
-        [expr {[lindex $columns 1] + 2.25}] [expr {$base + 0.7}]
+    # bp across the row to both columns' bp lines and the input gate's riser
+    sample_port bp m2 4.2 [expr {$base + 0.3}] [expr {[lindex $columns 1] + 2.25}] [expr {$base + 0.7}]
 
     # RAMP
     # the bar spans the strip short of its sides; the bank bridges the bars of one line section
     set ramp_bar [list [expr {$base + 4.4}] [expr {$base + 5.6}]]
-    sample_stack 13.0 [expr {$base + 5.0}] 3 4
+    sample_stack 12.6 [expr {$base + 5.0}] 3 4
     sample_port ramp m4 1.0 [lindex $ramp_bar 0] 19.0 [lindex $ramp_bar 1]
 
     # SUPPLIES
@@ -344,6 +416,7 @@ proc sample_layout {} {
 
     # DEVICES
     sample_draw_queue
+    sample_draw_late
 
     # CHECK
     select top cell
