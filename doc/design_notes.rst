@@ -1039,9 +1039,8 @@ The last two rows include the gain stage of "n1 in the gain stage". Running az o
 lid, below the plates' level, read 0.500 fF from az to bp and was dropped. The remaining
 0.376 fF is smp 0.123, smp_b 0.109, cmp 0.065 and cmp_b 0.079 fF. On a copy with the smp line cut
 beside the input gate, 0.098 fF stayed on the gate's side, so most of it lies in the two
-transmission gates' own contacts, where each gate pad faces a bp diffusion contact. The row is
-listed in signoff/pending with its best figure. Redrawing both gates with bp on li and their gate
-contacts raised away from it, as was done for xfb in the first stage, is the open step.
+transmission gates' own contacts, where each gate pad faces a bp diffusion contact. Both gates
+were then redrawn around bp, which meets the row (see "Transmission gates around bp").
 
 The decision bench then reads, with every leaf extracted:
 
@@ -1150,3 +1149,70 @@ the far-end column's hold node and its neighbour, against 0.562 fF before (0.555
 neighbour's bp), and 0.066 fF from the phase nets to the hold node, against 0.068 fF. The hold
 node gains 1.7 fF to vss. The sampling network's outline grows from 18.9 to 19.0 um, and the strip
 stays 20 um wide (strip_size bench). DRC and LVS of the bank pass on the bank configuration.
+
+Transmission gates around bp
+----------------------------
+
+The input gate and the ramp gate of the sampling network are drawn from the kit's devices without
+guard rings or gate contacts, with the body taps under the rails. The bp terminal is turned away
+from the phase pins (to the left of the input gate, to the right of the ramp gate), so that no
+phase line crosses a bp riser, and the vdd wall beside the smp pin was dropped, since that pin now
+faces vs. The device sizes are unchanged.
+
+Each step was extracted with the coupling_sample bench's Magic extraction (2026-12-23), in fF from
+each phase net to bp. The last row is the bench's figure.
+
+===========================================================  =====  =====  =====  =====  =====  =====  =====
+Layout                                                       smp    smp_b  cmp    cmp_b  az     az_b   Sum
+===========================================================  =====  =====  =====  =====  =====  =====  =====
+kit gates with guard rings                                   0.123  0.109  0.065  0.079  0.006  0.024  0.406
+gates bare, contacts raised behind li shields, bp on li      0.038  0.036  0.043  0.082  0.009  0.030  0.237
+bp contacted at the far end only, strapped 0.45 um past it   0.031  0.024  0.027  0.052  0.008  0.025  0.166
+vdd plate on metal2 over each gate                           0.016  0.015  0.015  0.018  0.008  0.025  0.098
+vss wall on metal3 beside the ramp gate's bp riser           0.017  0.015  0.016  0.019  0.004  0.003  0.072
+===========================================================  =====  =====  =====  =====  =====  =====  =====
+
+The gate contacts sit 0.54 um past the diffusion, with a grounded li strip between them and the
+diffusion contacts, as for xfb in the first stage. The kit's contact strip on bp ran beside the
+gate over the whole width 0.06 um away and held 0.036 fF from cmp_b on the ramp pfet alone. Each bp
+diffusion now has one contact at the end away from its gate contact, on li alone, strapped out
+beyond the diffusion to a riser 1.2 um (input gate) or 1.0 um (ramp gate) from the gate.
+
+After the second step most of what was left lay on the bp risers and not in the devices. On copies
+with a riser cut above the nfet, cmp_b to bp fell from 0.052 to 0.005 fF. Magic counts fringe from a
+metal edge onto any conductor below it within its 8 um side halo that no intervening metal covers,
+so the metal3 riser reached each gate, gate pad and phase line in the row. Moving the ramp gate
+0.4 um further from its riser changed the sum by less than 0.001 fF. The grounded metal2 plate over each gate, from its
+outer stacks to its riser, covers them. The metal3 wall, vss from the existing metal2 wall up to
+the az crossing, takes az_b's pin off the ramp gate's riser.
+
+smp and smp_b now differ by 0.0014 fF, against 0.014 fF before. The single bp contact leaves the
+ramp gate at 10.7 kOhm worst at ss over 0.30 to 1.30 V (ramp_gate bench, extracted sampling
+network). The hold node's phase coupling stays at 0.0089 fF (coupling_sample_x). DRC (KLayout and
+Magic) and LVS of every leaf pass on the core configuration, and the strip stays 20 um wide
+(strip_size bench). The decision bench with every leaf extracted:
+
+======  ==========  ==========
+corner  before      after
+======  ==========  ==========
+tt      31.9 ns     31.5 ns
+ss      56.6 ns     57.4 ns
+ff      51.2 ns     50.8 ns
+fs      24.9 ns     25.1 ns
+sf      55.8 ns     55.6 ns
+======  ==========  ==========
+
+The offset bench (every leaf extracted, ss, 40 samples) reads, for the absolute mean plus 3 sigma
+that offset_budget holds to 0.5 mV:
+
+======  ==========  ==========  ==========
+temp    before      after       sigma
+======  ==========  ==========  ==========
+-20 C   0.483 mV    0.490 mV    0.026 mV
+85 C    0.482 mV    0.475 mV    0.028 mV
+======  ==========  ==========  ==========
+
+On the drawn bank the phase nets reach the far-end column's hold node with 0.051 fF against
+0.066 fF (coupling_bank, extracted), and DRC and LVS pass on the bank configuration.
+The ss decision lost 0.8 ns, as expected from "Phase coupling onto the sampled bottom plate": the
+excess of smp over smp_b that shortened it is gone.
