@@ -1182,9 +1182,9 @@ After the second step most of what was left lay on the bp risers and not in the 
 with a riser cut above the nfet, cmp_b to bp fell from 0.052 to 0.005 fF. Magic counts fringe from a
 metal edge onto any conductor below it within its 8 um side halo that no intervening metal covers,
 so the metal3 riser reached each gate, gate pad and phase line in the row. Moving the ramp gate
-0.4 um further from its riser changed the sum by less than 0.001 fF. The grounded metal2 plate over each gate, from its
-outer stacks to its riser, covers them. The metal3 wall, vss from the existing metal2 wall up to
-the az crossing, takes az_b's pin off the ramp gate's riser.
+0.4 um further from its riser changed the sum by less than 0.001 fF. The grounded metal2 plate
+over each gate, from its outer stacks to its riser, covers them. The metal3 wall, vss from the
+existing metal2 wall up to the az crossing, takes az_b's pin off the ramp gate's riser.
 
 smp and smp_b now differ by 0.0014 fF, against 0.014 fF before. The single bp contact leaves the
 ramp gate at 10.7 kOhm worst at ss over 0.30 to 1.30 V (ramp_gate bench, extracted sampling
@@ -1202,6 +1202,9 @@ fs      24.9 ns     25.1 ns
 sf      55.8 ns     55.6 ns
 ======  ==========  ==========
 
+The ss decision lost 0.8 ns because the excess of smp over smp_b on bp, which had shortened it
+(see "Phase coupling onto the sampled bottom plate"), is gone.
+
 The offset bench (every leaf extracted, ss, 40 samples) reads, for the absolute mean plus 3 sigma
 that offset_budget holds to 0.5 mV:
 
@@ -1214,5 +1217,3 @@ temp    before      after       sigma
 
 On the drawn bank the phase nets reach the far-end column's hold node with 0.051 fF against
 0.066 fF (coupling_bank, extracted), and DRC and LVS pass on the bank configuration.
-The ss decision lost 0.8 ns, as expected from "Phase coupling onto the sampled bottom plate": the
-excess of smp over smp_b that shortened it is gone.
