@@ -346,9 +346,9 @@ proc sample_layout {} {
     sample_paint m2 16.45 0 16.75 [expr {$base + 2.35}]
     sample_port az_b m2 15.8 [expr {$base + 2.05}] 16.2 $height
 
-    # The az pin lies beside the ramp gate's bp ear, and az falling there pulled bp down just
+    # The az pin lies beside the ramp gate's bp riser, and az falling there pulled bp down just
     # before smp opens, so az leaves the pin at once over az_b on metal3 and runs down its own
-    # line at the strip's right, 3.4 um clear of the ear.
+    # line at the strip's right, 3.4 um clear of the riser.
     set az_line 17.9
     set az_turn [expr {$base + 1.4}]
     sample_port az m2 14.8 [expr {$height - 0.7}] 15.2 $height
