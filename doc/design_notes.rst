@@ -1041,9 +1041,8 @@ The last two rows include the gain stage of "n1 in the gain stage". Running az o
 lid, below the plates' level, read 0.500 fF from az to bp and was dropped. The remaining
 0.376 fF is smp 0.123, smp_b 0.109, cmp 0.065 and cmp_b 0.079 fF. On a copy with the smp line cut
 beside the input gate, 0.098 fF stayed on the gate's side, so most of it lies in the two
-transmission gates' own contacts, where each gate pad faces a bp diffusion contact. The row is
-listed in signoff/pending with its best figure. Redrawing both gates with bp on li and their gate
-contacts raised away from it, as was done for xfb in the first stage, is the open step.
+transmission gates' own contacts, where each gate pad faces a bp diffusion contact. Both gates
+were then redrawn around bp, which meets the row (see "Transmission gates around bp").
 
 The decision bench then reads, with every leaf extracted:
 
@@ -1311,3 +1310,71 @@ The channel keeps the landed stage, bias generator and gain stage, whose decisio
 open in signoff/pending with these figures. Closing them still needs M at sf near the 35 mV that
 the steered copy gives at ss, together with a y that carries less wiring, and an auto-zero that
 settles within 400 ns at ff.
+
+Transmission gates around bp
+----------------------------
+
+The input gate and the ramp gate of the sampling network are drawn from the kit's devices without
+guard rings or gate contacts, with the body taps under the rails. The bp terminal is turned away
+from the phase pins (to the left of the input gate, to the right of the ramp gate), so that no
+phase line crosses a bp riser, and the vdd wall beside the smp pin was dropped, since that pin now
+faces vs. The device sizes are unchanged.
+
+Each step was extracted with the coupling_sample bench's Magic extraction (2026-12-23), in fF from
+each phase net to bp. The last row is the bench's figure.
+
+===========================================================  =====  =====  =====  =====  =====  =====  =====
+Layout                                                       smp    smp_b  cmp    cmp_b  az     az_b   Sum
+===========================================================  =====  =====  =====  =====  =====  =====  =====
+kit gates with guard rings                                   0.123  0.109  0.065  0.079  0.006  0.024  0.406
+gates bare, contacts raised behind li shields, bp on li      0.038  0.036  0.043  0.082  0.009  0.030  0.237
+bp contacted at the far end only, strapped 0.45 um past it   0.031  0.024  0.027  0.052  0.008  0.025  0.166
+vdd plate on metal2 over each gate                           0.016  0.015  0.015  0.018  0.008  0.025  0.098
+vss wall on metal3 beside the ramp gate's bp riser           0.017  0.015  0.016  0.019  0.004  0.003  0.072
+===========================================================  =====  =====  =====  =====  =====  =====  =====
+
+The gate contacts sit 0.54 um past the diffusion, with a grounded li strip between them and the
+diffusion contacts, as for xfb in the first stage. The kit's contact strip on bp ran beside the
+gate over the whole width 0.06 um away and held 0.036 fF from cmp_b on the ramp pfet alone. Each bp
+diffusion now has one contact at the end away from its gate contact, on li alone, strapped out
+beyond the diffusion to a riser 1.2 um (input gate) or 1.0 um (ramp gate) from the gate.
+
+After the second step most of what was left lay on the bp risers and not in the devices. On copies
+with a riser cut above the nfet, cmp_b to bp fell from 0.052 to 0.005 fF. Magic counts fringe from a
+metal edge onto any conductor below it within its 8 um side halo that no intervening metal covers,
+so the metal3 riser reached each gate, gate pad and phase line in the row. Moving the ramp gate
+0.4 um further from its riser changed the sum by less than 0.001 fF. The grounded metal2 plate
+over each gate, from its outer stacks to its riser, covers them. The metal3 wall, vss from the
+existing metal2 wall up to the az crossing, takes az_b's pin off the ramp gate's riser.
+
+smp and smp_b now differ by 0.0014 fF, against 0.014 fF before. The single bp contact leaves the
+ramp gate at 10.7 kOhm worst at ss over 0.30 to 1.30 V (ramp_gate bench, extracted sampling
+network). The hold node's phase coupling stays at 0.0089 fF (coupling_sample_x). DRC (KLayout and
+Magic) and LVS of every leaf pass on the core configuration, and the strip stays 20 um wide
+(strip_size bench). The decision bench with every leaf extracted:
+
+======  ==========  ==========
+corner  before      after
+======  ==========  ==========
+tt      31.9 ns     31.5 ns
+ss      56.6 ns     57.4 ns
+ff      51.2 ns     50.8 ns
+fs      24.9 ns     25.1 ns
+sf      55.8 ns     55.6 ns
+======  ==========  ==========
+
+The ss decision lost 0.8 ns because the excess of smp over smp_b on bp, which had shortened it
+(see "Phase coupling onto the sampled bottom plate"), is gone.
+
+The offset bench (every leaf extracted, ss, 40 samples) reads, for the absolute mean plus 3 sigma
+that offset_budget holds to 0.5 mV:
+
+======  ==========  ==========  ==========
+temp    before      after       sigma
+======  ==========  ==========  ==========
+-20 C   0.483 mV    0.490 mV    0.026 mV
+85 C    0.482 mV    0.475 mV    0.028 mV
+======  ==========  ==========  ==========
+
+On the drawn bank the phase nets reach the far-end column's hold node with 0.051 fF against
+0.066 fF (coupling_bank, extracted), and DRC and LVS pass on the bank configuration.
