@@ -1003,6 +1003,15 @@ under 60% of S x 50 ns). Alternatively the rule could be stated against the latc
 rather than the interval, or the first stage made to leave the rail faster at a small overdrive.
 The miss is listed in signoff/pending as settle_rule_dark_codes.
 
+The sweep was run again once az, the n1 wiring and both transmission gates had been redrawn around
+bp (``make settle``, 2026-12-23, 776 s on two cores). The line still recovers in 136.8 to 137.1 ns
+at every dark code and in 131.4 ns with the others at 1.05 V, but the victim at code 1 now returns
+low after 292.2 ns with the others at 1.30 V (286.1 ns at 1.05 V), code 2 after 180.3 ns and code 3
+after 146.1 ns, just under the 150 ns of the rule. The victim decides slower from the far rail at
+half an LSB now that the phase nets no longer pull bp at compare start. Every code still reads
+exactly, and the code 1 output falls 58 ns before the latch's first sample. The code 0 point reads
+437.3 ns, which is the end of the bench's window for a victim that stays high, and is no recovery.
+
 Phase coupling onto the sampled bottom plate
 --------------------------------------------
 
