@@ -170,8 +170,8 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - extracted
      - every corner
    * - transition shift of code 155 from its ideal level
-     - -0.91
-     - +0.51
+     - -0.88
+     - +0.53
      - +0.69
      - mV
      - extracted
@@ -179,31 +179,31 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
    * - DNL over a full ramp at 85 C
      - 0.0000
      - 0.0002
-     - 0.156
+     - 0.167
      - LSB
      - model
      - worst at sf; limit 0.5
    * - model transition against transistors, code 155
-     - 0.019
-     - 0.019
-     - 0.930
+     - 0.010
+     - 0.010
+     - 0.939
      - mV
      - model and extracted
      - worst at sf; limit 2
    * - residual offset, abs mean + 3 sigma, 40 seeds
      -
      -
-     - 0.805
+     - 0.490
      - mV
      - extracted
-     - ss -20 C; 0.660 at ss 85 C
+     - ss -20 C; 0.475 at ss 85 C; the plan's 0.5 mV is held by its own row
    * - residual offset sigma, 40 seeds
      -
      -
-     - 0.043
+     - 0.028
      - mV
      - extracted
-     - ss -20 and 85 C
+     - ss 85 C; 0.026 at ss -20 C
    * - input-referred noise at 85 C, sampled and compare phase
      - 0.399
      - 0.442
@@ -212,16 +212,16 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - extracted, .noise estimate
      - worst at ff
    * - decision time at 2 mV overdrive
-     - 45.9
-     - 45.9
-     - 90.4
+     - 25.1
+     - 31.5
+     - 57.4
      - ns
      - extracted
-     - from the released point; worst at ss
+     - from the released point; worst at ss, best at fs; the plan's 60 ns is held by its own row
    * - auto-zero settling to 0.5 mV
-     - 88.0
-     - 117.3
-     - 184.1
+     - 87.9
+     - 117.6
+     - 184.7
      - ns
      - extracted
      - auto-zero lasts 800 ns
@@ -280,7 +280,7 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - 0.0418
      - fF
      - extracted
-     - x and xfb summed; 0.0112 in the sampling network, 0.0700 on the far column of the drawn bank
+     - x and xfb summed; 0.0089 onto x and 0.0720 onto bp in the sampling network, 0.0513 on the far column of the drawn bank
    * - first-stage current in auto-zero
      - 8.74
      - 23.9
@@ -504,7 +504,7 @@ a bank").
      - tt and ss
    * - kickback: victim's transition shift with 15 neighbours deciding in its step, against
        deciding four steps later
-     - 0.0020 mV tt, 0.0026 mV ss (limit 0.39 mV); the ss figure is from ``signoff sim`` of the kickback bench after its window was lengthened, 2026-12-23
+     - 0.0074 mV tt, 0.0124 mV ss (limit 0.39 mV)
      - tt and ss
    * - far column's transition against the near column's, every column at the mid-step of code 156
      - -0.246 mV tt, -0.337 mV ss, -0.148 mV ff

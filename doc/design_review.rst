@@ -245,9 +245,10 @@ every leaf extracted, the bank sweeps outside CI (``make segments``, ``make sett
      - az runs down its own line at the strip's right behind vss walls; the coupling bench sums
        every phase net onto bp as well as onto x; the offset's rise had the same cause (the offset
        leaf swap at ss -20 C raised the mean only with the sampling leaf extracted)
-     - decision_time_budget (60 ns) at every corner, offset_budget (0.5 mV) at ss -20 and 85 C,
-       coupling_sample_bp (run; the bp sum is listed below while it stands open); leaf swap of the
-       decision bench at ss before and after (run, design notes)
+     - decision_time_budget at every corner, 57.4 ns at worst (run); offset_budget at ss -20 and
+       85 C, 0.490 mV at worst (run); coupling_sample_bp, 0.072 fF with both transmission gates
+       redrawn around bp (run); leaf swap of the decision bench at ss before and after (run, design
+       notes)
    * - R25
      - NAND1's weak pull-up drove about 4.7 fF of n1 wiring in the gain leaf, about 10 ns of the
        decision at ss

@@ -39,10 +39,10 @@ kit's high and low resistor and capacitor corners at the extremes.
 | 16-step window conversion, vin 0.35, 0.80, 1.25 V | convert | 1 LSB | 1 LSB | vin 0.80 V, on a ramp level | extracted column |
 | window conversion, 10 mismatch seeds, vin 0.35 and 0.80 V | convert | 1 LSB | 1 LSB (own row) | tt, vin 0.80 V | extracted column |
 | mid-step conversion, codes 13, 156 and 244 | convert | 0 LSB | 0 LSB (own row) | every corner | extracted column |
-| residual offset, abs mean + 3 sigma, 40 seeds | offset | 0.805 mV | 2.0 mV | ss -20 C | extracted column |
-| residual offset sigma (stretch) | offset | 0.043 mV | 0.333 mV | ss -20 C | extracted column |
-| decision time at 2 mV | decision | 90.4 ns | 100 ns | ss | extracted column |
-| auto-zero settling to 0.5 mV | autozero | 184.1 ns | 400 ns | ss | extracted column |
+| residual offset, abs mean + 3 sigma, 40 seeds | offset | 0.490 mV | 2.0 mV, and 0.5 mV (own row) | ss -20 C | extracted column |
+| residual offset sigma (stretch) | offset | 0.028 mV | 0.333 mV | ss 85 C | extracted column |
+| decision time at 2 mV | decision | 57.4 ns | 100 ns, and 60 ns (own row) | ss | extracted column |
+| auto-zero settling to 0.5 mV | autozero | 184.7 ns | 400 ns | ss | extracted column |
 | input-referred noise at 85 C | noise | 0.458 mV | 0.6 mV, and 0.54 mV (own row) | ff | .noise estimate, extracted column |
 | supply power over auto-zero and one window | convert | 48.4 uW | 60 uW | tt vin 0.80 V | extracted column |
 | supply power against the plan's budget | convert | 48.4 uW | 20 uW (own row, open) | tt vin 0.80 V | extracted column |
@@ -54,16 +54,17 @@ kit's high and low resistor and capacitor corners at the extremes.
 | first-stage quiescent point | first_stage | 0.487 to 0.620 V | 0.48 to 0.63 V (own row) | sf, fs | extracted column |
 | attenuation alpha | first_stage | 0.383 to 0.393 | 0.35 to 0.40 (own row) | ff, ss | extracted column |
 | NAND1 margin M | first_stage | 60.6 to 82.8 mV | 30 to 100 mV (own row) | ss, ff | extracted column |
-| phase nets to x, sampling network | coupling_sample | 0.0112 fF | 0.1 fF (own row) | layout | extracted |
+| phase nets to x, sampling network | coupling_sample | 0.0089 fF | 0.1 fF (own row) | layout | extracted |
+| phase nets to bp, sampling network | coupling_sample | 0.0720 fF | 0.1 fF (own row) | layout | extracted |
 | phase nets to the hold node (x and xfb), first stage | coupling_stage1 | 0.0418 fF | 0.1 fF (own row) | layout | extracted |
 | drawn 16-column bank, dark column in a bright row | bank | 0 LSB | 0 LSB (own row) | every corner | extracted bank |
 | drawn 16-column bank, victim one code above its neighbours | bank | 0 LSB | 0 LSB (own row) | tt and ss | extracted bank |
-| drawn bank, kickback of 15 neighbours deciding in the victim's step | kickback | 0.0026 mV | 0.39 mV (own row) | ss | extracted bank |
-| phase nets to the far column's hold node, drawn bank | coupling_bank | 0.0700 fF | 0.1 fF (own row) | layout | extracted |
+| drawn bank, kickback of 15 neighbours deciding in the victim's step | kickback | 0.0124 mV | 0.39 mV (own row) | ss | extracted bank |
+| phase nets to the far column's hold node, drawn bank | coupling_bank | 0.0513 fF | 0.1 fF (own row) | layout | extracted |
 | column strip width | strip_size | 20.000 um | 20 um (own row) | layout | GDS |
-| DNL over a full ramp at 85 C | model | 0.156 LSB | 0.5 LSB | sf | model, extracted-column parameters |
-| model transition against transistors, code 155 | agreement | 0.930 mV | 2 mV | sf | model and extracted column |
-| code 155 transition shift from its ideal level | agreement | -0.91 to +0.69 mV | +/-1.95 mV (own row) | ss, ff | extracted column |
+| DNL over a full ramp at 85 C | model | 0.167 LSB | 0.5 LSB | sf | model, extracted-column parameters |
+| model transition against transistors, code 155 | agreement | 0.939 mV | 2 mV | sf | model and extracted column |
+| code 155 transition shift from its ideal level | agreement | -0.88 to +0.69 mV | +/-1.95 mV (own row) | ss, ff | extracted column |
 | test mode: decisions, frames and code over the scan port | testmode | 0 errors | 0 (own rows) | tt and ss | extracted column |
 | trip-point search, offset recovered | trip_search | 0.040 LSB | 0.25 LSB | | model records |
 | trip-point search, bad records accepted | trip_search | 0 of 35 | 0 | | model records |
@@ -89,22 +90,32 @@ bank.
 The startup bench also shows the first stage, with az high, within 1 mV of its quiescent point
 during a 100 us supply ramp 9.5 to 9.7 us after the 90% point, as the ramp ends.
 
-The decision time at ss doubled when every leaf of the strip was drawn and extracted (42.0 to
-90.4 ns against 100 ns), and its cause has not been found yet (doc/design_notes.rst, "Decision
-time on the drawn strip").
+The decision time at ss had doubled when every leaf of the strip was first drawn and extracted
+(37.5 ns with every leaf on its schematic, 90.4 ns extracted). The leaf swap (`make leaf-swap`, one
+bench at one corner with each leaf alone extracted) traced it to 0.786 fF from az onto the sampled
+bottom plate in the sampling network, which also raised the mean offset at ss -20 C from 0.42 to
+0.68 mV. az now runs on its own line behind grounded walls, and both transmission gates are drawn
+with their gate contacts behind shields and bp turned away from the phase lines, so the phase nets
+reach bp with 0.072 fF against 1.206 fF (doc/design_notes.rst, "Phase coupling onto the sampled
+bottom plate" and "Transmission gates around bp").
 
-Three budgets of the plan are missed. The first-stage current is 8.74 to 40.1 uA in auto-zero
-against 2 to 10 uA, the power 48.3 uW at tt against 20 uW (the specification's limit is 60 uW),
-and the first-stage gain 582 at ff against 1000. A first stage bounded by its cascode bias met the
-current but not, at the same time, the noise rows and the mid-step rows; the two budget rows stand
-in signoff/pending and the attempts are in doc/design_notes.rst.
+Two budgets of the plan are missed. The first-stage current is 8.74 to 40.1 uA in auto-zero
+against 2 to 10 uA, and the power 48.4 uW at tt against 20 uW (the specification's limit is
+60 uW). The first-stage gain is 582 at ff against the plan's 1000, which has no row. A bounded stage
+(ten copies of the bias generator's vbp diode, with a y load that a gated switch joins only near
+the trip) drew 7.60 to 9.38 uA extracted at 25.4 uW, but decided 2 mV in 102.2 ns at ss on the
+repaired strip, read the mid-step inputs one code high at ss and ff and settled auto-zero in 411 ns
+at ff, so the channel keeps the stage that meets every locked row. A clamp on y, as the plan first
+proposed, was reviewed before it was built and set aside (doc/design_review.rst, R28 to R36). The
+two budget rows stand in signoff/pending and every attempt is in doc/design_notes.rst.
 
 The datasheet is doc/datasheet.rst, with its plots drawn by doc/plot_datasheet.py from the run
 above.
 
 `make crossings` runs each block's shortest bench at five crossings of process, supply, temperature
-and passives outside the sign-off corners. Its run of 2026-12-23 met all nine rows on the earlier
-two-cell core (doc/crossings.rst); it was not repeated after the column was drawn as a strip.
+and passives outside the sign-off corners. Its run of 2026-12-23 on the drawn strip with every leaf
+extracted met all nine rows (doc/crossings.rst). It ran before the bp repairs, with the decision at
+91.0 ns at ss with low passives, and was not repeated after them.
 
 ### The drawn column
 
@@ -120,12 +131,12 @@ simulated extracted by every bench, and signoff/legramp_core.toml holds each one
 |---|---|---|
 | legramp_testmux | 20 x 9.4 um | 188 um2 |
 | legramp_phases | 20 x 9.0 um | 180 um2 |
-| legramp_sample | 18.9 x 138.0 um | 2608 um2 |
+| legramp_sample | 19.0 x 138.0 um | 2622 um2 |
 | legramp_stage1 | 18.8 x 18.6 um | 350 um2 |
 | legramp_bias | 20 x 19.0 um | 380 um2 |
 | legramp_gain | 20 x 13.2 um | 264 um2 |
 | legramp_strip | 20 x 207.2 um | 4144 um2 |
-| legramp_bank, 16 strips | 332 x 215.2 um | 69725 um2 |
+| legramp_bank, 16 strips and end dummies | 348 x 215.2 um | 74890 um2 |
 
 signoff/legramp_bank.toml holds the bank of 16 strips to DRC and LVS against its subcircuit and
 simulates it extracted as one netlist, so neighbouring columns couple in it. The line's ten sections
@@ -147,8 +158,10 @@ conversions and compares it with the model's. The controller's logic power, per 
 is in the datasheet (doc/datasheet.rst) and doc/flow.rst.
 
 Three items stand in `signoff/pending`, which `make test` prints: the first-stage current and the
-power budget, each with its best figure, and the capacitor units beside the bank's end columns,
-which are not drawn yet. While they stand, the verdict of signoff/legramp.toml is `SIGNOFF OPEN`.
+power budget, each with its best figure, and the settle interval's 60% rule for the far column's
+output at dark codes 1 and 2 of the first window (292.2 and 180.3 ns against 150 ns at ss, `make
+settle`; every code reads exactly). While they stand, the verdict of signoff/legramp.toml is
+`SIGNOFF OPEN`.
 
 ### Scan frame
 
@@ -188,6 +201,10 @@ matches.
 make layout             # Magic draws the six leaves of the column, the strip and the bank into build/layout/*.gds
 make convert VIN=0.80   # one full-ramp conversion at typical on transistors; prints code and ideal
 make crossings          # each block's shortest bench at the corner crossings, outside CI
+make leaf-swap BENCH=decision CORNER=ss   # one bench with each leaf alone extracted, as a table
+make segments           # bank benches of 8 and 32 drawn strips at ss, outside CI
+make settle             # the settle interval over the first window's dark codes, outside CI
+make transitions        # near and far column transitions of the drawn bank at tt, ss and ff, outside CI
 make flow               # the stock OpenROAD flow of the controller, and of legramp_column alone, into build/flow
 make test               # unit tests, the controller bench, the layout, then signoff run on every configuration and the open list
 ```
@@ -199,10 +216,10 @@ LVS and the rows of the drawn bank of 16 strips). Only a last line of `SIGNOFF P
 `signoff run` is signed off. While items stand in `signoff/pending` the verdict of
 signoff/legramp.toml is `SIGNOFF OPEN`.
 
-On 8 cores the whole `signoff run signoff/legramp.toml` of `.ci/run` took 836 s for the rows and
-477 s for the three planted faults on 2026-12-23, and the CI wall time, printed at the end of
-`.ci/run`, was 1360 s in a clean clone with an empty HOME. The 16-column bank runs make up much of
-the rows' time. On 2 cores expect about four times as long, which is past the plan's 60 minutes.
+On 8 cores the whole `signoff run signoff/legramp.toml` of `.ci/run` took 435 s for the rows and
+309 s for the three planted faults on 2026-12-23, the bank configuration 196 s for its rows, and the
+CI wall time, printed at the end of `.ci/run`, was 978 s in a clean clone with an empty HOME. On 2
+cores expect about four times as long.
 
 ## Layout of the repository
 
