@@ -564,10 +564,41 @@ figures are read from each bench's run.log under build/signoff/legramp_crossings
 
 No block failed, so nothing was mended and no crossing is left open. Figures to note:
 
-- The decision at 2 mV takes 91.0 ns at ss_passives_low against the 100 ns limit. It grew 1.7 to
+- The decision at 2 mV took 91.0 ns at ss_passives_low against the 100 ns limit. It grew 1.7 to
   2.9 times at every crossing against the run with only the core drawn. The design notes
   record the same growth at the sign-off corners ("Decision time on the drawn strip").
 - vin 0.80 V lies exactly on the transition into code 129, and the three fast crossings read it
   as 128, one LSB low and within the row. Both codes are right for an input on a transition.
 - The bias start-up at sf_cold (4.14 us) is still the closest to its limit, from the 100 us ramp.
 - alpha spans 0.386 to 0.393, with 0.007 to spare at fs_hot.
+
+Run of 2026-12-23 after the bp repairs
+--------------------------------------
+
+``make crossings`` was run again once az had its own line and both transmission gates were redrawn
+around bp, with every leaf extracted. It ended ``SIGNOFF PASS`` with all nine rows met, in 58 s of
+wall time. Only the decision time moved beyond a few tenths of a percent. Every other figure of the
+table above is unchanged to its printed digits, and the three fast crossings still read vin 0.80 V
+as 128.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ff_low_supply
+     - fs_hot
+     - sf_cold
+     - ss_passives_low
+     - ff_passives_high
+   * - decision time at 2 mV (ns)
+     - at most 100
+     - 22.9
+     - 22.6
+     - 53.9
+     - 60.4
+     - 45.5
+
+At ss_passives_low the decision takes 60.4 ns, 0.4 ns over the plan's 60 ns that the project's
+decision_time_budget row holds at the five sign-off corners. The crossing has the slow corner's
+transistors with low resistors and capacitors, and no row applies the budget there.
