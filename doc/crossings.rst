@@ -577,9 +577,10 @@ Run of 2026-12-23 after the bp repairs
 
 ``make crossings`` was run again once az had its own line and both transmission gates were redrawn
 around bp, with every leaf extracted. It ended ``SIGNOFF PASS`` with all nine rows met, in 58 s of
-wall time. Only the decision time moved beyond a few tenths of a percent. Every other figure of the
-table above is unchanged to its printed digits, and the three fast crossings still read vin 0.80 V
-as 128.
+wall time. The rows' other figures (ramp gate, hold-node floor, V_QP, M and start-up) are unchanged
+to the digits printed above, the phase margin moved by 0.1 degree at most, and the three fast
+crossings still read vin 0.80 V as 128. The figures not judged by a row (current, gain, power,
+drift) were not read again.
 
 .. list-table::
    :header-rows: 1
