@@ -91,12 +91,12 @@ The startup bench also shows the first stage, with az high, within 1 mV of its q
 during a 100 us supply ramp 9.5 to 9.7 us after the 90% point, as the ramp ends.
 
 The decision time at ss had doubled when every leaf of the strip was first drawn and extracted
-(37.5 ns with every leaf on its schematic, 90.4 ns extracted). The leaf swap (`make leaf-swap`, one
+(decision bench: 37.5 ns with every leaf on its schematic, 90.4 ns extracted). The leaf swap (`make leaf-swap`, one
 bench at one corner with each leaf alone extracted) traced it to 0.786 fF from az onto the sampled
 bottom plate in the sampling network, which also raised the mean offset at ss -20 C from 0.42 to
 0.68 mV. az now runs on its own line behind grounded walls, and both transmission gates are drawn
 with their gate contacts behind shields and bp turned away from the phase lines, so the phase nets
-reach bp with 0.072 fF against 1.206 fF (doc/design_notes.rst, "Phase coupling onto the sampled
+reach bp with 0.072 fF against 1.206 fF (coupling_sample bench, extracted; doc/design_notes.rst, "Phase coupling onto the sampled
 bottom plate" and "Transmission gates around bp").
 
 Two budgets of the plan are missed. The first-stage current is 8.74 to 40.1 uA in auto-zero
@@ -104,7 +104,7 @@ against 2 to 10 uA, and the power 48.4 uW at tt against 20 uW (the specification
 60 uW). The first-stage gain is 582 at ff against the plan's 1000, which has no row. A bounded stage
 (ten copies of the bias generator's vbp diode, with a y load that a gated switch joins only near
 the trip) drew 7.60 to 9.38 uA extracted at 25.4 uW, but decided 2 mV in 102.2 ns at ss on the
-repaired strip, read the mid-step inputs one code high at ss and ff and settled auto-zero in 411 ns
+repaired strip (first_stage, convert and decision benches, extracted, 2026-12-23), read the mid-step inputs one code high at ss and ff and settled auto-zero in 411 ns
 at ff, so the channel keeps the stage that meets every locked row. A clamp on y, as the plan first
 proposed, was reviewed before it was built and set aside (doc/design_review.rst, R28 to R36). The
 two budget rows stand in signoff/pending and every attempt is in doc/design_notes.rst.
