@@ -601,5 +601,6 @@ drift) were not read again.
      - 45.5
 
 At ss_passives_low the decision takes 60.4 ns, 0.4 ns over the plan's 60 ns that the project's
-decision_time_budget row holds at the five sign-off corners. The crossing has the slow corner's
-transistors with low resistors and capacitors, and no row applies the budget there.
+decision_time_budget row holds at the five sign-off corners, all at vin 0.80 V. The crossing has
+the slow corner's transistors with low resistors and capacitors, and no row applies the budget
+there.

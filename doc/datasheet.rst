@@ -40,7 +40,8 @@ Pins
      - 1.62 to 1.98 V, one supply for analog and logic
    * - vin
      - analog in
-     - column signal, 0.30 to 1.30 V
+     - column signal, 0.30 to 1.30 V; the figures hold for vin driven through 10 kOhm and 1 pF,
+       the column source of every bench that drives vin
    * - vtest
      - analog in
      - test pin, DC from the tester, 0.30 to 1.30 V
@@ -211,13 +212,18 @@ Typical is tt 1.8 V 27 C (tt 85 C for the rows at 85 C); min and max are over th
      - mV rms
      - extracted, .noise estimate
      - worst at ff
-   * - decision time at 2 mV overdrive
+   * - decision time at 2 mV overdrive, vin 0.80 V
      - 25.1
      - 31.5
      - 57.4
      - ns
      - extracted
-     - from the released point; worst at ss, best at fs; the plan's 60 ns is held by its own row
+     - from the released point; worst at ss, best at fs; the plan's 60 ns is held by its own row at
+       vin 0.80 V. Lower inputs decide more slowly, because smp's opening throws y towards its far
+       rail: at vin 0.35 V 46.5 / 60.2 / 79.7 / 42.9 / 69.5 ns at tt / ss / ff / fs / sf, over the
+       plan's 60 ns at ss, ff and sf and within the 100 ns limit; at 0.55 V still over at ff and sf
+       (67.9 and 64.8 ns); 81.5 ns at worst, vin 0.30 V at ff (``signoff sim`` of the decision bench
+       at each corner with ``--at vin`` 0.30, 0.35, 0.55, 1.05 and 1.25 V, 2026-12-24)
    * - auto-zero settling to 0.5 mV
      - 87.9
      - 117.6
@@ -347,6 +353,8 @@ Column strip
 The column is drawn as a strip 20 um wide, so one column can sit under each pixel column at a
 20 um pitch, or under two to four narrower ones. Its six leaves abut from the pixel side down, and
 each is held by signoff/legramp_core.toml to zero DRC errors, an LVS match and one row of its own.
+The strip carries no pins of its own and is placed only inside legramp_bank, which joins its two
+cmp lines (in the phase inverters and in the gain stages) and holds its pins.
 
 .. list-table::
    :header-rows: 1

@@ -1065,8 +1065,9 @@ fs      51.1 ns     24.9 ns
 sf      70.3 ns     55.8 ns
 ======  ==========  ==========
 
-The decision_time_budget row holds the plan's 60 ns at every corner. DRC (KLayout and Magic) and
-LVS of every leaf pass on the core configuration, and the strip stays 20 um wide.
+The decision_time_budget row holds the plan's 60 ns at every corner at vin 0.80 V, the only input
+its bench runs. DRC (KLayout and Magic) and LVS of every leaf pass on the core configuration, and
+the strip stays 20 um wide.
 
 n1 in the gain stage
 --------------------

@@ -10,7 +10,7 @@ alone, with hand calculations and small decks of the reviewer's own (R19 to R23)
 and bank were reviewed next, with the decision bench run at ss on each leaf in turn (R24 to R27).
 The first stage at a bounded current, with a clamp on y, was reviewed from the specification and
 the plan alone before it was built, with single kit devices run at the five corners and a stand-in
-stage of the reviewer's own (R28 to R36).
+stage of the reviewer's own (R28 to R36). R37 came from runs of the decision bench at lower inputs.
 
 Each finding below is a failing case the reviewers showed, how the plan or the design answers it,
 and the bench or run that covers it. "Run" means the bench ran in the sign-off configuration, with
@@ -18,7 +18,8 @@ the drawn strip extracted; "open" means the item stands in ``signoff/pending``. 
 ``signoff run`` of signoff/legramp.toml, signoff/legramp_core.toml and signoff/legramp_bank.toml
 in the clean-clone CI run of 2026-12-23, ``make crossings`` of the same day on the drawn strip with
 every leaf extracted, the bank sweeps outside CI (``make segments``, ``make settle`` and
-``make transitions``) and the leaf swap (``make leaf-swap``), all of 2026-12-23.
+``make transitions``) and the leaf swap (``make leaf-swap``), all of 2026-12-23, and ``signoff sim``
+of the decision bench at five more inputs on 2026-12-24.
 
 .. list-table::
    :header-rows: 1
@@ -245,8 +246,8 @@ every leaf extracted, the bank sweeps outside CI (``make segments``, ``make sett
      - az runs down its own line at the strip's right behind vss walls; the coupling bench sums
        every phase net onto bp as well as onto x; the offset's rise had the same cause (the offset
        leaf swap at ss -20 C raised the mean only with the sampling leaf extracted)
-     - decision_time_budget at every corner, 57.4 ns at worst (run); offset_budget at ss -20 and
-       85 C, 0.490 mV at worst (run); coupling_sample_bp, 0.072 fF with both transmission gates
+     - decision_time_budget at every corner, 57.4 ns at worst at vin 0.80 V (run); offset_budget
+       at ss -20 and 85 C, 0.490 mV at worst (run); coupling_sample_bp, 0.072 fF with both transmission gates
        redrawn around bp (run); leaf swap of the decision bench at ss before and after (run, design
        notes)
    * - R25
@@ -317,7 +318,8 @@ every leaf extracted, the bank sweeps outside CI (``make segments``, ``make sett
        current bound: 99 ns for y alone at sf 85 C and 2 uA
      - blocks the decision budget
      - measured: the extracted gated-load stage, with M of 38 to 93 mV, took 132.6 ns at ss and
-       117.6 ns at sf, and was set aside; the landed stage meets 60 ns at every corner after R24
+       117.6 ns at sf, and was set aside; the landed stage meets 60 ns at every corner at
+       vin 0.80 V after R24 (R37 for lower inputs)
      - decision_time_budget (run); gated-load figures in the design notes (extracted)
    * - R34
      - a fivefold spread of the stage current becomes a fivefold spread of the decision time from
@@ -339,3 +341,9 @@ every leaf extracted, the bank sweeps outside CI (``make segments``, ``make sett
      - blocks the clamp as planned
      - the plan's alternative was taken, a topology chosen by measurement (the gated y load)
      - the gated-load attempts in the design notes
+   * - R37
+     - the decision bench runs vin 0.80 V only; at 0.30 to 0.55 V the decision misses the plan's
+       60 ns at ss, ff or sf
+     - degrades decision time
+     - documents narrowed to vin 0.80 V; open
+     - decision bench, five inputs (run)

@@ -41,7 +41,7 @@ kit's high and low resistor and capacitor corners at the extremes.
 | mid-step conversion, codes 13, 156 and 244 | convert | 0 LSB | 0 LSB (own row) | every corner | extracted column |
 | residual offset, abs mean + 3 sigma, 40 seeds | offset | 0.490 mV | 2.0 mV, and 0.5 mV (own row) | ss -20 C | extracted column |
 | residual offset sigma (stretch) | offset | 0.028 mV | 0.333 mV | ss 85 C | extracted column |
-| decision time at 2 mV | decision | 57.4 ns | 100 ns, and 60 ns (own row) | ss | extracted column |
+| decision time at 2 mV, vin 0.80 V | decision | 57.4 ns | 100 ns, and 60 ns (own row) | ss | extracted column |
 | auto-zero settling to 0.5 mV | autozero | 184.7 ns | 400 ns | ss | extracted column |
 | input-referred noise at 85 C | noise | 0.458 mV | 0.6 mV, and 0.54 mV (own row) | ff | .noise estimate, extracted column |
 | supply power over auto-zero and one window | convert | 48.4 uW | 60 uW | tt vin 0.80 V | extracted column |
@@ -74,6 +74,12 @@ kit's high and low resistor and capacitor corners at the extremes.
 | setup and hold slack, 5% derate | flow | 8.22 / 0.82 ns slow, 12.98 / 0.09 ns fast | 0 ns | | OpenROAD flow |
 | per-column logic power at 20 MHz, real activity | flow | 0.382 uW | 1 uW (own row) | fast | OpenROAD flow, VCD |
 
+The decision bench runs vin 0.80 V only. Lower inputs decide more slowly, because smp's opening
+throws y towards its far rail: at vin 0.30 to 0.55 V the decision misses the plan's 60 ns at ff
+and sf, and at 0.30 and 0.35 V at ss as well, 81.5 ns at worst (vin 0.30 V at ff), within the
+100 ns limit (`signoff sim` of the decision bench with `--at vin`, 2026-12-24; the datasheet gives
+the figures).
+
 The noise splits into 0.247 mV sampled (kT/C on x, referred through alpha) and 0.386 mV in the
 compare phase, at ff 85 C. The power figure is the mean current of the channel, its phase buffers,
 the decision's logic input and the 2 uA bias current, from az rising to cmp falling. The controller
@@ -99,15 +105,16 @@ with their gate contacts behind shields and bp turned away from the phase lines,
 reach bp with 0.072 fF against 1.206 fF (coupling_sample bench, extracted; doc/design_notes.rst, "Phase coupling onto the sampled
 bottom plate" and "Transmission gates around bp").
 
-Two budgets of the plan are missed. The first-stage current is 8.74 to 40.1 uA in auto-zero
-against 2 to 10 uA, and the power 48.4 uW at tt against 20 uW (the specification's limit is
-60 uW). The first-stage gain is 582 at ff against the plan's 1000, which has no row. A bounded stage
-(ten copies of the bias generator's vbp diode, with a y load that a gated switch joins only near
-the trip) drew 7.60 to 9.38 uA extracted at 25.4 uW, but decided 2 mV in 102.2 ns at ss on the
-repaired strip (first_stage, convert and decision benches, extracted, 2026-12-23), read the mid-step inputs one code high at ss and ff and settled auto-zero in 411 ns
-at ff, so the channel keeps the stage that meets every locked row. A clamp on y, as the plan first
-proposed, was reviewed before it was built and set aside (doc/design_review.rst, R28 to R36). The
-two budget rows stand in signoff/pending and every attempt is in doc/design_notes.rst.
+Besides the decision budget at low inputs (above), two budgets of the plan are missed. The
+first-stage current is 8.74 to 40.1 uA in auto-zero against 2 to 10 uA, and the power 48.4 uW at tt
+against 20 uW (the specification's limit is 60 uW). The first-stage gain is 582 at ff against the
+plan's 1000, which has no row. A bounded stage (ten copies of the bias generator's vbp diode, with a
+y load that a gated switch joins only near the trip) drew 7.60 to 9.38 uA extracted at 25.4 uW, but
+decided 2 mV in 102.2 ns at ss on the repaired strip (first_stage, convert and decision benches,
+extracted, 2026-12-23), read the mid-step inputs one code high at ss and ff and settled auto-zero in
+411 ns at ff, so the channel keeps the stage that meets every locked row. A clamp on y, as the plan
+first proposed, was reviewed before it was built and set aside (doc/design_review.rst, R28 to R36).
+The two budget rows stand in signoff/pending and every attempt is in doc/design_notes.rst.
 
 The datasheet is doc/datasheet.rst, with its plots drawn by doc/plot_datasheet.py from the run
 above.
@@ -138,6 +145,9 @@ simulated extracted by every bench, and signoff/legramp_core.toml holds each one
 | legramp_strip | 20 x 207.2 um | 4144 um2 |
 | legramp_bank, 16 strips and end dummies | 348 x 215.2 um | 74890 um2 |
 
+The strip carries no pins of its own and is placed only inside legramp_bank, which joins its two
+cmp lines (in the phase inverters and in the gain stages) and holds its pins.
+
 signoff/legramp_bank.toml holds the bank of 16 strips to DRC and LVS against its subcircuit and
 simulates it extracted as one netlist, so neighbouring columns couple in it. The line's ten sections
 stay the bench's resistors and capacitors. The sizes and areas are signoff's and the strip_size
@@ -157,11 +167,11 @@ finds the code 155 transition of the whole channel on transistors by bisection o
 conversions and compares it with the model's. The controller's logic power, per column and shared,
 is in the datasheet (doc/datasheet.rst) and doc/flow.rst.
 
-Three items stand in `signoff/pending`, which `make test` prints: the first-stage current and the
-power budget, each with its best figure, and the settle interval's 60% rule for the far column's
-output at dark codes 1 and 2 of the first window (292.2 and 180.3 ns against 150 ns at ss, `make
-settle`; every code reads exactly). While they stand, the verdict of signoff/legramp.toml is
-`SIGNOFF OPEN`.
+Four items stand in `signoff/pending`, which `make test` prints: the first-stage current and the
+power budget, each with its best figure, the plan's decision budget at low inputs, and the settle
+interval's 60% rule for the far column's output at dark codes 1 and 2 of the first window (292.2
+and 180.3 ns against 150 ns at ss, `make settle`; every code reads exactly). While they stand, the
+verdict of signoff/legramp.toml is `SIGNOFF OPEN`.
 
 ### Scan frame
 
