@@ -1388,3 +1388,14 @@ temp    before      after       sigma
 
 On the drawn bank the phase nets reach the far-end column's hold node with 0.051 fF against
 0.066 fF (coupling_bank, extracted), and DRC and LVS pass on the bank configuration.
+
+Decision budget at low inputs
+-----------------------------
+
+The decision bench runs vin 0.80 V only. Run at every corner with ``--at vin`` (``signoff sim``,
+every leaf extracted, 2026-12-24), it misses the plan's 60 ns at low inputs: 60.2 / 79.7 /
+69.5 ns at ss / ff / sf at vin 0.35 V, 81.5 ns at worst (vin 0.30 V, ff), and 67.9 and 64.8 ns at
+ff and sf at 0.55 V. The 100 ns limit holds at every input run. Cause: as smp opens, the charge
+that its gate releases moves bp before cmp closes, and at low inputs this throws y towards its far
+rail, so the decision starts from further away; at 1.25 V y is thrown the other way. Fix: none
+yet. The documents name vin 0.80 V for the decision rows, and the miss stands in the open list.

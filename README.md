@@ -75,10 +75,10 @@ kit's high and low resistor and capacitor corners at the extremes.
 | per-column logic power at 20 MHz, real activity | flow | 0.382 uW | 1 uW (own row) | fast | OpenROAD flow, VCD |
 
 The decision bench runs vin 0.80 V only. Lower inputs decide more slowly, because smp's opening
-throws y towards its far rail: at vin 0.30 to 0.55 V the decision misses the plan's 60 ns at ff
-and sf, and at 0.30 and 0.35 V at ss as well, 81.5 ns at worst (vin 0.30 V at ff), within the
-100 ns limit (`signoff sim` of the decision bench with `--at vin`, 2026-12-24; the datasheet gives
-the figures).
+throws y towards its far rail: at vin 0.30 to 0.55 V the decision misses the plan's 60 ns at ff and
+sf, and at 0.30 and 0.35 V at ss as well, 81.5 ns at worst (vin 0.30 V at ff), within the 100 ns
+limit (`signoff sim` of the decision bench with `--at vin`, every leaf extracted, 2026-12-24; the
+datasheet gives the figures).
 
 The noise splits into 0.247 mV sampled (kT/C on x, referred through alpha) and 0.386 mV in the
 compare phase, at ff 85 C. The power figure is the mean current of the channel, its phase buffers,
